@@ -1,0 +1,2 @@
+class MeasurementError(ValueError):
+    """A measurement could not be made from the data given."""

@@ -1,0 +1,32 @@
+#!/usr/bin/env python3
+import os
+import sys
+from pathlib import Path
+
+sys.path[:0] = [str(Path(__file__).resolve().parents[1]), str(Path(__file__).resolve().parent)]
+
+import stimulus
+from analysis.power import mean_power_mw
+from analysis.spectrum import sfdr_dbc
+from analysis.switching import clock_edge_near
+from analysis.traces import read_wrdata
+
+BENCH = "dynamic"
+
+
+def main():
+    trace = read_wrdata(Path(os.environ["SIGNOFF_DIR"]) / "dynamic.txt")
+    time = trace["time"]
+    period = stimulus.BENCHES[BENCH]["period"]
+    first = stimulus.BENCHES[BENCH]["reset_slots"] + stimulus.SINE_LEAD_IN
+    start = clock_edge_near(time, trace["v(clk)"], stimulus.update_edge(BENCH, first), 0.5 * max(trace["v(clk)"]))
+    end = start + 128 * period
+
+    print(f"sfdr_dbc = {sfdr_dbc(time, trace['v(outp)'] - trace['v(outn)'], start, period):.3f}")
+    power = (mean_power_mw(time, trace["v(vdda_source)"], -trace["i(vdda)"], start, end)
+             + mean_power_mw(time, trace["v(vddd_source)"], -trace["i(vddd)"], start, end))
+    print(f"power_mw = {power:.4f}")
+
+
+if __name__ == "__main__":
+    main()

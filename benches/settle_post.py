@@ -1,0 +1,47 @@
+#!/usr/bin/env python3
+import os
+import sys
+from pathlib import Path
+
+sys.path[:0] = [str(Path(__file__).resolve().parents[1]), str(Path(__file__).resolve().parent)]
+
+import stimulus
+from analysis.settling import settle_ns
+from analysis.switching import clock_edge_near, crossing_voltage, rise_above
+from analysis.traces import read_wrdata, value_at
+
+BENCH = "settle"
+
+
+def main():
+    trace = read_wrdata(Path(os.environ["SIGNOFF_DIR"]) / "settle.txt")
+    time = trace["time"]
+    difference = trace["v(outp)"] - trace["v(outn)"]
+    offset = stimulus.BENCHES[BENCH]["reset_slots"]
+    codes = stimulus.SETTLE_CODES
+    threshold = 0.5 * max(trace["v(clk)"])
+
+    def level(slot):
+        return value_at(time, difference, stimulus.sample_time(BENCH, offset + slot))
+
+    lsb = (level(5) - level(2)) / 255
+    settle, crossing, rise = [], [], []
+
+    # FULL-SCALE STEPS
+    # Each step is held three slots and its target is the level at the end of the hold. The
+    # output must settle within its own clock period, before the next update edge.
+    for first in (3, 6):
+        edge = clock_edge_near(time, trace["v(clk)"], stimulus.update_edge(BENCH, offset + first), threshold)
+        end = stimulus.sample_time(BENCH, offset + first)
+        settle.append(settle_ns(time, difference, edge, end, level(first - 1), level(first + 2), lsb))
+        crossing.append(crossing_voltage(time, trace["v(xdut.swp0)"], trace["v(xdut.swn0)"], edge, edge + 3e-9))
+        rise.append(rise_above(time, trace["v(xdut.xcore.xcell0.x)"], edge - 0.5e-9, edge, edge + 3e-9))
+    assert codes[2] == 0 and codes[5] == 255
+
+    print(f"settle_ns = {max(settle):.4f}")
+    print(f"crossing_v = {max(crossing):.4f}")
+    print(f"x_rise_mv = {1000 * max(rise):.2f}")
+
+
+if __name__ == "__main__":
+    main()

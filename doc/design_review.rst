@@ -1,0 +1,80 @@
+Design review
+=============
+
+The architecture was reviewed before design work by reviewers outside the design, who worked
+concrete cases by hand from the kit's model files. A second reading of the architecture and the
+specification, without simulation, added cases 6 to 8. Every case below held for the architecture
+as first written. The table gives the fix and the run or test that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 9 30 21
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The PMOS stack does not fit under 1.62 V at ss and -40 C. A pfet_01v8 switch with its gate
+       at VSS holds X near 1.2 V, and a pfet_01v8 cascode would need VBC below VSS.
+     - serious
+     - Source pfet_01v8 for matching, cascode and switch pair pfet_01v8_lvt, switch pair in an
+       n-well tied to X. Every source and cascode keeps 50 mV over VDS(sat) at full scale.
+     - static bench prints stack_margin_mv; project row stack_margin at slow, -40 and 85 C;
+       rows inl and inl_mismatch
+   * - 2
+     - A switch driver that crosses near VDDD/2 turns both switches off for the overlap, so X
+       rises, the cascode leaves saturation and each cell dumps 6 to 12 fC.
+     - serious
+     - Master-slave driver whose output latch pulls down hard and pulls up weakly, so the gates
+       cross within 0.15 V of VSS (make before break).
+     - settle bench prints crossing_v and x_rise_mv at slow, cold and hot; rows settling and sfdr
+   * - 3
+     - Settling at slow and 85 C misses 8 ns with 0.3 pF of our own load, and by 5 ns more if the
+       cells update on a falling edge.
+     - serious
+     - Our own load held to 0.15 pF a side; every cell updates just after the rising edge that
+       the settling time is counted from.
+     - row settling (slow, -40 and 85 C)
+   * - 4
+     - A flat trace or a half-size step passes a settling measurement that looks only at the last
+       exit from a band around the final value.
+     - moderate
+     - The band is centred on the level of the target code from the same run, the step must be
+       within 1 LSB of full scale, the edge is found in the clock waveform, and a trace that is
+       outside the band at the end fails.
+     - tests of analysis/settling.py (flat, half step, both directions in both orders, single pole
+       at 6.23 time constants)
+   * - 5
+     - The test-mode prediction assumes equal P and N ladders. With 1.41 um resistor units the
+       worst of 30 samples misses 0.15 LSB.
+     - moderate
+     - Ladder and load units 2.85 um wide and 16 um long, both ladders drawn as one interleaved
+       block.
+     - rows test_prediction and dnl_mismatch
+   * - 6
+     - The production test reads only OUTP. A cell with an open N-side switch, or a defect in the
+       N ladder, gives correct readings while the 256-code INL is about 4 LSB.
+     - serious
+     - The OUTN test switch has its own enable. In test mode DIN[5] picks the side, so every cell
+       is read into OUTP and into OUTN, and the prediction uses both sets of weights.
+     - testmode bench prints inl_error_two_sided_lsb; screening test with an N reading of zero;
+       logic test of the side select
+   * - 7
+     - Lost headroom at the slow corner passes the INL rows, because those runs have identical
+       cells and the endpoint fit hides a common shift. The static bench never ran at slow and
+       85 C, and the stack margin was only printed.
+     - serious
+     - Project rows stack_margin (50 mV at slow, -40 and 85 C) and inl_slow_hot. The n-well
+       fault is to be aimed at the stack margin when the planted faults are built.
+     - rows stack_margin and inl_slow_hot. Mismatch samples at the slow corner are not run yet
+       and stand in the open items.
+   * - 8
+     - DIN and TEST have a setup time and no hold time. A single input delay of 8 ns also tells
+       the hold check that data changes 8 ns after the edge, so flow_hold passes an unsafe
+       interface.
+     - moderate
+     - DIN and TEST hold 0 ns at the CLK pin, in the timing table of the datasheet. The flow
+       must set its minimum input delay to match.
+     - row flow_hold, once the flow is built; it stands in the open items
