@@ -42,6 +42,10 @@ The main job simulates the whole circuit, with its logic, at 100 MS/s at the typ
 
     make function
 
+![Differential output and TPAD current of the function bench at typical](doc/function.png)
+
+The plot is the schematic run of `make function` on 2026-12-19: code steps across the MSB and LSB boundaries, full-scale steps, then one test-mode read on each side, with the settled sample points marked.
+
 The tests of the measurement code, the screening code and the logic:
 
     make test
