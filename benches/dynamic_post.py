@@ -18,7 +18,7 @@ def main():
     trace = read_wrdata(Path(os.environ["SIGNOFF_DIR"]) / "dynamic.txt")
     time = trace["time"]
     period = stimulus.BENCHES[BENCH]["period"]
-    first = stimulus.BENCHES[BENCH]["reset_slots"] + stimulus.SINE_LEAD_IN
+    first = stimulus.BENCHES[BENCH]["reset_slots"] + stimulus.SINE_WARM_UP
     start = clock_edge_near(time, trace["v(clk)"], stimulus.update_edge(BENCH, first), 0.5 * max(trace["v(clk)"]))
     end = start + 128 * period
 

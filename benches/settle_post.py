@@ -6,6 +6,7 @@ from pathlib import Path
 sys.path[:0] = [str(Path(__file__).resolve().parents[1]), str(Path(__file__).resolve().parent)]
 
 import stimulus
+from analysis import MeasurementError
 from analysis.settling import settle_ns
 from analysis.switching import clock_edge_near, crossing_voltage, rise_above
 from analysis.traces import read_wrdata, value_at
@@ -18,14 +19,15 @@ def main():
     time = trace["time"]
     difference = trace["v(outp)"] - trace["v(outn)"]
     offset = stimulus.BENCHES[BENCH]["reset_slots"]
-    codes = stimulus.SETTLE_CODES
+    if stimulus.SETTLE_CODES[2] != 0 or stimulus.SETTLE_CODES[5] != 255:
+        raise MeasurementError("the settling sequence must hold code 0 and then code 255 for three slots each")
     threshold = 0.5 * max(trace["v(clk)"])
 
     def level(slot):
         return value_at(time, difference, stimulus.sample_time(BENCH, offset + slot))
 
     lsb = (level(5) - level(2)) / 255
-    settle, crossing, rise = [], [], []
+    settle, crossing, rise, dip = [], [], [], []
 
     # FULL-SCALE STEPS
     # Each step is held three slots and its target is the level at the end of the hold. The
@@ -35,12 +37,15 @@ def main():
         end = stimulus.sample_time(BENCH, offset + first)
         settle.append(settle_ns(time, difference, edge, end, level(first - 1), level(first + 2), lsb))
         crossing.append(crossing_voltage(time, trace["v(xdut.swp0)"], trace["v(xdut.swn0)"], edge, edge + 3e-9))
-        rise.append(rise_above(time, trace["v(xdut.xcore.xcell0.x)"], edge - 0.5e-9, edge, edge + 3e-9))
-    assert codes[2] == 0 and codes[5] == 255
+        common = trace["v(xdut.xcore.xcell0.x)"]
+        rise.append(rise_above(time, common, edge - 0.5e-9, edge, edge + 3e-9))
+        # both switches conduct during the overlap, so X falls rather than rises
+        dip.append(rise_above(time, -common, edge - 0.5e-9, edge, edge + 3e-9))
 
     print(f"settle_ns = {max(settle):.4f}")
     print(f"crossing_v = {max(crossing):.4f}")
     print(f"x_rise_mv = {1000 * max(rise):.2f}")
+    print(f"x_dip_mv = {1000 * max(dip):.2f}")
 
 
 if __name__ == "__main__":

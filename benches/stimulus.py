@@ -12,10 +12,10 @@ def ramp_codes():
     return list(range(256))
 
 
-def sine_codes(count=128, cycles=13, lead_in=8):
-    """Full-scale coherent sine, with the lead-in taken from the same tone."""
+def sine_codes(count=128, cycles=13, warm_up=8):
+    """Full-scale coherent sine, preceded by warm_up samples of the same tone."""
     return [round(127.5 + 127.5 * math.sin(2 * math.pi * cycles * k / count))
-            for k in range(-lead_in, count)]
+            for k in range(-warm_up, count)]
 
 
 FUNCTION_CODES = [0, 0, 255, 255, 0, 0, 128, 127, 128, 127, 16, 15, 16, 15, 1, 0, 1,
@@ -25,7 +25,7 @@ FUNCTION_TEST_CELL = 3   # read once on each side after the codes
 
 SETTLE_CODES = [0, 0, 0, 255, 255, 255, 0, 0, 0]
 
-SINE_LEAD_IN = 8
+SINE_WARM_UP = 8
 
 # BENCH TIMING
 # Slot j is set up half a period before clock edge j. With the logic in the path the
@@ -77,19 +77,19 @@ def cell_bits(code):
 
 # SOURCES
 
-def pwl_source(name, node, bench, levels, initial=None, lead=None):
+def pwl_source(name, node, bench, levels, initial=None, advance=None):
     """One source through its series resistor; levels holds one value a slot, in volts or '{expr}'.
 
-    Each level is set up lead seconds before its clock edge, half a period unless given."""
+    Each level is set up advance seconds before its clock edge, half a period unless given."""
     period = BENCHES[bench]["period"]
-    lead = period / 2 if lead is None else lead
+    advance = period / 2 if advance is None else advance
     start = levels[0] if initial is None else initial
     points = [(0.0, start)]
     previous = start
     for slot, level in enumerate(levels):
         if level == previous:
             continue
-        t = edge_time(bench, slot) - lead
+        t = edge_time(bench, slot) - advance
         points.append((t - EDGE / 2, previous))
         points.append((t + EDGE / 2, level))
         previous = level
@@ -148,9 +148,9 @@ def testmode_lines():
     for cell in range(19):
         lines += pwl_source(f"d{cell}", f"D{cell}", "testmode", [logic_level(row[cell]) for row in rows])
     # the mux enables move at the clock edge, with the cells and not with their data
-    lines += pwl_source("tmuxp", "TMUX_P", "testmode", tmux_p, lead=0)
-    lines += pwl_source("tmuxn", "TMUX_N", "testmode", tmux_n, lead=0)
-    lines += pwl_source("tpull", "TPAD_PULL", "testmode", pull, lead=0)
+    lines += pwl_source("tmuxp", "TMUX_P", "testmode", tmux_p, advance=0)
+    lines += pwl_source("tmuxn", "TMUX_N", "testmode", tmux_n, advance=0)
+    lines += pwl_source("tpull", "TPAD_PULL", "testmode", pull, advance=0)
     return lines
 
 
@@ -174,7 +174,7 @@ def settle_lines():
 
 
 def dynamic_lines():
-    return din_inputs("dynamic", sine_codes(lead_in=SINE_LEAD_IN), None, BENCHES["dynamic"]["reset_slots"]) + reset_source("dynamic")
+    return din_inputs("dynamic", sine_codes(warm_up=SINE_WARM_UP), None, BENCHES["dynamic"]["reset_slots"]) + reset_source("dynamic")
 
 
 WRITERS = {"static": static_lines, "testmode": testmode_lines, "function": function_lines,

@@ -16,7 +16,7 @@ xrcascode RX VBC RS VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=
 xrswitch VBP VSS RX RX sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.6 ps=17.2
 
 * CASCODE BIAS
-* 5.9 kohm from three ladder units gives 0.37 V of source VSD, 0.12 V over VDS(sat) hot
+* 5.9 kohm from three ladder units gives 0.37 V of source VSD, 0.17 V over VDS(sat) at slow
 xrc0 VDDA RC1 VSS sky130_fd_pr__res_high_po w=2.85 l=16
 xrc1 RC1 RC2 VSS sky130_fd_pr__res_high_po w=2.85 l=16
 xrc2 RC2 RT VSS sky130_fd_pr__res_high_po w=2.85 l=16

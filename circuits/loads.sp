@@ -12,7 +12,7 @@ xrln2 OUTN VSS VSS sky130_fd_pr__res_high_po w=2.85 l=16
 xrln3 OUTN VSS VSS sky130_fd_pr__res_high_po w=2.85 l=16
 
 * TEST MUX
-* about 60 ohm on, well under RL, and 10 fF of drain on each output
+* about 75 ohm on with TPAD at 0 V, well under RL, and 10 fF of drain on each output
 xmuxp TPAD TMUX_P OUTP VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.2 ps=22.3
 * the N side has its own enable for the second set of test readings
 xmuxn TPAD TMUX_N OUTN VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.2 ps=22.3

@@ -32,7 +32,7 @@ All figures come from one `signoff run signoff/bodsegdac.toml` on 2026-12-19, on
 | stack_margin (project row): VSD less VDS(sat) of every source and cascode | 50 mV min | 173 mV | slow, 85 C |
 | inl_slow_hot (project row) | 0.9 LSB | 0.010 LSB | slow, 85 C |
 
-The same run printed more figures that no row judges. The prediction from both sides' readings misses the 256-code INL by 0.037 LSB at worst over the 30 samples. The switch gates cross at 4.5 mV (-40 C) and 38 mV (85 C) above VSS at the slow corner, and the common node X rises by 15 mV at most during a full-scale step. The full-scale current is 0.96 mA (slow) to 1.03 mA (fast), and one unary cell reads 43.5 uA at TPAD through the mux and the tester's 100 ohm.
+The same run printed more figures that no row judges. The prediction from both sides' readings misses the 256-code INL by 0.037 LSB at worst over the 30 samples. The switch gates cross at 4.5 mV (-40 C) and 38 mV (85 C) above VSS at the slow corner. During a full-scale step the common node X rises by 15 mV at most and dips by about 0.2 V while both switches conduct, which only widens the cascode's VSD. The full-scale current is 0.96 mA (slow) to 1.03 mA (fast), and one unary cell reads 43.5 uA at TPAD through the mux and the tester's 100 ohm.
 
 The behavioural model, the logic bench, the OpenROAD flow, the drawn core and the four planted faults are not built yet. Their rows (sfdr_model, model_agreement, logic_bench, logic_reset and the three flow rows) are not measured. They stand in signoff/pending with the parts not yet built, CI prints that list, and the verdict is SIGNOFF OPEN. Mismatch samples at the slow corner are not run yet either.
 
@@ -58,7 +58,7 @@ Sign-off is the `signoff` command that this machine provides, which the project 
 |---|---|
 | circuits/ | one SPICE subcircuit a block: unit_cell, ladder, core, bias, driver, loads, and the top level bodsegdac |
 | rtl/ | the code path in SystemVerilog, its Yosys script and the generator of its SPICE gate netlist |
-| benches/ | ngspice decks, their stimulus generator and the scripts that read each run |
+| benches/ | ngspice decks, their stimulus generator and the scripts that read each run; driver and source are design benches that no row uses, run with `signoff sim` |
 | analysis/ | measurement and screening code (INL, DNL, SFDR, settling, power, crossing) |
 | signoff/ | the locked limits, the project's configuration and the open items |
 | tests/ | pytest tests, with their own inputs in tests/cases/ |

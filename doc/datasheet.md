@@ -1,6 +1,6 @@
 # bodsegdac datasheet
 
-bodsegdac is an 8-bit, 100 MS/s current-steering DAC for SKY130 with a differential current output into on-chip loads. The 4 MSBs switch 15 unary cells, and the 4 LSBs switch four equal cells into an R-2R ladder on each output, so all 19 cells carry 16 LSB (62.75 uA). Every figure below comes from the schematic, with estimated junction areas and wire loads. The core is not drawn yet.
+bodsegdac is an 8-bit, 100 MS/s current-steering DAC for SKY130 with a differential current output into on-chip loads. The 4 MSBs switch 15 unary cells, and the 4 LSBs switch four equal cells into an R-2R ladder on each output, so all 19 cells carry 16 LSB (62.75 uA). Every measured figure below comes from the schematic, with estimated junction areas and wire loads, in the runs named beside it. The core is not drawn yet.
 
 ## Ports
 
@@ -14,18 +14,18 @@ bodsegdac is an 8-bit, 100 MS/s current-steering DAC for SKY130 with a different
 | RST_N | input | asynchronous reset, active low, clears the register to code 0 and normal mode |
 | DIN[7:0] | input | offset-binary code, sampled at the rising edge of CLK |
 | TEST | input | production test mode, sampled with DIN |
-| OUTP, OUTN | output | differential output, 393 ohm to VSS each, drives 2 pF a side |
+| OUTP, OUTN | output | differential output, 393 ohm to VSS each (490 ohm of RL with the ladder's 1.97 kohm), drives 2 pF a side |
 | TPAD | analog output | test current, held at 0 V by the tester |
 
 ## Timing
 
-| Parameter | Value |
-|---|---|
-| DIN and TEST setup to CLK rising | 2 ns |
-| DIN and TEST hold after CLK rising | 0 ns |
-| Latency | DIN sampled at edge k reaches the outputs just after edge k+1 |
-| CLK rising to switch crossing, slow corner | 0.26 ns |
-| Full-scale settling to 0.5 LSB from the updating CLK edge | 8 ns at most |
+| Parameter | Required | Measured (schematic) |
+|---|---|---|
+| DIN and TEST setup to CLK rising | 2 ns | |
+| DIN and TEST hold after CLK rising | 0 ns | not timed until the flow is built |
+| Latency | | DIN sampled at edge k reaches the outputs just after edge k+1 |
+| CLK rising to switch crossing, slow corner | 0.4 ns | 0.29 ns at 85 C (driver bench, `signoff sim signoff/bodsegdac.toml driver --corner slow --at temp=-40,85`) |
+| Full-scale settling to 0.5 LSB from the updating CLK edge, slow corner | 8 ns | 6.83 ns at 85 C (settle bench, in the sign-off run that the README names) |
 
 In test mode the mux enables follow the input register directly, so they change one edge ahead of the cells.
 
