@@ -14,7 +14,7 @@ Every block is transistors on the kit's devices: the unit cells, ladders, bias, 
 
 ## Results
 
-All figures come from one `signoff run signoff/bodsegdac.toml` on 2026-12-19, on the schematic (transistors with estimated junction areas and wire loads, nothing extracted). Corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high resistors and capacitors) and fast (ff, 1.98 V, 85 C, low resistors and capacitors). Mismatch runs use 30 fixed seeds at typical.
+All figures come from `signoff run signoff/bodsegdac.toml` on 2026-12-19 (run twice from clean clones with the same figures), on the schematic (transistors with estimated junction areas and wire loads, nothing extracted). Corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high resistors and capacitors) and fast (ff, 1.98 V, 85 C, low resistors and capacitors). Mismatch runs use 30 fixed seeds at typical.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -50,7 +50,7 @@ The tests of the measurement code, the screening code and the logic:
 
     make test
 
-Sign-off is the `signoff` command that this machine provides, which the project needs and does not contain. `make signoff` runs `signoff run` on each configuration in signoff/ after building everything. Only a run whose last line is SIGNOFF PASS is signed off. A whole run takes about 42 minutes on 8 cores, above the 30 minutes we aim for, because the static and test-mode benches run 256 codes as transients (doc/failures/static-dc-sweep.md).
+Sign-off is the `signoff` command that this machine provides, which the project needs and does not contain. `make signoff` runs `signoff run` on each configuration in signoff/ after building everything. Only a run whose last line is SIGNOFF PASS is signed off. A whole run took 38 to 42 minutes on 8 cores in the two runs of 2026-12-19, above the 30 minutes we aim for, because the static and test-mode benches run 256 codes as transients (doc/failures/static-dc-sweep.md).
 
 ## Contents
 
