@@ -168,3 +168,15 @@ def value_at(time, signal, t):
     if t < time[0] or t > time[-1]:
         raise MeasurementError(f"t = {t:g} s is outside the trace ({time[0]:g} to {time[-1]:g} s)")
     return float(np.interp(t, time, signal))
+
+
+def at_slots(sweep, signal, slots):
+    """Signal at each whole slot of a DC sweep whose scale steps by 1."""
+    sweep, signal = _checked_trace(sweep, signal)
+    if np.any(np.abs(sweep - np.round(sweep)) > 1e-6):
+        raise MeasurementError("the sweep holds points between whole slots")
+    found = {int(round(value)): row for row, value in enumerate(sweep)}
+    missing = [slot for slot in slots if slot not in found]
+    if missing:
+        raise MeasurementError(f"the sweep lacks slot {missing[0]} ({len(missing)} missing)")
+    return np.array([signal[found[slot]] for slot in slots])

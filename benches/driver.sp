@@ -38,9 +38,15 @@ xloadn drain swn node node sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 a
 cwirep swp 0 5f
 cwiren swn 0 5f
 
+* OUTPUT RESISTANCE
+* 1 uA is drawn from the low output and pushed into the high one after the idle window,
+* while CLK is low and the output latch holds on its keepers.
+iprobep swp 0 pwl(0 0 310n 0 310.1n 1u)
+iproben 0 swn pwl(0 0 310n 0 310.1n 1u)
+
 .control
 set num_threads=1
-tran 5p 300n
+tran 5p 340n
 let vddd_value = v(vddd)[0]
 let half = vddd_value/2
 let split = v(swp)-v(swn)
@@ -109,6 +115,14 @@ if ( idle_avg = 1 ) or ( clk_charge = 1 )
   let failed = 1
 end
 let idle_na = -idle_avg*1e9
+
+* Edge 6 left D = 1, so SWP is held low and SWN high.
+meas tran swp_before find v(swp) at=309n
+meas tran swp_after find v(swp) at=339n
+meas tran swn_before find v(swn) at=309n
+meas tran swn_after find v(swn) at=339n
+let rout_low_kohm = (swp_before - swp_after) / 1e-6 / 1e3
+let rout_high_kohm = (swn_after - swn_before) / 1e-6 / 1e3
 let clk_load_ff = -clk_charge/vddd_value*1e15
 
 echo
@@ -119,6 +133,8 @@ echo "early_capture = $&early"
 echo "setup_fail = $&setup_fail"
 echo "idle_current_na = $&idle_na"
 echo "clk_load_ff = $&clk_load_ff"
+echo "rout_low_kohm = $&rout_low_kohm"
+echo "rout_high_kohm = $&rout_high_kohm"
 echo "missing_events = $&failed"
 .endc
 

@@ -34,10 +34,10 @@ rclk CLK_source CLK 50
 xdut VDDA VDDD VSS IBIAS CLK RST_N DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 TEST OUTP OUTN TPAD bodsegdac
 
 .control
-save v(OUTP) v(OUTN) v(CLK) i(vdda) i(vddd) v(VDDA_source) v(VDDD_source)
+save v(OUTP) v(OUTN) v(CLK) i(vdda) i(vddd) i(vref) v(VDDA_source) v(VDDD_source) v(IBIAS_source)
 tran 5n 1400.7n
 set wr_singlescale
 set wr_vecnames
-wrdata dynamic.txt v(OUTP) v(OUTN) v(CLK) i(vdda) i(vddd) v(VDDA_source) v(VDDD_source)
+wrdata dynamic.txt v(OUTP) v(OUTN) v(CLK) i(vdda) i(vddd) i(vref) v(VDDA_source) v(VDDD_source) v(IBIAS_source)
 .endc
 .end

@@ -23,9 +23,11 @@ def main():
     end = start + 128 * period
 
     print(f"sfdr_dbc = {sfdr_dbc(time, trace['v(outp)'] - trace['v(outn)'], start, period):.3f}")
-    power = (mean_power_mw(time, trace["v(vdda_source)"], -trace["i(vdda)"], start, end)
-             + mean_power_mw(time, trace["v(vddd_source)"], -trace["i(vddd)"], start, end))
-    print(f"power_mw = {power:.4f}")
+    # The bias current is counted at the reference's supply, which is VDDA on the chip.
+    supplies = [("vdda_source", "vdda"), ("vddd_source", "vddd"), ("ibias_source", "vref")]
+    parts = [mean_power_mw(time, trace[f"v({node})"], -trace[f"i({source})"], start, end) for node, source in supplies]
+    print(f"power_mw = {sum(parts):.4f}")
+    print(f"bias_power_mw = {parts[2]:.4f}")
 
 
 if __name__ == "__main__":

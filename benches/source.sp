@@ -16,10 +16,10 @@ xbias IBIAS VBP VBC VDDA VSS bias
 * CELLS AT FULL SCALE
 * switch to OUTP on, both outputs held at the full-scale level of 0.39 V. The second cell
 * takes its own mismatch draw, so the ratio of the two excludes the shared bias.
-xcell OUTP OUTN VSS VDDD VBP VBC VDDA VSS unit_cell
+xcell OUTP OUTN VSS VDDD VBP VBC VDDA unit_cell
 voutp OUTP VSS 0.39
 voutn OUTN VSS 0.39
-xtwin TWINP TWINN VSS VDDD VBP VBC VDDA VSS unit_cell
+xtwin TWINP TWINN VSS VDDD VBP VBC VDDA unit_cell
 vtwinp TWINP VSS 0.39
 vtwinn TWINN VSS 0.39
 

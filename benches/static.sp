@@ -1,13 +1,21 @@
 bodsegdac static linearity
 .include ../circuits/core.sp
+.include ../circuits/bias.sp
+.include ../circuits/loads.sp
 .include ../build/stimulus/static.sp
+
+* The drivers are left out. A master-slave driver has no DC state that passes its input, and a
+* 256-code transient through the latches costs minutes a run. Each switch gate is therefore
+* held at the driver's static output level through its output resistance, one operating point
+* a code, and the drivers are judged by the function, settle and dynamic benches.
+.param rdrive = 11.2k   ; driver output held high at typical (2.3k held low); no DC flows into a gate
+.param rgate = 50       ; a logic gate's output
 
 * SUPPLIES
 vss VSS 0 0
 vdda VDDA_source VSS {vdd}
 rdda VDDA_source VDDA 0.5
-vddd VDDD_source VSS {vddd}
-rddd VDDD_source VDDD 0.5
+vcells VDDA VDDA_CORE 0
 
 * BIAS REFERENCE
 * 62.75 uA into the pin, with 1 Mohm of output resistance
@@ -20,350 +28,32 @@ rbias IBIAS_source IBIAS 1meg
 rtester TPAD TESTER 100
 vtester TESTER VSS 0
 
-* OUTPUT LOADS
-* 2 pF a side as kit MIM capacitors, so they follow the capacitor corner
-xcloadp OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-xcloadn OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+* SLOT
+vslot SLOT VSS 0
 
-* CLOCK
-vclk CLK_source VSS pulse(0 {vddd} 9.95n 100p 100p 4.9n 10n)
-rclk CLK_source CLK 50
-
-* DRIVERS, CORE AND BIAS
-xdriver0 D0 CLK SWP0 SWN0 VDDD VSS driver
-xdriver1 D1 CLK SWP1 SWN1 VDDD VSS driver
-xdriver2 D2 CLK SWP2 SWN2 VDDD VSS driver
-xdriver3 D3 CLK SWP3 SWN3 VDDD VSS driver
-xdriver4 D4 CLK SWP4 SWN4 VDDD VSS driver
-xdriver5 D5 CLK SWP5 SWN5 VDDD VSS driver
-xdriver6 D6 CLK SWP6 SWN6 VDDD VSS driver
-xdriver7 D7 CLK SWP7 SWN7 VDDD VSS driver
-xdriver8 D8 CLK SWP8 SWN8 VDDD VSS driver
-xdriver9 D9 CLK SWP9 SWN9 VDDD VSS driver
-xdriver10 D10 CLK SWP10 SWN10 VDDD VSS driver
-xdriver11 D11 CLK SWP11 SWN11 VDDD VSS driver
-xdriver12 D12 CLK SWP12 SWN12 VDDD VSS driver
-xdriver13 D13 CLK SWP13 SWN13 VDDD VSS driver
-xdriver14 D14 CLK SWP14 SWN14 VDDD VSS driver
-xdriver15 D15 CLK SWP15 SWN15 VDDD VSS driver
-xdriver16 D16 CLK SWP16 SWN16 VDDD VSS driver
-xdriver17 D17 CLK SWP17 SWN17 VDDD VSS driver
-xdriver18 D18 CLK SWP18 SWN18 VDDD VSS driver
-xcore OUTP OUTN SWP0 SWP1 SWP2 SWP3 SWP4 SWP5 SWP6 SWP7 SWP8 SWP9 SWP10 SWP11 SWP12 SWP13 SWP14 SWP15 SWP16 SWP17 SWP18 SWN0 SWN1 SWN2 SWN3 SWN4 SWN5 SWN6 SWN7 SWN8 SWN9 SWN10 SWN11 SWN12 SWN13 SWN14 SWN15 SWN16 SWN17 SWN18 VBP VBC VDDA VSS core
+* CORE, BIAS AND LOADS
+xcore OUTP OUTN SWP0 SWP1 SWP2 SWP3 SWP4 SWP5 SWP6 SWP7 SWP8 SWP9 SWP10 SWP11 SWP12 SWP13 SWP14 SWP15 SWP16 SWP17 SWP18 SWN0 SWN1 SWN2 SWN3 SWN4 SWN5 SWN6 SWN7 SWN8 SWN9 SWN10 SWN11 SWN12 SWN13 SWN14 SWN15 SWN16 SWN17 SWN18 VBP VBC VDDA_CORE VSS core
 xbias IBIAS VBP VBC VDDA VSS bias
 
-* WIRE LOADS
-* as in the top level
-cwclk CLK VSS 45f
-cwcell0 D0 VSS 8f
-cwcell1 D1 VSS 8f
-cwcell2 D2 VSS 8f
-cwcell3 D3 VSS 8f
-cwcell4 D4 VSS 8f
-cwcell5 D5 VSS 8f
-cwcell6 D6 VSS 8f
-cwcell7 D7 VSS 8f
-cwcell8 D8 VSS 8f
-cwcell9 D9 VSS 8f
-cwcell10 D10 VSS 8f
-cwcell11 D11 VSS 8f
-cwcell12 D12 VSS 8f
-cwcell13 D13 VSS 8f
-cwcell14 D14 VSS 8f
-cwcell15 D15 VSS 8f
-cwcell16 D16 VSS 8f
-cwcell17 D17 VSS 8f
-cwcell18 D18 VSS 8f
-cwsp0 SWP0 VSS 5f
-cwsn0 SWN0 VSS 5f
-cwsp1 SWP1 VSS 5f
-cwsn1 SWN1 VSS 5f
-cwsp2 SWP2 VSS 5f
-cwsn2 SWN2 VSS 5f
-cwsp3 SWP3 VSS 5f
-cwsn3 SWN3 VSS 5f
-cwsp4 SWP4 VSS 5f
-cwsn4 SWN4 VSS 5f
-cwsp5 SWP5 VSS 5f
-cwsn5 SWN5 VSS 5f
-cwsp6 SWP6 VSS 5f
-cwsn6 SWN6 VSS 5f
-cwsp7 SWP7 VSS 5f
-cwsn7 SWN7 VSS 5f
-cwsp8 SWP8 VSS 5f
-cwsn8 SWN8 VSS 5f
-cwsp9 SWP9 VSS 5f
-cwsn9 SWN9 VSS 5f
-cwsp10 SWP10 VSS 5f
-cwsn10 SWN10 VSS 5f
-cwsp11 SWP11 VSS 5f
-cwsn11 SWN11 VSS 5f
-cwsp12 SWP12 VSS 5f
-cwsn12 SWN12 VSS 5f
-cwsp13 SWP13 VSS 5f
-cwsn13 SWN13 VSS 5f
-cwsp14 SWP14 VSS 5f
-cwsn14 SWN14 VSS 5f
-cwsp15 SWP15 VSS 5f
-cwsn15 SWN15 VSS 5f
-cwsp16 SWP16 VSS 5f
-cwsn16 SWN16 VSS 5f
-cwsp17 SWP17 VSS 5f
-cwsn17 SWN17 VSS 5f
-cwsp18 SWP18 VSS 5f
-cwsn18 SWN18 VSS 5f
-
 * MUX OFF, PAD PULLED DOWN
-rmuxoff TMUX_OFF VSS 50
-rpullon TPAD_ON VDDD 50
+* the logic's outputs at their static levels
+vlogic VDDD VSS {vddd}
+rmuxoff TMUX_OFF VSS {rgate}
+rpullon TPAD_ON VDDD {rgate}
 xloads OUTP OUTN TPAD TMUX_OFF TMUX_OFF TPAD_ON VSS loads
 
-* Output accuracy near 0.01 LSB is enough, so the tolerances are eased for run time.
-.options reltol=2e-3 trtol=10
-
 .control
-save v(OUTP) v(OUTN) v(CLK) v(VDDA) v(xcore.xcell0.s) v(xcore.xcell0.x) @m.xcore.xcell0.xsource.msky130_fd_pr__pfet_01v8[vdsat] @m.xcore.xcell0.xsource.msky130_fd_pr__pfet_01v8[id] @m.xcore.xcell0.xcascode.msky130_fd_pr__pfet_01v8_lvt[vdsat] v(xcore.xcell1.s) v(xcore.xcell1.x) @m.xcore.xcell1.xsource.msky130_fd_pr__pfet_01v8[vdsat] @m.xcore.xcell1.xsource.msky130_fd_pr__pfet_01v8[id] @m.xcore.xcell1.xcascode.msky130_fd_pr__pfet_01v8_lvt[vdsat] v(xcore.xcell2.s) v(xcore.xcell2.x) @m.xcore.xcell2.xsource.msky130_fd_pr__pfet_01v8[vdsat] @m.xcore.xcell2.xsource.msky130_fd_pr__pfet_01v8[id] @m.xcore.xcell2.xcascode.msky130_fd_pr__pfet_01v8_lvt[vdsat] v(xcore.xcell3.s) v(xcore.xcell3.x) @m.xcore.xcell3.xsource.msky130_fd_pr__pfet_01v8[vdsat] @m.xcore.xcell3.xsource.msky130_fd_pr__pfet_01v8[id] @m.xcore.xcell3.xcascode.msky130_fd_pr__pfet_01v8_lvt[vdsat] v(xcore.xcell4.s) v(xcore.xcell4.x) @m.xcore.xcell4.xsource.msky130_fd_pr__pfet_01v8[vdsat] @m.xcore.xcell4.xsource.msky130_fd_pr__pfet_01v8[id] @m.xcore.xcell4.xcascode.msky130_fd_pr__pfet_01v8_lvt[vdsat] v(xcore.xcell5.s) v(xcore.xcell5.x) @m.xcore.xcell5.xsource.msky130_fd_pr__pfet_01v8[vdsat] @m.xcore.xcell5.xsource.msky130_fd_pr__pfet_01v8[id] @m.xcore.xcell5.xcascode.msky130_fd_pr__pfet_01v8_lvt[vdsat] v(xcore.xcell6.s) v(xcore.xcell6.x) @m.xcore.xcell6.xsource.msky130_fd_pr__pfet_01v8[vdsat] @m.xcore.xcell6.xsource.msky130_fd_pr__pfet_01v8[id] @m.xcore.xcell6.xcascode.msky130_fd_pr__pfet_01v8_lvt[vdsat] v(xcore.xcell7.s) v(xcore.xcell7.x) @m.xcore.xcell7.xsource.msky130_fd_pr__pfet_01v8[vdsat] @m.xcore.xcell7.xsource.msky130_fd_pr__pfet_01v8[id] @m.xcore.xcell7.xcascode.msky130_fd_pr__pfet_01v8_lvt[vdsat] v(xcore.xcell8.s) v(xcore.xcell8.x) @m.xcore.xcell8.xsource.msky130_fd_pr__pfet_01v8[vdsat] @m.xcore.xcell8.xsource.msky130_fd_pr__pfet_01v8[id] @m.xcore.xcell8.xcascode.msky130_fd_pr__pfet_01v8_lvt[vdsat] v(xcore.xcell9.s) v(xcore.xcell9.x) @m.xcore.xcell9.xsource.msky130_fd_pr__pfet_01v8[vdsat] @m.xcore.xcell9.xsource.msky130_fd_pr__pfet_01v8[id] @m.xcore.xcell9.xcascode.msky130_fd_pr__pfet_01v8_lvt[vdsat] v(xcore.xcell10.s) v(xcore.xcell10.x) @m.xcore.xcell10.xsource.msky130_fd_pr__pfet_01v8[vdsat] @m.xcore.xcell10.xsource.msky130_fd_pr__pfet_01v8[id] @m.xcore.xcell10.xcascode.msky130_fd_pr__pfet_01v8_lvt[vdsat] v(xcore.xcell11.s) v(xcore.xcell11.x) @m.xcore.xcell11.xsource.msky130_fd_pr__pfet_01v8[vdsat] @m.xcore.xcell11.xsource.msky130_fd_pr__pfet_01v8[id] @m.xcore.xcell11.xcascode.msky130_fd_pr__pfet_01v8_lvt[vdsat] v(xcore.xcell12.s) v(xcore.xcell12.x) @m.xcore.xcell12.xsource.msky130_fd_pr__pfet_01v8[vdsat] @m.xcore.xcell12.xsource.msky130_fd_pr__pfet_01v8[id] @m.xcore.xcell12.xcascode.msky130_fd_pr__pfet_01v8_lvt[vdsat] v(xcore.xcell13.s) v(xcore.xcell13.x) @m.xcore.xcell13.xsource.msky130_fd_pr__pfet_01v8[vdsat] @m.xcore.xcell13.xsource.msky130_fd_pr__pfet_01v8[id] @m.xcore.xcell13.xcascode.msky130_fd_pr__pfet_01v8_lvt[vdsat] v(xcore.xcell14.s) v(xcore.xcell14.x) @m.xcore.xcell14.xsource.msky130_fd_pr__pfet_01v8[vdsat] @m.xcore.xcell14.xsource.msky130_fd_pr__pfet_01v8[id] @m.xcore.xcell14.xcascode.msky130_fd_pr__pfet_01v8_lvt[vdsat] v(xcore.xcell15.s) v(xcore.xcell15.x) @m.xcore.xcell15.xsource.msky130_fd_pr__pfet_01v8[vdsat] @m.xcore.xcell15.xsource.msky130_fd_pr__pfet_01v8[id] @m.xcore.xcell15.xcascode.msky130_fd_pr__pfet_01v8_lvt[vdsat] v(xcore.xcell16.s) v(xcore.xcell16.x) @m.xcore.xcell16.xsource.msky130_fd_pr__pfet_01v8[vdsat] @m.xcore.xcell16.xsource.msky130_fd_pr__pfet_01v8[id] @m.xcore.xcell16.xcascode.msky130_fd_pr__pfet_01v8_lvt[vdsat] v(xcore.xcell17.s) v(xcore.xcell17.x) @m.xcore.xcell17.xsource.msky130_fd_pr__pfet_01v8[vdsat] @m.xcore.xcell17.xsource.msky130_fd_pr__pfet_01v8[id] @m.xcore.xcell17.xcascode.msky130_fd_pr__pfet_01v8_lvt[vdsat] v(xcore.xcell18.s) v(xcore.xcell18.x) @m.xcore.xcell18.xsource.msky130_fd_pr__pfet_01v8[vdsat] @m.xcore.xcell18.xsource.msky130_fd_pr__pfet_01v8[id] @m.xcore.xcell18.xcascode.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-tran 5n 2.59u
+dc vslot 0 255 1
 set wr_singlescale
 set wr_vecnames
-wrdata static.txt v(OUTP) v(OUTN) v(CLK)
+wrdata static.txt v(OUTP) v(OUTN)
 
-* STACK MARGIN AND FULL SCALE
-* The ramp ends on code 255, so the last point is full scale with every cell on OUTP.
-let last = length(time) - 1
-let margin = 10
-let full_scale = 0
-let vdsat = @m.xcore.xcell0.xsource.msky130_fd_pr__pfet_01v8[vdsat]
-let drain = @m.xcore.xcell0.xsource.msky130_fd_pr__pfet_01v8[id]
-let source_margin = v(VDDA)[last] - v(xcore.xcell0.s)[last] - abs(vdsat[last])
-let vdsat = @m.xcore.xcell0.xcascode.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let cascode_margin = v(xcore.xcell0.s)[last] - v(xcore.xcell0.x)[last] - abs(vdsat[last])
-let full_scale = full_scale + 1.0 * abs(drain[last])
-if source_margin < margin
-  let margin = source_margin
-end
-if cascode_margin < margin
-  let margin = cascode_margin
-end
-let vdsat = @m.xcore.xcell1.xsource.msky130_fd_pr__pfet_01v8[vdsat]
-let drain = @m.xcore.xcell1.xsource.msky130_fd_pr__pfet_01v8[id]
-let source_margin = v(VDDA)[last] - v(xcore.xcell1.s)[last] - abs(vdsat[last])
-let vdsat = @m.xcore.xcell1.xcascode.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let cascode_margin = v(xcore.xcell1.s)[last] - v(xcore.xcell1.x)[last] - abs(vdsat[last])
-let full_scale = full_scale + 1.0 * abs(drain[last])
-if source_margin < margin
-  let margin = source_margin
-end
-if cascode_margin < margin
-  let margin = cascode_margin
-end
-let vdsat = @m.xcore.xcell2.xsource.msky130_fd_pr__pfet_01v8[vdsat]
-let drain = @m.xcore.xcell2.xsource.msky130_fd_pr__pfet_01v8[id]
-let source_margin = v(VDDA)[last] - v(xcore.xcell2.s)[last] - abs(vdsat[last])
-let vdsat = @m.xcore.xcell2.xcascode.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let cascode_margin = v(xcore.xcell2.s)[last] - v(xcore.xcell2.x)[last] - abs(vdsat[last])
-let full_scale = full_scale + 1.0 * abs(drain[last])
-if source_margin < margin
-  let margin = source_margin
-end
-if cascode_margin < margin
-  let margin = cascode_margin
-end
-let vdsat = @m.xcore.xcell3.xsource.msky130_fd_pr__pfet_01v8[vdsat]
-let drain = @m.xcore.xcell3.xsource.msky130_fd_pr__pfet_01v8[id]
-let source_margin = v(VDDA)[last] - v(xcore.xcell3.s)[last] - abs(vdsat[last])
-let vdsat = @m.xcore.xcell3.xcascode.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let cascode_margin = v(xcore.xcell3.s)[last] - v(xcore.xcell3.x)[last] - abs(vdsat[last])
-let full_scale = full_scale + 1.0 * abs(drain[last])
-if source_margin < margin
-  let margin = source_margin
-end
-if cascode_margin < margin
-  let margin = cascode_margin
-end
-let vdsat = @m.xcore.xcell4.xsource.msky130_fd_pr__pfet_01v8[vdsat]
-let drain = @m.xcore.xcell4.xsource.msky130_fd_pr__pfet_01v8[id]
-let source_margin = v(VDDA)[last] - v(xcore.xcell4.s)[last] - abs(vdsat[last])
-let vdsat = @m.xcore.xcell4.xcascode.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let cascode_margin = v(xcore.xcell4.s)[last] - v(xcore.xcell4.x)[last] - abs(vdsat[last])
-let full_scale = full_scale + 1.0 * abs(drain[last])
-if source_margin < margin
-  let margin = source_margin
-end
-if cascode_margin < margin
-  let margin = cascode_margin
-end
-let vdsat = @m.xcore.xcell5.xsource.msky130_fd_pr__pfet_01v8[vdsat]
-let drain = @m.xcore.xcell5.xsource.msky130_fd_pr__pfet_01v8[id]
-let source_margin = v(VDDA)[last] - v(xcore.xcell5.s)[last] - abs(vdsat[last])
-let vdsat = @m.xcore.xcell5.xcascode.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let cascode_margin = v(xcore.xcell5.s)[last] - v(xcore.xcell5.x)[last] - abs(vdsat[last])
-let full_scale = full_scale + 1.0 * abs(drain[last])
-if source_margin < margin
-  let margin = source_margin
-end
-if cascode_margin < margin
-  let margin = cascode_margin
-end
-let vdsat = @m.xcore.xcell6.xsource.msky130_fd_pr__pfet_01v8[vdsat]
-let drain = @m.xcore.xcell6.xsource.msky130_fd_pr__pfet_01v8[id]
-let source_margin = v(VDDA)[last] - v(xcore.xcell6.s)[last] - abs(vdsat[last])
-let vdsat = @m.xcore.xcell6.xcascode.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let cascode_margin = v(xcore.xcell6.s)[last] - v(xcore.xcell6.x)[last] - abs(vdsat[last])
-let full_scale = full_scale + 1.0 * abs(drain[last])
-if source_margin < margin
-  let margin = source_margin
-end
-if cascode_margin < margin
-  let margin = cascode_margin
-end
-let vdsat = @m.xcore.xcell7.xsource.msky130_fd_pr__pfet_01v8[vdsat]
-let drain = @m.xcore.xcell7.xsource.msky130_fd_pr__pfet_01v8[id]
-let source_margin = v(VDDA)[last] - v(xcore.xcell7.s)[last] - abs(vdsat[last])
-let vdsat = @m.xcore.xcell7.xcascode.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let cascode_margin = v(xcore.xcell7.s)[last] - v(xcore.xcell7.x)[last] - abs(vdsat[last])
-let full_scale = full_scale + 1.0 * abs(drain[last])
-if source_margin < margin
-  let margin = source_margin
-end
-if cascode_margin < margin
-  let margin = cascode_margin
-end
-let vdsat = @m.xcore.xcell8.xsource.msky130_fd_pr__pfet_01v8[vdsat]
-let drain = @m.xcore.xcell8.xsource.msky130_fd_pr__pfet_01v8[id]
-let source_margin = v(VDDA)[last] - v(xcore.xcell8.s)[last] - abs(vdsat[last])
-let vdsat = @m.xcore.xcell8.xcascode.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let cascode_margin = v(xcore.xcell8.s)[last] - v(xcore.xcell8.x)[last] - abs(vdsat[last])
-let full_scale = full_scale + 1.0 * abs(drain[last])
-if source_margin < margin
-  let margin = source_margin
-end
-if cascode_margin < margin
-  let margin = cascode_margin
-end
-let vdsat = @m.xcore.xcell9.xsource.msky130_fd_pr__pfet_01v8[vdsat]
-let drain = @m.xcore.xcell9.xsource.msky130_fd_pr__pfet_01v8[id]
-let source_margin = v(VDDA)[last] - v(xcore.xcell9.s)[last] - abs(vdsat[last])
-let vdsat = @m.xcore.xcell9.xcascode.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let cascode_margin = v(xcore.xcell9.s)[last] - v(xcore.xcell9.x)[last] - abs(vdsat[last])
-let full_scale = full_scale + 1.0 * abs(drain[last])
-if source_margin < margin
-  let margin = source_margin
-end
-if cascode_margin < margin
-  let margin = cascode_margin
-end
-let vdsat = @m.xcore.xcell10.xsource.msky130_fd_pr__pfet_01v8[vdsat]
-let drain = @m.xcore.xcell10.xsource.msky130_fd_pr__pfet_01v8[id]
-let source_margin = v(VDDA)[last] - v(xcore.xcell10.s)[last] - abs(vdsat[last])
-let vdsat = @m.xcore.xcell10.xcascode.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let cascode_margin = v(xcore.xcell10.s)[last] - v(xcore.xcell10.x)[last] - abs(vdsat[last])
-let full_scale = full_scale + 1.0 * abs(drain[last])
-if source_margin < margin
-  let margin = source_margin
-end
-if cascode_margin < margin
-  let margin = cascode_margin
-end
-let vdsat = @m.xcore.xcell11.xsource.msky130_fd_pr__pfet_01v8[vdsat]
-let drain = @m.xcore.xcell11.xsource.msky130_fd_pr__pfet_01v8[id]
-let source_margin = v(VDDA)[last] - v(xcore.xcell11.s)[last] - abs(vdsat[last])
-let vdsat = @m.xcore.xcell11.xcascode.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let cascode_margin = v(xcore.xcell11.s)[last] - v(xcore.xcell11.x)[last] - abs(vdsat[last])
-let full_scale = full_scale + 1.0 * abs(drain[last])
-if source_margin < margin
-  let margin = source_margin
-end
-if cascode_margin < margin
-  let margin = cascode_margin
-end
-let vdsat = @m.xcore.xcell12.xsource.msky130_fd_pr__pfet_01v8[vdsat]
-let drain = @m.xcore.xcell12.xsource.msky130_fd_pr__pfet_01v8[id]
-let source_margin = v(VDDA)[last] - v(xcore.xcell12.s)[last] - abs(vdsat[last])
-let vdsat = @m.xcore.xcell12.xcascode.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let cascode_margin = v(xcore.xcell12.s)[last] - v(xcore.xcell12.x)[last] - abs(vdsat[last])
-let full_scale = full_scale + 1.0 * abs(drain[last])
-if source_margin < margin
-  let margin = source_margin
-end
-if cascode_margin < margin
-  let margin = cascode_margin
-end
-let vdsat = @m.xcore.xcell13.xsource.msky130_fd_pr__pfet_01v8[vdsat]
-let drain = @m.xcore.xcell13.xsource.msky130_fd_pr__pfet_01v8[id]
-let source_margin = v(VDDA)[last] - v(xcore.xcell13.s)[last] - abs(vdsat[last])
-let vdsat = @m.xcore.xcell13.xcascode.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let cascode_margin = v(xcore.xcell13.s)[last] - v(xcore.xcell13.x)[last] - abs(vdsat[last])
-let full_scale = full_scale + 1.0 * abs(drain[last])
-if source_margin < margin
-  let margin = source_margin
-end
-if cascode_margin < margin
-  let margin = cascode_margin
-end
-let vdsat = @m.xcore.xcell14.xsource.msky130_fd_pr__pfet_01v8[vdsat]
-let drain = @m.xcore.xcell14.xsource.msky130_fd_pr__pfet_01v8[id]
-let source_margin = v(VDDA)[last] - v(xcore.xcell14.s)[last] - abs(vdsat[last])
-let vdsat = @m.xcore.xcell14.xcascode.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let cascode_margin = v(xcore.xcell14.s)[last] - v(xcore.xcell14.x)[last] - abs(vdsat[last])
-let full_scale = full_scale + 1.0 * abs(drain[last])
-if source_margin < margin
-  let margin = source_margin
-end
-if cascode_margin < margin
-  let margin = cascode_margin
-end
-let vdsat = @m.xcore.xcell15.xsource.msky130_fd_pr__pfet_01v8[vdsat]
-let drain = @m.xcore.xcell15.xsource.msky130_fd_pr__pfet_01v8[id]
-let source_margin = v(VDDA)[last] - v(xcore.xcell15.s)[last] - abs(vdsat[last])
-let vdsat = @m.xcore.xcell15.xcascode.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let cascode_margin = v(xcore.xcell15.s)[last] - v(xcore.xcell15.x)[last] - abs(vdsat[last])
-let full_scale = full_scale + 0.0625 * abs(drain[last])
-if source_margin < margin
-  let margin = source_margin
-end
-if cascode_margin < margin
-  let margin = cascode_margin
-end
-let vdsat = @m.xcore.xcell16.xsource.msky130_fd_pr__pfet_01v8[vdsat]
-let drain = @m.xcore.xcell16.xsource.msky130_fd_pr__pfet_01v8[id]
-let source_margin = v(VDDA)[last] - v(xcore.xcell16.s)[last] - abs(vdsat[last])
-let vdsat = @m.xcore.xcell16.xcascode.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let cascode_margin = v(xcore.xcell16.s)[last] - v(xcore.xcell16.x)[last] - abs(vdsat[last])
-let full_scale = full_scale + 0.125 * abs(drain[last])
-if source_margin < margin
-  let margin = source_margin
-end
-if cascode_margin < margin
-  let margin = cascode_margin
-end
-let vdsat = @m.xcore.xcell17.xsource.msky130_fd_pr__pfet_01v8[vdsat]
-let drain = @m.xcore.xcell17.xsource.msky130_fd_pr__pfet_01v8[id]
-let source_margin = v(VDDA)[last] - v(xcore.xcell17.s)[last] - abs(vdsat[last])
-let vdsat = @m.xcore.xcell17.xcascode.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let cascode_margin = v(xcore.xcell17.s)[last] - v(xcore.xcell17.x)[last] - abs(vdsat[last])
-let full_scale = full_scale + 0.25 * abs(drain[last])
-if source_margin < margin
-  let margin = source_margin
-end
-if cascode_margin < margin
-  let margin = cascode_margin
-end
-let vdsat = @m.xcore.xcell18.xsource.msky130_fd_pr__pfet_01v8[vdsat]
-let drain = @m.xcore.xcell18.xsource.msky130_fd_pr__pfet_01v8[id]
-let source_margin = v(VDDA)[last] - v(xcore.xcell18.s)[last] - abs(vdsat[last])
-let vdsat = @m.xcore.xcell18.xcascode.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let cascode_margin = v(xcore.xcell18.s)[last] - v(xcore.xcell18.x)[last] - abs(vdsat[last])
-let full_scale = full_scale + 0.5 * abs(drain[last])
-if source_margin < margin
-  let margin = source_margin
-end
-if cascode_margin < margin
-  let margin = cascode_margin
-end
-let margin_mv = margin * 1000
-let full_scale_ma = full_scale * 1000
-echo "stack_margin_mv = $&margin_mv"
-echo "full_scale_ma = $&full_scale_ma"
+* HEADROOM
+* The core's devices are renumbered once it is extracted, so the saturation voltages come
+* from the bias replica, which has the cell's devices at the cell's current.
+let cells_ma = i(vcells) * 1000
+let source_vdsat = @m.xbias.xrsource.msky130_fd_pr__pfet_01v8[vdsat]
+let cascode_vdsat = @m.xbias.xrcascode.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+wrdata headroom.txt v(VDDA_CORE) cells_ma source_vdsat cascode_vdsat v(xcore.xcell0.s) v(xcore.xcell1.s) v(xcore.xcell2.s) v(xcore.xcell3.s) v(xcore.xcell4.s) v(xcore.xcell5.s) v(xcore.xcell6.s) v(xcore.xcell7.s) v(xcore.xcell8.s) v(xcore.xcell9.s) v(xcore.xcell10.s) v(xcore.xcell11.s) v(xcore.xcell12.s) v(xcore.xcell13.s) v(xcore.xcell14.s) v(xcore.xcell15.s) v(xcore.xcell16.s) v(xcore.xcell17.s) v(xcore.xcell18.s) v(xcore.xcell0.x) v(xcore.xcell1.x) v(xcore.xcell2.x) v(xcore.xcell3.x) v(xcore.xcell4.x) v(xcore.xcell5.x) v(xcore.xcell6.x) v(xcore.xcell7.x) v(xcore.xcell8.x) v(xcore.xcell9.x) v(xcore.xcell10.x) v(xcore.xcell11.x) v(xcore.xcell12.x) v(xcore.xcell13.x) v(xcore.xcell14.x) v(xcore.xcell15.x) v(xcore.xcell16.x) v(xcore.xcell17.x) v(xcore.xcell18.x)
 .endc
 .end

@@ -33,8 +33,7 @@ SINE_WARM_UP = 8
 # drivers take it directly and switch at edge j.
 
 BENCHES = {
-    "static":   {"period": 10e-9, "first_edge": 10e-9, "latency": 0},
-    "testmode": {"period": 10e-9, "first_edge": 10e-9, "latency": 0},
+    "static_transient": {"period": 10e-9, "first_edge": 10e-9, "latency": 0},
     "function": {"period": 10e-9, "first_edge": 10e-9, "latency": 1, "reset_slots": 2},
     "settle":   {"period": 10e-9, "first_edge": 10e-9, "latency": 1, "reset_slots": 2},
     "dynamic":  {"period": 10e-9, "first_edge": 10e-9, "latency": 1, "reset_slots": 2},
@@ -57,7 +56,7 @@ def update_edge(bench, slot):
 
 # TEST-MODE SCHEDULE
 # Slots 0 to 19 read the P side (index 19 is the zero reading), slots 20 to 39 the N side,
-# then the 256-code ramp follows in the same run.
+# then the 256-code ramp follows in the same sweep.
 
 READ_INDICES = list(range(19)) + [19]
 
@@ -101,6 +100,28 @@ def pwl_source(name, node, bench, levels, initial=None, advance=None):
 def logic_level(bit):
     return "{vddd}" if bit else "0"
 
+# DC SWEEPS
+# The static and test-mode benches sweep SLOT in steps of 1 V. Each gate source follows the
+# slot through a table that is exact at whole slots.
+
+def table_source(name, node, levels, ohms):
+    """Level of node at each slot, 0 or 1 times VDDD, through the driving stage's resistance."""
+    last = len(levels) - 1
+    points = [f"{slot},{level}" for slot, level in enumerate(levels)
+              if slot in (0, last) or level != levels[slot - 1] or level != levels[slot + 1]]
+    return [f"b{name} {node}_level VSS v = {{vddd}} * pwl(v(SLOT), {', '.join(points)})",
+            f"r{name} {node}_level {node} {ohms}"]
+
+
+def gate_tables(rows):
+    """SWP and SWN of every cell; a row holds 1 where the cell is steered to OUTP."""
+    lines = []
+    for cell in range(19):
+        steer = [row[cell] for row in rows]
+        lines += table_source(f"swp{cell}", f"SWP{cell}", [1 - bit for bit in steer], "{rdrive}")
+        lines += table_source(f"swn{cell}", f"SWN{cell}", steer, "{rdrive}")
+    return lines
+
 
 def driver_inputs(bench, codes, prefix="D"):
     lines = []
@@ -130,7 +151,11 @@ def reset_source(bench):
 # BENCH FILES
 
 def static_lines():
-    return driver_inputs("static", ramp_codes())
+    return gate_tables([cell_bits(code) for code in ramp_codes()])
+
+
+def static_transient_lines():
+    return driver_inputs("static_transient", ramp_codes())
 
 
 def testmode_lines():
@@ -141,16 +166,13 @@ def testmode_lines():
         else:
             selected = [int(cell == index) for cell in range(19)]
             rows.append(selected if side == "p" else [1 - bit for bit in selected])
-        tmux_p.append(logic_level(side == "p"))
-        tmux_n.append(logic_level(side == "n"))
-        pull.append(logic_level(side is None))
-    lines = []
-    for cell in range(19):
-        lines += pwl_source(f"d{cell}", f"D{cell}", "testmode", [logic_level(row[cell]) for row in rows])
-    # the mux enables move at the clock edge, with the cells and not with their data
-    lines += pwl_source("tmuxp", "TMUX_P", "testmode", tmux_p, advance=0)
-    lines += pwl_source("tmuxn", "TMUX_N", "testmode", tmux_n, advance=0)
-    lines += pwl_source("tpull", "TPAD_PULL", "testmode", pull, advance=0)
+        tmux_p.append(int(side == "p"))
+        tmux_n.append(int(side == "n"))
+        pull.append(int(side is None))
+    lines = gate_tables(rows)
+    lines += table_source("tmuxp", "TMUX_P", tmux_p, "{rgate}")
+    lines += table_source("tmuxn", "TMUX_N", tmux_n, "{rgate}")
+    lines += table_source("tpull", "TPAD_PULL", pull, "{rgate}")
     return lines
 
 
@@ -177,7 +199,8 @@ def dynamic_lines():
     return din_inputs("dynamic", sine_codes(warm_up=SINE_WARM_UP), None, BENCHES["dynamic"]["reset_slots"]) + reset_source("dynamic")
 
 
-WRITERS = {"static": static_lines, "testmode": testmode_lines, "function": function_lines,
+WRITERS = {"static": static_lines, "static_transient": static_transient_lines,
+           "testmode": testmode_lines, "function": function_lines,
            "settle": settle_lines, "dynamic": dynamic_lines}
 
 

@@ -10,14 +10,13 @@ import numpy as np
 import stimulus
 from analysis.linearity import inl_dnl
 from analysis.screening import predict_levels
-from analysis.traces import read_wrdata, value_at
+from analysis.traces import at_slots, read_wrdata
 from static_post import ramp_levels
 
 
 def readings(trace, side):
     slots = [slot for slot, (which, _, _) in enumerate(stimulus.testmode_slots()) if which == side]
-    return np.array([value_at(trace["time"], trace["i(vtester)"], stimulus.sample_time("testmode", slot))
-                     for slot in slots])
+    return at_slots(trace["v-sweep"], trace["i(vtester)"], slots)
 
 
 def main():
@@ -32,7 +31,7 @@ def main():
             stream.write(f"{'zero' if index == 19 else index} {current:.9e}\n")
 
     first_ramp = len(stimulus.testmode_slots()) - 256
-    measured, _ = inl_dnl(ramp_levels(trace, "testmode", first_ramp))
+    measured, _ = inl_dnl(ramp_levels(trace, first_ramp))
     one_side, _ = inl_dnl(predict_levels(p_side[:19], p_side[19]))
     two_side, _ = inl_dnl(predict_levels(p_side[:19], p_side[19], n_side[:19], n_side[19]))
 

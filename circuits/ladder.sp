@@ -24,11 +24,4 @@ xr01 N0 N1 VSS sky130_fd_pr__res_high_po w=2.85 l=16
 xr12 N1 N2 VSS sky130_fd_pr__res_high_po w=2.85 l=16
 xr23 N2 N3 VSS sky130_fd_pr__res_high_po w=2.85 l=16
 xr3o N3 O VSS sky130_fd_pr__res_high_po w=2.85 l=16
-
-* WIRE LOADS
-* inner nodes carry about 40 um of metal 2 from their LSB cell
-cn0 N0 VSS 6f
-cn1 N1 VSS 6f
-cn2 N2 VSS 6f
-cn3 N3 VSS 6f
 .ends ladder

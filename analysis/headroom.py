@@ -1,0 +1,30 @@
+import numpy as np
+
+from analysis import MeasurementError
+
+
+def stack_margin(vdda, sources, commons, source_vdsat, cascode_vdsat):
+    """Least VSD less VDS(sat) over every cell's source and cascode, in volts.
+
+    sources and commons hold each cell's S and X node voltages. The saturation voltages are
+    magnitudes, one for all sources and one for all cascodes."""
+    values = {}
+    for name, value in [("vdda", vdda), ("source_vdsat", source_vdsat), ("cascode_vdsat", cascode_vdsat)]:
+        try:
+            values[name] = float(value)
+        except (TypeError, ValueError):
+            raise MeasurementError(f"{name} must be a number, got {value!r}") from None
+        if not np.isfinite(values[name]):
+            raise MeasurementError(f"{name} is not finite")
+    try:
+        sources, commons = np.asarray(sources, dtype=float), np.asarray(commons, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasurementError("node voltages are not numeric") from None
+    if sources.ndim != 1 or sources.size == 0 or sources.shape != commons.shape:
+        raise MeasurementError(f"need one S and one X voltage a cell, got {sources.shape} and {commons.shape}")
+    if not (np.all(np.isfinite(sources)) and np.all(np.isfinite(commons))):
+        raise MeasurementError("node voltages are not finite")
+
+    source_margin = values["vdda"] - sources - abs(values["source_vdsat"])
+    cascode_margin = sources - commons - abs(values["cascode_vdsat"])
+    return float(min(source_margin.min(), cascode_margin.min()))

@@ -1,0 +1,64 @@
+import math
+
+import pytest
+
+from analysis import MeasurementError
+from analysis.headroom import stack_margin
+from analysis.traces import at_slots
+
+
+# STACK MARGIN
+def test_margin_by_hand():
+    # source: 1.8 - 1.5 - 0.2 = 0.1; cascode: 1.5 - 1.2 - 0.15 = 0.15
+    assert stack_margin(1.8, [1.5], [1.2], 0.2, 0.15) == pytest.approx(0.1)
+
+
+def test_cascode_can_be_the_worst():
+    # source: 1.8 - 1.6 - 0.1 = 0.1; cascode: 1.6 - 1.35 - 0.2 = 0.05
+    assert stack_margin(1.8, [1.6], [1.35], 0.1, 0.2) == pytest.approx(0.05)
+
+
+def test_vdsat_sign_does_not_matter():
+    # PMOS saturation voltages print negative
+    assert stack_margin(1.8, [1.5], [1.2], -0.2, -0.15) == pytest.approx(0.1)
+
+
+@pytest.mark.parametrize("order", [[0, 1], [1, 0]])
+def test_worst_cell_in_either_order(order):
+    sources, commons = [1.5, 1.45], [1.2, 1.2]
+    sources = [sources[i] for i in order]
+    commons = [commons[i] for i in order]
+    # second cell: source 1.8 - 1.45 - 0.2 = 0.15, cascode 1.45 - 1.2 - 0.15 = 0.10
+    assert stack_margin(1.8, sources, commons, 0.2, 0.15) == pytest.approx(0.10)
+
+
+def test_a_cell_out_of_saturation_is_negative():
+    assert stack_margin(1.8, [1.5, 1.5], [1.2, 1.45], 0.2, 0.15) == pytest.approx(-0.10)
+
+
+@pytest.mark.parametrize("arguments", [
+    (1.8, [], [], 0.2, 0.15),
+    (1.8, [1.5, 1.5], [1.2], 0.2, 0.15),
+    (1.8, [1.5], [math.nan], 0.2, 0.15),
+    (None, [1.5], [1.2], 0.2, 0.15),
+    (1.8, ["a"], [1.2], 0.2, 0.15),
+    (1.8, [1.5], [1.2], math.inf, 0.15),
+])
+def test_bad_inputs_fail(arguments):
+    with pytest.raises(MeasurementError):
+        stack_margin(*arguments)
+
+
+# DC SWEEP SLOTS
+def test_slots_picked_by_value_not_position():
+    assert list(at_slots([0, 1, 2, 3], [10, 11, 12, 13], [3, 0])) == [13, 10]
+
+
+def test_missing_slot_fails():
+    with pytest.raises(MeasurementError):
+        at_slots([0, 1, 3, 4], [0, 1, 3, 4], [2])
+
+
+def test_half_slot_fails():
+    with pytest.raises(MeasurementError):
+        at_slots([0, 0.5, 1, 2], [0, 1, 2, 3], [0, 1])
