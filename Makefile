@@ -1,9 +1,9 @@
 PYTHON ?= python3
-STIMULUS = $(addprefix build/stimulus/,static.sp testmode.sp function.sp settle.sp dynamic.sp)
+STIMULUS = $(addprefix build/stimulus/,static.sp static_transient.sp testmode.sp function.sp settle.sp dynamic.sp)
 
-.PHONY: all logic stimulus test signoff function clean
+.PHONY: all logic stimulus layout layout-plot test signoff function clean records static-agreement crossed yield
 
-all: logic stimulus
+all: logic stimulus layout
 
 # LOGIC
 logic: build/logic/bodsegdac_logic.sp
@@ -21,6 +21,20 @@ stimulus: $(STIMULUS)
 $(STIMULUS) &: benches/stimulus.py
 	$(PYTHON) benches/stimulus.py build/stimulus
 
+# LAYOUT
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.tcl
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/layout/magic.log 2>&1
+	@test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
+
+layout-plot: build/layout/core.gds
+	$(PYTHON) doc/plot_layout.py
+
 # CHECKS
 test:
 	$(PYTHON) -m pytest -q tests
@@ -30,8 +44,37 @@ signoff: all
 
 # MAIN JOB
 function: all
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	signoff sim signoff/bodsegdac.toml function --corner typical --samples 0
 	$(PYTHON) doc/plot_function.py
+
+# RECORDS
+# Runs too long for CI. Each leaves its run folder and a table in build/records/.
+records:
+	mkdir -p build/records
+
+static-agreement: all records
+	signoff sim signoff/bodsegdac.toml static static_transient --corner typical,slow --samples 0 -j 4 --out build/records/static_agreement
+	$(PYTHON) benches/compare_static.py build/records/static_agreement/spec typical slow | tee build/records/static_agreement.md
+
+# The driver deck uses VDDD alone, and signoff sim refuses such a deck when the corners set two supplies,
+# so the driver runs once for each supply. The table is written even when a run fails, and the status is returned after it.
+CROSSED_LOW_SUPPLY = sf_cold,sf_hot,fs_cold,fs_hot,slow_low_rc_cold,slow_low_rc_hot,fast_low_supply
+CROSSED_HIGH_SUPPLY = fast_high_rc,slow_high_supply
+
+crossed: all records
+	status=0; \
+	signoff sim benches/crossed.toml source static testmode settle function --corner $(CROSSED_LOW_SUPPLY),$(CROSSED_HIGH_SUPPLY) --samples 0 -j 3 --out build/records/crossed || status=1; \
+	signoff sim benches/crossed.toml driver --corner $(CROSSED_LOW_SUPPLY) --samples 0 -j 3 --out build/records/crossed/driver_1v62 || status=1; \
+	signoff sim benches/crossed.toml driver --corner $(CROSSED_HIGH_SUPPLY) --samples 0 -j 3 --out build/records/crossed/driver_1v98 || status=1; \
+	$(PYTHON) benches/crossed_table.py build/records/crossed/spec/values.csv build/records/crossed/driver_*/spec/values.csv > build/records/crossed.md || exit 1; \
+	cat build/records/crossed.md; \
+	exit $$status
+
+yield: all records
+	signoff sim signoff/bodsegdac.toml static --corner typical --samples 300 -j 3 --out build/records/yield
+	$(PYTHON) benches/yield_summary.py build/records/yield/spec/values.csv > build/records/yield.md
+	cat build/records/yield.md
 
 clean:
 	rm -rf build

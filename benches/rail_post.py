@@ -12,11 +12,11 @@ from static_post import ramp_levels
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    with_strap, _ = inl_dnl(ramp_levels(read_wrdata(folder / "rail.txt")))
+    with_rails, _ = inl_dnl(ramp_levels(read_wrdata(folder / "rail.txt")))
     without, _ = inl_dnl(ramp_levels(read_wrdata(folder / "plain.txt")))
-    print(f"inl_lsb = {worst(with_strap):.4f}")
-    print(f"inl_no_strap_lsb = {worst(without):.4f}")
-    print(f"inl_cost_lsb = {worst(with_strap - without):.4f}")
+    print(f"inl_lsb = {worst(with_rails):.4f}")
+    print(f"inl_without_rails_lsb = {worst(without):.4f}")
+    print(f"inl_cost_lsb = {worst(with_rails - without):.4f}")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,55 @@
+bodsegdac headroom at full scale
+.include ../circuits/core.sp
+.include ../circuits/bias.sp
+.include ../circuits/loads.sp
+.include ../build/stimulus/static.sp
+
+* Switch gates sit at their drivers' static levels, as in the static bench.
+.param rdrive = 11.2k   ; driver output held high at typical (2.3k held low); no DC flows into a gate
+.param rgate = 50       ; a logic gate's output
+
+* SUPPLIES
+vss VSS 0 0
+vdda VDDA_source VSS {vdd}
+rdda VDDA_source VDDA 0.5
+vcells VDDA VDDA_CORE 0
+
+* BIAS REFERENCE
+* 62.75 uA into the pin, with 1 Mohm of output resistance
+vref IBIAS_source VSS {vdd}
+ibias IBIAS_source IBIAS 62.75u
+rbias IBIAS_source IBIAS 1meg
+
+* TESTER
+* the pad is held at 0 V through the tester's 100 ohm
+rtester TPAD TESTER 100
+vtester TESTER VSS 0
+
+* SLOT
+vslot SLOT VSS 0
+
+* CORE, BIAS AND LOADS
+xcore OUTP OUTN SWP0 SWP1 SWP2 SWP3 SWP4 SWP5 SWP6 SWP7 SWP8 SWP9 SWP10 SWP11 SWP12 SWP13 SWP14 SWP15 SWP16 SWP17 SWP18 SWN0 SWN1 SWN2 SWN3 SWN4 SWN5 SWN6 SWN7 SWN8 SWN9 SWN10 SWN11 SWN12 SWN13 SWN14 SWN15 SWN16 SWN17 SWN18 VBP VBC VDDA_CORE VSS core
+xbias IBIAS VBP VBC VDDA VSS bias
+
+* MUX OFF, PAD PULLED DOWN
+* the logic's outputs at their static levels
+vlogic VDDD VSS {vddd}
+rmuxoff TMUX_OFF VSS {rgate}
+rpullon TPAD_ON VDDD {rgate}
+xloads OUTP OUTN TPAD TMUX_OFF TMUX_OFF TPAD_ON VSS loads
+
+.control
+* Codes 254 and 255, so that the sweep has two points.
+dc vslot 254 255 1
+set wr_singlescale
+set wr_vecnames
+
+* The core's devices are renumbered once it is extracted, so the saturation voltages come
+* from the bias replica, which has the cell's devices at the cell's current.
+let cells_ma = i(vcells) * 1000
+let source_vdsat = @m.xbias.xrsource.msky130_fd_pr__pfet_01v8[vdsat]
+let cascode_vdsat = @m.xbias.xrcascode.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+wrdata headroom.txt v(VDDA_CORE) cells_ma source_vdsat cascode_vdsat v(xcore.xcell0.s) v(xcore.xcell1.s) v(xcore.xcell2.s) v(xcore.xcell3.s) v(xcore.xcell4.s) v(xcore.xcell5.s) v(xcore.xcell6.s) v(xcore.xcell7.s) v(xcore.xcell8.s) v(xcore.xcell9.s) v(xcore.xcell10.s) v(xcore.xcell11.s) v(xcore.xcell12.s) v(xcore.xcell13.s) v(xcore.xcell14.s) v(xcore.xcell15.s) v(xcore.xcell16.s) v(xcore.xcell17.s) v(xcore.xcell18.s) v(xcore.xcell0.x) v(xcore.xcell1.x) v(xcore.xcell2.x) v(xcore.xcell3.x) v(xcore.xcell4.x) v(xcore.xcell5.x) v(xcore.xcell6.x) v(xcore.xcell7.x) v(xcore.xcell8.x) v(xcore.xcell9.x) v(xcore.xcell10.x) v(xcore.xcell11.x) v(xcore.xcell12.x) v(xcore.xcell13.x) v(xcore.xcell14.x) v(xcore.xcell15.x) v(xcore.xcell16.x) v(xcore.xcell17.x) v(xcore.xcell18.x)
+.endc
+.end

@@ -1,0 +1,34 @@
+#!/usr/bin/env python3
+import os
+import sys
+from pathlib import Path
+
+sys.path[:0] = [str(Path(__file__).resolve().parents[1])]
+
+from analysis.headroom import stack_margin
+from analysis.traces import at_slots, read_wrdata
+
+CELLS = 19
+FULL_SCALE_CELLS = 15 + 15 / 16   # unary cells plus the ladder's share of the four LSB cells
+
+
+def main():
+    trace = read_wrdata(Path(os.environ["SIGNOFF_DIR"]) / "headroom.txt")
+
+    def at(name):
+        return float(at_slots(trace["v-sweep"], trace[name], [255])[0])
+
+    # An extracted core names its inner nets xcell0_s where the schematic has xcell0.s.
+    def inner(cell, net):
+        names = [f"v(xcore.xcell{cell}.{net})", f"v(xcore.xcell{cell}_{net})"]
+        return at(next((name for name in names if name in trace), names[0]))
+
+    sources = [inner(cell, "s") for cell in range(CELLS)]
+    commons = [inner(cell, "x") for cell in range(CELLS)]
+    margin = stack_margin(at("v(vdda_core)"), sources, commons, at("source_vdsat"), at("cascode_vdsat"))
+    print(f"stack_margin_mv = {1000 * margin:.1f}")
+    print(f"full_scale_ma = {at('cells_ma') / CELLS * FULL_SCALE_CELLS:.4f}")
+
+
+if __name__ == "__main__":
+    main()
