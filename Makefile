@@ -64,9 +64,9 @@ CROSSED_HIGH_SUPPLY = fast_high_rc,slow_high_supply
 
 crossed: all records
 	status=0; \
-	signoff sim benches/crossed.toml source static testmode settle function --corner $(CROSSED_LOW_SUPPLY),$(CROSSED_HIGH_SUPPLY) --samples 0 -j 3 --out build/records/crossed || status=1; \
-	signoff sim benches/crossed.toml driver --corner $(CROSSED_LOW_SUPPLY) --samples 0 -j 3 --out build/records/crossed/driver_1v62 || status=1; \
-	signoff sim benches/crossed.toml driver --corner $(CROSSED_HIGH_SUPPLY) --samples 0 -j 3 --out build/records/crossed/driver_1v98 || status=1; \
+	signoff sim benches/crossed.toml source static headroom testmode settle function --corner $(CROSSED_LOW_SUPPLY),$(CROSSED_HIGH_SUPPLY) --samples 0 -j 6 --out build/records/crossed || status=1; \
+	signoff sim benches/crossed.toml driver --corner $(CROSSED_LOW_SUPPLY) --samples 0 -j 6 --out build/records/crossed/driver_1v62 || status=1; \
+	signoff sim benches/crossed.toml driver --corner $(CROSSED_HIGH_SUPPLY) --samples 0 -j 6 --out build/records/crossed/driver_1v98 || status=1; \
 	$(PYTHON) benches/crossed_table.py build/records/crossed/spec/values.csv build/records/crossed/driver_*/spec/values.csv > build/records/crossed.md || exit 1; \
 	cat build/records/crossed.md; \
 	exit $$status

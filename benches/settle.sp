@@ -34,10 +34,12 @@ rclk CLK_source CLK 50
 xdut VDDA VDDD VSS IBIAS CLK RST_N DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 TEST OUTP OUTN TPAD bodsegdac
 
 .control
-save v(OUTP) v(OUTN) v(CLK) v(xdut.SWP0) v(xdut.SWN0) v(xdut.xcore.xcell0.x)
+* X of cell 0 under the extracted core's name, because signoff renames a probe of an
+* extracted net one level down (xcore.xcell0.x) but not two.
+save v(OUTP) v(OUTN) v(CLK) v(xdut.SWP0) v(xdut.SWN0) v(xdut.xcore.xcell0_x)
 tran 5n 130.7n
 set wr_singlescale
 set wr_vecnames
-wrdata settle.txt v(OUTP) v(OUTN) v(CLK) v(xdut.SWP0) v(xdut.SWN0) v(xdut.xcore.xcell0.x)
+wrdata settle.txt v(OUTP) v(OUTN) v(CLK) v(xdut.SWP0) v(xdut.SWN0) v(xdut.xcore.xcell0_x)
 .endc
 .end

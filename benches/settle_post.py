@@ -37,7 +37,7 @@ def main():
         end = stimulus.sample_time(BENCH, offset + first)
         settle.append(settle_ns(time, difference, edge, end, level(first - 1), level(first + 2), lsb))
         crossing.append(crossing_voltage(time, trace["v(xdut.swp0)"], trace["v(xdut.swn0)"], edge, edge + 3e-9))
-        common = trace["v(xdut.xcore.xcell0.x)"]
+        common = trace["v(xdut.xcore.xcell0_x)"]
         rise.append(rise_above(time, common, edge - 0.5e-9, edge, edge + 3e-9))
         # both switches conduct during the overlap, so X falls rather than rises
         dip.append(rise_above(time, -common, edge - 0.5e-9, edge, edge + 3e-9))

@@ -1,5 +1,5 @@
 bodsegdac unit cell operating point
-.include ../circuits/core.sp
+.include ../circuits/unit_cell.sp
 
 * SUPPLIES
 vss VSS 0 0

@@ -3,7 +3,7 @@ Design review
 
 The architecture was reviewed before design work by reviewers outside the design, who worked
 concrete cases by hand from the kit's model files. A second reading of the architecture and the
-specification, without simulation, added cases 6 to 8. Every case below held for the architecture
+specification, without simulation, added cases S1 to S3. Every case below held for the architecture
 as first written. The table gives the fix and the run or test that covers it now.
 
 .. list-table::
@@ -53,7 +53,7 @@ as first written. The table gives the fix and the run or test that covers it now
      - Ladder and load units 2.85 um wide and 16 um long, both ladders drawn as one interleaved
        block.
      - rows test_prediction and dnl_mismatch
-   * - 6
+   * - S1
      - The production test reads only OUTP. A cell with an open N-side switch, or a defect in the
        N ladder, gives correct readings while the 256-code INL is about 4 LSB.
      - serious
@@ -61,16 +61,16 @@ as first written. The table gives the fix and the run or test that covers it now
        is read into OUTP and into OUTN, and the prediction uses both sets of weights.
      - testmode bench prints inl_error_two_sided_lsb; screening test with an N reading of zero;
        logic test of the side select
-   * - 7
+   * - S2
      - Lost headroom at the slow corner passes the INL rows, because those runs have identical
        cells and the endpoint fit hides a common shift. The static bench never ran at slow and
        85 C, and the stack margin was only printed.
      - serious
      - Project rows stack_margin (50 mV at slow, -40 and 85 C) and inl_slow_hot. The n-well
        fault is to be aimed at the stack margin when the planted faults are built.
-     - rows stack_margin and inl_slow_hot. Mismatch samples at the slow corner are not run yet
-       and stand in the open items.
-   * - 8
+     - rows stack_margin, inl_slow_hot, inl_mismatch_slow and dnl_mismatch_slow (30 samples at
+       slow, -40 and 85 C). The n-well fault is built and not caught (finding 13).
+   * - S3
      - DIN and TEST have a setup time and no hold time. A single input delay of 8 ns also tells
        the hold check that data changes 8 ns after the edge, so flow_hold passes an unsafe
        interface.
@@ -78,3 +78,71 @@ as first written. The table gives the fix and the run or test that covers it now
      - DIN and TEST hold 0 ns at the CLK pin, in the timing table of the datasheet. The flow
        must set its minimum input delay to match.
      - row flow_hold, once the flow is built; it stands in the open items
+
+Review of the first cut
+-----------------------
+
+The first cut at transistor level was read block by block and its CI run repeated. Its findings
+continue the numbering of the architecture's review (6 to 10), and the cases found while the core
+was drawn and the corners were crossed follow them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 9 30 21
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 6
+     - static and testmode ran 256 codes as transients through the latched drivers, 3 to 5
+       minutes a run, and a clean CI run took 39 minutes against 30. The transient also left a
+       start-up residue in its first codes.
+     - serious
+     - Both benches are DC sweeps of the analog path, each switch gate at the driver's static
+       level through its output resistance (11.2 kohm high, 2.3 kohm low at typical, driver
+       bench). The transient is kept as the design bench static_transient.
+     - bench times in the README; ``make static-agreement`` on the extracted core
+       (doc/failures/static-dc-sweep.md): largest INL difference at one code 0.014 LSB at
+       typical and 0.042 LSB at slow
+   * - 7
+     - Neither the wire loads nor a capacitance-only extraction hold the VDDA rail's
+       resistance, and 1 mV of drop along a sequentially switched row costs about 0.3 LSB.
+     - serious
+     - met5 VDDA strap, 20 um wide and fed at both ends (0.41 ohm, 61 uV worst drop by hand),
+       and a unary order whose running offset stays within 5 pitches (doc/core_layout.md).
+     - design bench rail: 65 uV of drop and 0.053 LSB of INL at typical with the output rails
+       (finding 12); rows inl and inl_mismatch on the extracted core
+   * - 8
+     - The test-mux enables change one clock ahead of the cells, so a P-to-N read puts all of
+       OUTN on TPAD for a period.
+     - moderate
+     - Not built yet. The enables are to be registered once more together with the logic bench.
+     - not covered yet; the logic bench and the function bench's TPAD trace are to show it
+   * - 9
+     - ``make function`` ends in a plot that imports matplotlib, which nothing installs.
+     - moderate
+     - The target installs matplotlib with pip before it plots.
+     - ``make function`` in a fresh clone with an empty HOME
+   * - 10
+     - power_mw leaves out the bias current that the IP takes from IBIAS.
+     - minor
+     - The dynamic bench counts the power of the reference's supply, which is VDDA on the chip,
+       and prints it as bias_power_mw too.
+     - row power
+   * - 12
+     - The output rails are met3, 0.6 um wide and about 20 ohm long, which a capacitance-only
+       extraction does not see. A cell's share of current that reaches the load then depends
+       slightly on its slot, because the ladders return part of it at slot 13.
+     - minor
+     - None. The cost is 0.05 to 0.06 LSB, inside the 0.25 LSB held for gradients and
+       extraction, and a wider rail would add about 15 fF to each output.
+     - design bench rail at three corners (doc/core_layout.md)
+   * - 13
+     - The switch well on VDDA, the slip that the separate X well guards against, takes only
+       30 to 40 mV off the stack margin, not the 0.15 V that case 1 assumed, so the planted
+       fault fault_well_tie passes the 50 mV floor (154 mV at slow and -40 C).
+     - minor
+     - None to the design, which keeps the separate well. The floor is not moved.
+     - pending row of fault_well_tie (doc/failures/well-tie-not-caught.md)
