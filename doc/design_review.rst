@@ -124,13 +124,24 @@ was drawn and the corners were crossed follow them.
      - ``make function`` ends in a plot that imports matplotlib, which nothing installs.
      - moderate
      - The target installs matplotlib with pip before it plots.
-     - ``make function`` in a fresh clone with an empty HOME
+     - ``make function`` in a fresh clone with an empty HOME and no matplotlib installed
+       beforehand, run on 2026-12-20: it installed matplotlib and drew doc/function.png
    * - 10
      - power_mw leaves out the bias current that the IP takes from IBIAS.
      - minor
      - The dynamic bench counts the power of the reference's supply, which is VDDA on the chip,
        and prints it as bias_power_mw too.
      - row power
+   * - 11
+     - The locked corners tie each process corner to one supply, temperature and resistor
+       corner, so a crossing (sf, fs, slow with low resistors, fast with high ones, fast and hot
+       at 1.62 V, slow and hot at 1.98 V) could hide a failure.
+     - moderate
+     - Each block's shortest bench was run once at nine crossed corners. Nothing failed. The
+       closest were settling at 7.64 ns (ff, 1.98 V, high resistors and capacitors, 85 C) and
+       the stack margin at 76.2 mV (ss, 1.62 V, low resistors, 85 C). The source bench's deck
+       was mended on the way.
+     - ``make crossed`` on the extracted core (doc/crossed_corners.md); not in CI
    * - 12
      - The output rails are met3, 0.6 um wide and about 20 ohm long, which a capacitance-only
        extraction does not see. A cell's share of current that reaches the load then depends

@@ -25,7 +25,7 @@ def main():
     samples = [stimulus.sample_time("function", offset + slot) * 1e9 for slot in range(len(stimulus.function_slots()))]
     output.vlines(samples, -0.45, 0.45, colors="0.85", linewidth=0.5)
     output.set_ylabel("V(OUTP) - V(OUTN) (V)")
-    output.set_title("Whole circuit at 100 MS/s, typical corner (schematic)")
+    output.set_title("Whole circuit at 100 MS/s, typical corner (extracted core)")
     pad.plot(time_ns, trace["i(vtester)"] * 1e6, linewidth=0.8, color="tab:red")
     pad.set_ylabel("TPAD (uA)")
     pad.set_xlabel("time (ns)")

@@ -18,13 +18,13 @@ The corners are defined in benches/crossed.toml, which includes signoff/bodsegda
 | fast_low_supply | ff | 1.62 | 85 | low |
 | slow_high_supply | ss | 1.98 | 85 | high |
 
-The static and settling benches also run at -40 C and 85 C at every corner, because the stack_margin and settling rows carry those temperatures. This adds three conditions at -40 C (fast_low_supply, fast_high_rc and slow_high_supply), which are listed below. It also repeats sf, fs and ss with low resistors at their other temperature, and the repeats gave the same figures as the named corners, so each condition appears once.
+The headroom and settling benches also run at -40 C and 85 C at every corner, because the stack_margin and settling rows carry those temperatures. This adds three conditions at -40 C (fast_low_supply, fast_high_rc and slow_high_supply), which are listed below. It also repeats sf, fs and ss with low resistors at their other temperature, and the repeats gave the same figures as the named corners, so each condition appears once.
 
 ## Run
 
-Every figure below comes from one run of `make crossed`, started at 01:28 UTC on 2026-12-20, which took 15 min 32 s on 3 cores. It simulates the schematic with estimated junction areas. The core was not drawn yet when it ran, so nothing is extracted. The circuits and benches it read are those of commit 5a60659. The target runs each bench without mismatch (`--samples 0`) and writes every printed figure, per bench, to build/records/crossed.md.
+Every figure below comes from one run of `make crossed` on 2026-12-20, which took 10.5 minutes on 6 cores. It simulates the drawn core from its extraction (capacitance only) and the other blocks as schematics with estimated junction areas and wire loads, without mismatch (`--samples 0`). The target writes every printed figure, per bench, to build/records/crossed.md. The driver bench runs in two calls, one a supply, because `signoff sim` refuses a deck fed from VDDD alone when the chosen corners set two values of VDD.
 
-The driver bench runs in two calls, one per supply, because `signoff sim` refuses it when the chosen corners set two values of VDD (see below).
+An earlier run of the same target, before the core was drawn, gave the same verdicts on the schematic core. Its worst settling was 6.89 ns and its least stack margin 76.6 mV, at the same corners as below.
 
 ## Results
 
@@ -32,20 +32,20 @@ Limits are those of the configuration's rows. The test prediction limit applies 
 
 | Corner | Temperature (C) | INL (LSB, max 0.9) | DNL (LSB, max 0.6) | Stack margin (mV, min 50) | Settling (ns, max 8) | Code error (LSB, max 1) | Test prediction error (LSB, max 0.15) | Driver crossing (V, max 0.15) |
 |---|---|---|---|---|---|---|---|---|
-| sf_cold | -40 | 0.0003 | 0.0001 | 140.4 | 5.628 | 0.0142 | 0.0057 | 0.049 |
-| sf_hot | 85 | 0.0021 | 0.0002 | 125.6 | 5.686 | 0.0146 | 0.0100 | 0.064 |
-| fs_cold | -40 | 0.0014 | 0.0002 | 169.9 | 5.567 | 0.0103 | 0.0076 | 0.065 |
-| fs_hot | 85 | 0.0042 | 0.0007 | 151.6 | 5.638 | 0.0286 | 0.0131 | 0.093 |
-| slow_low_rc_cold | -40 | 0.0003 | 0.0001 | 97.0 | 6.800 | 0.0129 | 0.0090 | 0.056 |
-| slow_low_rc_hot | 85 | 0.0026 | 0.0003 | 76.6 | 5.614 | 0.0145 | 0.0131 | 0.072 |
-| fast_low_supply | 85 | 0.0047 | 0.0007 | 99.5 | 5.471 | 0.0242 | 0.0129 | 0.084 |
-| fast_low_supply | -40 | 0.0009 | 0.0001 | 120.6 | 5.512 | | | |
-| fast_high_rc | 85 | 0.0031 | 0.0005 | 220.8 | 6.885 | 0.0547 | 0.0070 | 0.113 |
-| fast_high_rc | -40 | 0.0012 | 0.0001 | 236.4 | 5.947 | | | |
-| slow_high_supply | 85 | 0.0021 | 0.0003 | 197.5 | 6.299 | 0.0292 | 0.0073 | 0.099 |
-| slow_high_supply | -40 | 0.0003 | 0.0000 | 211.6 | 5.916 | | | |
+| sf_cold | -40 | 0.0005 | 0.0003 | 140.0 | 5.703 | 0.0256 | 0.0057 | 0.049 |
+| sf_hot | 85 | 0.0020 | 0.0002 | 125.4 | 5.884 | 0.0203 | 0.0099 | 0.064 |
+| fs_cold | -40 | 0.0015 | 0.0002 | 170.1 | 5.743 | 0.0185 | 0.0077 | 0.065 |
+| fs_hot | 85 | 0.0043 | 0.0007 | 151.7 | 6.029 | 0.0392 | 0.0132 | 0.093 |
+| slow_low_rc_cold | -40 | 0.0004 | 0.0003 | 96.6 | 6.584 | 0.0207 | 0.0090 | 0.056 |
+| slow_low_rc_hot | 85 | 0.0025 | 0.0003 | 76.2 | 5.770 | 0.0296 | 0.0130 | 0.072 |
+| fast_low_supply | 85 | 0.0047 | 0.0007 | 99.8 | 5.595 | 0.0364 | 0.0129 | 0.084 |
+| fast_low_supply | -40 | | | 121.0 | 5.601 | | | |
+| fast_high_rc | 85 | 0.0032 | 0.0005 | 221.1 | 7.638 | 0.1098 | 0.0070 | 0.113 |
+| fast_high_rc | -40 | | | 236.8 | 6.487 | | | |
+| slow_high_supply | 85 | 0.0021 | 0.0003 | 197.2 | 6.798 | 0.0570 | 0.0072 | 0.099 |
+| slow_high_supply | -40 | | | 211.2 | 6.199 | | | |
 
-The driver bench reported early_capture = 0, setup_fail = 0 and missing_events = 0 at every corner. Its other figures are below.
+The driver bench reported early_capture = 0, setup_fail = 0 and missing_events = 0 at every corner. The driver is a schematic in every run, so its figures did not change when the core was drawn.
 
 | Corner | Temperature (C) | CLK to crossing (ns) | Idle current (nA) | CLK load (fF) | Output resistance, low (kohm) | Output resistance, high (kohm) |
 |---|---|---|---|---|---|---|
@@ -61,28 +61,26 @@ The driver bench reported early_capture = 0, setup_fail = 0 and missing_events =
 
 The remaining figures are not judged by any row. The in-circuit crossing is that of cell 0's switch gates in the settling bench, and X is the common source node of its switch pair.
 
-| Corner | Temperature (C) | Full scale (mA) | Full-scale swing (V) | In-circuit crossing (V) | X rise (mV) | X dip (mV) | Cell reading, test mode (uA) | Two-sided prediction error (LSB) | Test reads, P and N (uA) |
+| Corner | Temperature (C) | Full scale (mA) | Full-scale swing (V) | In-circuit crossing (V) | X rise (mV) | X dip (mV) | Cell reading, test mode (uA) | Source margin, source bench (mV) | Cell output resistance (Mohm) |
 |---|---|---|---|---|---|---|---|---|---|
-| sf_cold | -40 | 0.9573 | 0.732 | 0.016 | 15.3 | 376 | 42.24 | 0.0057 | 42.30, 42.29 |
-| sf_hot | 85 | 0.9918 | 0.804 | 0.026 | 16.1 | 307 | 42.07 | 0.0100 | 42.11, 42.10 |
-| fs_cold | -40 | 0.9656 | 0.739 | 0.020 | 20.2 | 354 | 42.19 | 0.0076 | 42.24, 42.24 |
-| fs_hot | 85 | 0.9956 | 0.807 | 0.042 | 15.8 | 245 | 41.65 | 0.0131 | 41.65, 41.65 |
-| slow_low_rc_cold | -40 | 0.9586 | 0.624 | 0.015 | 19.7 | 362 | 39.04 | 0.0090 | 39.03, 39.01 |
-| slow_low_rc_hot | 85 | 0.9911 | 0.684 | 0.033 | 12.7 | 277 | 38.88 | 0.0131 | 38.89, 38.89 |
-| fast_low_supply | 85 | 0.9966 | 0.693 | 0.032 | 12.9 | 282 | 39.37 | 0.0129 | 39.34, 39.34 |
-| fast_low_supply | -40 | 0.9652 | 0.633 | 0.018 | 15.0 | 412 | | | |
-| fast_high_rc | 85 | 1.0339 | 0.958 | 0.058 | 24.8 | 422 | 45.86 | 0.0070 | 45.86, 45.85 |
-| fast_high_rc | -40 | 1.0148 | 0.887 | 0.021 | 22.8 | 652 | | | |
-| slow_high_supply | 85 | 1.0285 | 0.945 | 0.039 | 8.3 | 456 | 45.73 | 0.0073 | 45.73, 45.72 |
-| slow_high_supply | -40 | 1.0090 | 0.875 | 0.017 | 24.4 | 667 | | | |
+| sf_cold | -40 | 0.950 | 0.727 | 0.009 | 14.0 | 239 | 41.93 | 140 | 41.5 |
+| sf_hot | 85 | 0.986 | 0.800 | 0.017 | 7.5 | 206 | 41.84 | 126 | 16.5 |
+| fs_cold | -40 | 0.973 | 0.744 | 0.013 | 10.9 | 218 | 42.49 | 170 | 20.7 |
+| fs_hot | 85 | 1.001 | 0.812 | 0.038 | 9.0 | 191 | 41.89 | 152 | 8.6 |
+| slow_low_rc_cold | -40 | 0.957 | 0.623 | 0.010 | 13.1 | 218 | 38.96 | 97 | 26.4 |
+| slow_low_rc_hot | 85 | 0.990 | 0.682 | 0.019 | 13.6 | 200 | 38.82 | 76 | 8.2 |
+| fast_low_supply | 85 | 0.998 | 0.694 | 0.026 | 12.9 | 210 | 39.43 | 99 | 5.6 |
+| fast_low_supply | -40 | 0.967 | | 0.009 | 17.1 | 250 | | | |
+| fast_high_rc | 85 | 1.035 | 0.959 | 0.044 | 13.3 | 282 | 45.93 | 223 | 16.9 |
+| fast_high_rc | -40 | 1.017 | | 0.012 | 13.1 | 384 | | | |
+| slow_high_supply | 85 | 1.027 | 0.944 | 0.030 | 5.1 | 297 | 45.66 | 198 | 30.8 |
+| slow_high_supply | -40 | 1.007 | | 0.007 | 20.3 | 387 | | | |
 
 ## Failures and close margins
 
-No judged figure fails at a crossed corner. The following failed to run, missed a stretch goal or came within reach of a limit:
+No judged figure fails at a crossed corner, and no block stops working. The following came within reach of a limit or missed a stretch goal:
 
-- The source bench fails at every corner with the ngspice error `unknown subckt: xcell outp outn vss vddd vbp vbc vdda unit_cell`, so no source margin was measured. It fails the same way at typical with signoff/bodsegdac.toml, so the cause is the bench and not the crossings. The deck instantiates unit_cell, which is one file of the core cell's schematic but not a cell of its own, so signoff drops the deck's include of circuits/core.sp and supplies only bias.
-- `signoff sim` refuses the driver bench when the chosen corners set two supplies, with `SIGNOFF ERROR: the deck of bench driver never uses {vdd}, which this row or its corners set`. The deck is fed from VDDD alone. The same happens with the locked corners typical, slow and fast in one call.
-- The 6 ns settling stretch goal is missed at fast_high_rc, 85 C (6.885 ns), at slow_low_rc_cold, -40 C (6.800 ns) and at slow_high_supply, 85 C (6.299 ns). The 8 ns limit holds everywhere, with 1.1 ns to spare at worst.
-- The stack margin falls to 76.6 mV at ss with low resistors, 1.62 V and 85 C, against the 50 mV minimum. It is 97.0 mV at -40 C and 99.5 mV at fast_low_supply. The stack_margin row is judged at the slow corner alone, where the same bench gives 173.3 mV at 85 C and 185.5 mV at -40 C (`signoff sim signoff/bodsegdac.toml static --corner slow --samples 0` on a copy of commit 5a60659, schematic, 2026-12-20). Low resistors, not high ones, set the worst headroom, so the slow corner does not cover it.
-- The driver's crossing reaches 0.113 V at fast_high_rc against the 0.15 V limit. The locked fast corner gives the same 0.113 V (`signoff sim signoff/bodsegdac.toml driver --corner fast --samples 0` on the same copy), because the driver bench contains none of the kit's resistors or capacitors.
-- X dips by up to 667 mV during a full-scale step at 1.98 V and -40 C (652 mV at fast_high_rc, -40 C), against 245 to 412 mV at 1.62 V. No row judges the dip.
+- Settling reaches 7.64 ns at fast_high_rc and 85 C (ff, 1.98 V, high resistors and capacitors), against 7.24 ns at the locked slow corner and 85 C. The output pole is set by the loads, so high resistors and capacitors at 85 C are the worst case whatever the process. The 8 ns limit holds with 0.36 ns to spare. The 6 ns stretch goal is missed at 8 of the 18 conditions.
+- The stack margin falls to 76.2 mV at ss with low resistors, 1.62 V and 85 C, against the 50 mV minimum and 173 mV at the locked slow corner and 85 C. The cascode's bias takes its source's headroom from three ladder units, so low resistors leave the source less VSD. The row is judged at the slow corner alone, which has high resistors, so this case is recorded here and not in CI.
+- The driver's crossing reaches 0.113 V at fast_high_rc against the 0.15 V limit, the same as at the locked fast corner, because the driver bench holds none of the PDK's resistors or capacitors.
+- The source bench failed at every corner in the first run, and at typical too, because its deck placed unit_cell while including circuits/core.sp, which signoff drops once the core is a cell. The deck now includes circuits/unit_cell.sp, and the run above measured it.

@@ -34,7 +34,9 @@ The testbench is `benches/driver.sp`, run as `signoff sim signoff/bodsegdac.toml
 | slow at 85 C | 0.072 | 0.291 | 0 | 2.1 | 1.6 |
 | fast (ff, 1.98 V, 85 C) | 0.113 | 0.167 | 0 | 158 | 1.7 |
 
-The CLK load is the charge drawn through the pin on a rising edge divided by VDDD, so it includes the Miller charge of the first inverter. In the whole circuit the gates of cell 0 cross at 4.5 mV (-40 C) and 38 mV (85 C) at the slow corner (settle bench, in the sign-off run that the README names).
+The CLK load is the charge drawn through the pin on a rising edge divided by VDDD, so it includes the Miller charge of the first inverter. In the whole circuit, with the core extracted, the gates of cell 0 cross at 10 mV (-40 C) and 18 mV (85 C) at the slow corner (settle bench, in the CI run that the README names).
+
+The output resistance is taken after the idle window, with the clock stopped and the output latch holding on its keepers, from the step that 1 uA drawn from the low output or pushed into the high one makes. It is 2.3 kohm held low and 11.2 kohm held high at typical, 2.5 and 15.0 kohm at slow, 3.7 and 14.7 kohm at slow and 85 C, and 2.1 and 9.0 kohm at fast (driver bench, 2026-12-20, schematic). The static and test-mode benches hold each switch gate through 11.2 kohm in place of the driver.
 
 The setup and hold margins against D were found in edited copies of the testbench with the earlier 4 um switch load, which are not kept and were not repeated with the 8 um load:
 
