@@ -48,7 +48,7 @@ The extraction holds 81.5 fF on OUTP and 82.8 fF on OUTN (core.spice of `signoff
 
 ## What extraction does not see
 
-The extraction is of capacitance only, so it holds neither the strap's resistance nor the rails'. The design bench rail (benches/rail.sp) places the cells on both in their drawn slots, with the estimates above, and sweeps the 256 codes with them and again with a small fraction of them in the same run. Its run of 2026-12-20 (`signoff sim signoff/bodsegdac.toml rail --corner typical,slow,fast`, schematic cells, no mismatch) gave:
+The extraction is of capacitance only, so it holds neither the strap's resistance nor the rails'. The core's schematic cannot carry them either, because signoff's LVS refuses ideal elements in a drawn block's schematic. For the same reason circuits/core.sp, unit_cell.sp and ladder.sp now hold devices only, and the core's wire loads come from the extraction. The design bench rail (benches/rail.sp) places the cells on both in their drawn slots, with the estimates above, and sweeps the 256 codes with them and again with a small fraction of them in the same run. Its run of 2026-12-20 (`signoff sim signoff/bodsegdac.toml rail --corner typical,slow,fast`, schematic cells, no mismatch) gave:
 
 | Corner | Strap drop (uV) | INL with rails (LSB) | INL without (LSB) | Cost (LSB) |
 |---|---|---|---|---|
