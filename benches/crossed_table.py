@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
-import csv
 import re
 import sys
 from pathlib import Path
+
+from values_csv import values
 
 FIGURE = re.compile(r"^(\w+) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
@@ -25,20 +26,9 @@ def condition(spec, where):
 
 def read_rows(spec):
     table, units = {}, {}
-    with open(spec / "values.csv", newline="") as file:
-        for number, line in enumerate(csv.reader(file), 1):
-            if number == 1:
-                if line[:4] != ["row", "where", "value", "unit"]:
-                    raise ValueError(f"line 1 is not the header: {line}")
-                continue
-            if len(line) != 5:
-                raise ValueError(f"line {number} has {len(line)} fields: {line}")
-            row, where, value, unit, _ = line
-            try:
-                table.setdefault(condition(spec, where), {})[row] = float(value)
-            except ValueError as error:
-                raise ValueError(f"line {number}: {error}")
-            units[row] = unit
+    for row, where, value, unit in values(spec / "values.csv"):
+        table.setdefault(condition(spec, where), {})[row] = value
+        units[row] = unit
     return table, units
 
 

@@ -149,11 +149,13 @@ was drawn and the corners were crossed follow them.
      - minor
      - None. The cost is 0.05 to 0.06 LSB, inside the 0.25 LSB held for gradients and
        extraction, and a wider rail would add about 15 fF to each output.
-     - design bench rail at three corners (doc/core_layout.md)
+     - design bench rail at three corners, schematic cells without mismatch
+       (doc/core_layout.md)
    * - 13
      - The switch well on VDDA, the slip that the separate X well guards against, takes only
        30 to 40 mV off the stack margin, not the 0.15 V that case 1 assumed, so the planted
-       fault fault_well_tie passes the 50 mV floor (154 mV at slow and -40 C).
+       fault fault_well_tie passes the 50 mV floor (154 mV at slow and -40 C, extracted
+       core).
      - minor
      - None to the design, which keeps the separate well. The floor is not moved.
      - pending row of fault_well_tie (doc/failures/well-tie-not-caught.md)

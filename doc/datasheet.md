@@ -19,12 +19,12 @@ bodsegdac is an 8-bit, 100 MS/s current-steering DAC for SKY130 with a different
 
 ## Timing
 
-| Parameter | Required | Measured (schematic) |
+| Parameter | Required | Measured |
 |---|---|---|
 | DIN and TEST setup to CLK rising | 2 ns | |
 | DIN and TEST hold after CLK rising | 0 ns | not timed until the flow is built |
 | Latency | | DIN sampled at edge k reaches the outputs just after edge k+1 |
-| CLK rising to switch crossing, slow corner | 0.4 ns | 0.29 ns at 85 C (driver bench, `signoff sim signoff/bodsegdac.toml driver --corner slow --at temp=-40,85`) |
+| CLK rising to switch crossing, slow corner | 0.4 ns | 0.29 ns at 85 C (driver bench, schematic, `signoff sim signoff/bodsegdac.toml driver --corner slow --at temp=-40,85`) |
 | Full-scale settling to 0.5 LSB from the updating CLK edge, slow corner | 8 ns | 7.24 ns at 85 C, 6.24 ns at -40 C (settle bench, extracted core, in the CI run that the README names) |
 
 In test mode the mux enables follow the input register directly, so they change one edge ahead of the cells.
