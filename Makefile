@@ -1,7 +1,7 @@
 PYTHON ?= python3
-STIMULUS = $(addprefix build/stimulus/,static.sp static_transient.sp testmode.sp function.sp settle.sp dynamic.sp)
+STIMULUS = $(addprefix build/stimulus/,static.sp static_transient.sp model.sp testmode.sp function.sp settle.sp dynamic.sp)
 
-.PHONY: all logic stimulus layout layout-plot test signoff function clean records static-agreement crossed yield
+.PHONY: all logic stimulus layout layout-plot test signoff function clean records static-agreement crossed yield model-records plots
 
 all: logic stimulus layout
 
@@ -75,6 +75,27 @@ yield: all records
 	signoff sim signoff/bodsegdac.toml static --corner typical --samples 300 -j 3 --out build/records/yield
 	$(PYTHON) benches/yield_summary.py build/records/yield/spec/values.csv > build/records/yield.md
 	cat build/records/yield.md
+
+# Block simulations and the 256-code sweep at 300 mismatch samples, each with the model's
+# 128-sample and 4096-sample spectra. The run's own figures are summarised from its logs.
+model-records: all records
+	MODEL_LONG_RECORD=1 signoff sim signoff/bodsegdac.toml model --corner typical --samples 300 -j 6 --out build/records/model
+	$(PYTHON) benches/model_records.py build/records/model/spec/model > build/records/model.md
+	cat build/records/model.md
+
+# DATASHEET PLOTS
+# The static samples run at 27 C alone, because the rows that carry -40 and 85 C would add runs that
+# no plot reads. The dynamic bench takes about 10 minutes.
+PLOTS = build/records/plots
+
+plots: all records
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	signoff sim signoff/bodsegdac.toml static --corner typical --samples 30 --at temp=27 -j 4 --out $(PLOTS)/static
+	signoff sim signoff/bodsegdac.toml settle --corner slow --at temp=-40,85 --samples 0 -j 2 --out $(PLOTS)/settle
+	signoff sim signoff/bodsegdac.toml dynamic model --corner typical --samples 0 -j 2 --out $(PLOTS)/dynamic
+	$(PYTHON) doc/plot_linearity.py --output doc/linearity.png $(PLOTS)/static/spec/static/typical_temp_27.0 $(PLOTS)/static/spec/static/typical_temp_27.0_sample_*
+	$(PYTHON) doc/plot_settling.py --output doc/settling.png $(PLOTS)/settle/spec/settle/slow_temp_-40.0 $(PLOTS)/settle/spec/settle/slow_temp_85.0
+	$(PYTHON) doc/plot_spectrum.py --output doc/spectrum.png --model $(PLOTS)/dynamic/spec/model/typical $(PLOTS)/dynamic/spec/dynamic/typical
 
 clean:
 	rm -rf build

@@ -34,10 +34,10 @@ def main():
     print(f"code_error_lsb = {max(errors):.4f}")
 
     # TEST-MODE READ
-    # The middle slot of each three-slot read. The mux enables come straight from the register,
-    # one edge ahead of the cells, so the last slot of a read already has the next enable.
+    # The last slot of each three-slot read. It carries the next read's enable if the enables
+    # run one edge ahead of the cells.
     reads = [slot for slot, (_, test) in enumerate(slots) if test]
-    for name, slot in (("test_read_p_ua", reads[1]), ("test_read_n_ua", reads[4])):
+    for name, slot in (("test_read_p_ua", reads[2]), ("test_read_n_ua", reads[5])):
         current = value_at(trace["time"], trace["i(vtester)"], stimulus.sample_time("function", offset + slot))
         print(f"{name} = {current * 1e6:.3f}")
 

@@ -37,6 +37,7 @@ BENCHES = {
     "function": {"period": 10e-9, "first_edge": 10e-9, "latency": 1, "reset_slots": 2},
     "settle":   {"period": 10e-9, "first_edge": 10e-9, "latency": 1, "reset_slots": 2},
     "dynamic":  {"period": 10e-9, "first_edge": 10e-9, "latency": 1, "reset_slots": 2},
+    "model":    {"period": 10e-9, "first_edge": 10e-9, "latency": 1, "reset_slots": 2},
 }
 
 
@@ -148,10 +149,25 @@ def reset_source(bench):
     return [f"vrst RST_N_source VSS pwl(0 0 {(release - EDGE / 2) * 1e9:.4f}n 0 {(release + EDGE / 2) * 1e9:.4f}n {{vddd}})",
             f"rrst RST_N_source RST_N {SOURCE_OHMS}"]
 
+# MODEL PARAMETER SLOTS
+# The model deck sweeps the 256 codes, then these states with both outputs held by the fixture.
+
+def model_states():
+    """Rows after the ramp: every cell to OUTN, each cell alone to OUTP, every cell to OUTP, each alone to OUTN."""
+    rows = [[0] * 19]
+    rows += [[int(cell == alone) for cell in range(19)] for alone in range(19)]
+    rows += [[1] * 19]
+    rows += [[int(cell != alone) for cell in range(19)] for alone in range(19)]
+    return rows
+
 # BENCH FILES
 
 def static_lines():
     return gate_tables([cell_bits(code) for code in ramp_codes()])
+
+
+def model_lines():
+    return gate_tables([cell_bits(code) for code in ramp_codes()] + model_states())
 
 
 def static_transient_lines():
@@ -199,7 +215,7 @@ def dynamic_lines():
     return din_inputs("dynamic", sine_codes(warm_up=SINE_WARM_UP), None, BENCHES["dynamic"]["reset_slots"]) + reset_source("dynamic")
 
 
-WRITERS = {"static": static_lines, "static_transient": static_transient_lines,
+WRITERS = {"static": static_lines, "static_transient": static_transient_lines, "model": model_lines,
            "testmode": testmode_lines, "function": function_lines,
            "settle": settle_lines, "dynamic": dynamic_lines}
 

@@ -118,8 +118,13 @@ was drawn and the corners were crossed follow them.
      - The test-mux enables change one clock ahead of the cells, so a P-to-N read puts all of
        OUTN on TPAD for a period.
      - moderate
-     - Not built yet. The enables are to be registered once more together with the logic bench.
-     - not covered yet; the logic bench and the function bench's TPAD trace are to show it
+     - TMUX_P, TMUX_N and TPAD_PULL are registered once more in the logic, with the reset of the
+       input register, so they change at the edge where the drivers switch the cells. What
+       remains at a P-to-N read is the discharge of OUTN's 2.2 pF into the pad, about 0.5 pC in
+       half a nanosecond.
+     - row logic_bench (the RTL's enables against the model's, sampled after each edge and
+       before the next); the function bench reads the last slot of each read (43.5 uA on
+       both sides at typical, extracted core) and doc/function.png shows TPAD
    * - 9
      - ``make function`` ends in a plot that imports matplotlib, which nothing installs.
      - moderate

@@ -287,6 +287,11 @@ foreach {slot net} $taps {
             set high $switch_y
         }
         rect m4 [expr {$line - 0.2}] [expr {$low - 0.22}] [expr {$line + 0.2}] [expr {$high + 0.22}]
+        # Ladder nodes are named so that a bench can probe them in the extraction.
+        if {$net ne "O"} {
+            set name [expr {$side ? "ln" : "lp"}][string index $net 1]
+            label_at $name m4 [expr {$line - 0.2}] [expr {$low + 0.5}] [expr {$line + 0.2}] [expr {$low + 1.0}]
+        }
         stack 3 4 [expr {$line - 0.16}] [expr {$low - 0.16}] [expr {$line + 0.16}] [expr {$low + 0.16}]
     }
 }

@@ -50,10 +50,21 @@ module bodsegdac_logic (
         assign selected[i] = (index == 5'(i));
     end
 
-    // OUTPUTS
-    assign CELL      = test_mode ? (selected ^ {19{side}}) : {binary, thermometer};
-    assign TMUX_P    = test_mode & ~side;
-    assign TMUX_N    = test_mode & side;
-    assign TPAD_PULL = ~test_mode;
+    // CELL OUTPUTS
+    assign CELL = test_mode ? (selected ^ {19{side}}) : {binary, thermometer};
+
+    // MUX ENABLES
+    // The drivers hold CELL for one more edge, so the enables are registered once more to move with the cells.
+    always_ff @(posedge CLK or negedge RST_N) begin
+        if (!RST_N) begin
+            TMUX_P    <= 1'b0;
+            TMUX_N    <= 1'b0;
+            TPAD_PULL <= 1'b1;
+        end else begin
+            TMUX_P    <= test_mode & ~side;
+            TMUX_N    <= test_mode & side;
+            TPAD_PULL <= ~test_mode;
+        end
+    end
 
 endmodule

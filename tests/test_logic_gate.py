@@ -6,7 +6,6 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-BENCH = ROOT / "tests" / "cases" / "logic_bench.sv"
 LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd"
 
 PORTS = (["VDDD", "VSS", "CLK", "RST_N"] + [f"DIN{bit}" for bit in range(8)] + ["TEST"]
@@ -27,16 +26,12 @@ def test_synthesised_netlist(tmp_path):
     assert "1'b" not in text and "1'h" not in text
 
     # GATE-LEVEL BENCH
-    image = tmp_path / "gate_bench.vvp"
-    subprocess.run(
-        ["iverilog", "-g2012", "-Wno-timescale", "-DFUNCTIONAL", "-DUNIT_DELAY=#0.1",
-         "-s", "logic_bench", "-o", str(image),
-         str(LIBRARY / "verilog" / "primitives.v"), str(LIBRARY / "verilog" / "sky130_fd_sc_hd.v"),
-         str(netlist), str(BENCH)],
-        check=True,
-    )
-    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, check=True)
-    assert "logic_bench: vectors=518 failures=0 unknown_after_reset=0" in run.stdout, run.stdout
+    bench = tmp_path / "bench"
+    bench.mkdir()
+    run = subprocess.run([sys.executable, str(ROOT / "benches" / "logic.py"), "--netlist", str(netlist)],
+                         cwd=ROOT, capture_output=True, text=True, env={**os.environ, "SIGNOFF_DIR": str(bench)})
+    assert run.returncode == 0, run.stderr
+    assert "failures = 0\nreset_unknown_outputs = 0\n" in run.stdout, run.stdout
 
     # SPICE
     spice = tmp_path / "build" / "logic" / "bodsegdac_logic.sp"

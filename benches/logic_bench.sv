@@ -1,0 +1,231 @@
+`timescale 1ns / 1fs
+
+module logic_bench;
+
+    localparam real PERIOD = 10.0;         // ns
+    localparam real CELL_CURRENT = 62.75e-6;   // A, nominal
+    localparam real RESISTANCE = 400.0;    // ohm, RL with the ladder
+    localparam real LEVEL_TOLERANCE = 1e-6;    // V
+    localparam real TPAD_TOLERANCE = 1e-9;     // A
+
+    logic        clk = 1'b0;
+    logic        rst_n = 1'b1;
+    logic [7:0]  din = 8'd0;
+    logic        test = 1'b0;
+    logic [18:0] cells;
+    logic        tmux_p;
+    logic        tmux_n;
+    logic        tpad_pull;
+    real         outp;
+    real         outn;
+    real         vout;
+    real         tpad;
+
+    int vectors = 0;
+    int checks = 0;
+    int failures = 0;
+
+    bodsegdac_logic dut (
+        .CLK(clk),
+        .RST_N(rst_n),
+        .DIN(din),
+        .TEST(test),
+        .CELL(cells),
+        .TMUX_P(tmux_p),
+        .TMUX_N(tmux_n),
+        .TPAD_PULL(tpad_pull)
+    );
+
+    bodsegdac_model model (
+        .CLK(clk),
+        .RST_N(rst_n),
+        .DIN(din),
+        .TEST(test),
+        .OUTP(outp),
+        .OUTN(outn),
+        .VOUT(vout),
+        .TPAD(tpad)
+    );
+
+    always #(PERIOD / 2) clk = ~clk;
+
+    initial begin
+        #(4 * 1000 * PERIOD);
+        $fatal(1, "logic_bench: stimulus did not finish");
+    end
+
+    // DRIVER REGISTER
+    logic [18:0] driver;
+
+    always @(posedge clk)
+        driver <= cells;
+
+    // INPUT PIPELINE
+    // Words as the model's drivers and mux enables hold them, used to predict TPAD and VOUT.
+    logic [8:0] registered;                // {TEST, DIN}
+    logic [8:0] driven;                    // no reset, like the drivers
+    logic [8:0] enabled;
+
+    always @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            registered <= 9'd0;
+        else
+            registered <= {test, din};
+
+    always @(posedge clk)
+        driven <= registered;
+
+    always @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            enabled <= 9'd0;
+        else
+            enabled <= registered;
+
+    // RTL AGAINST MODEL
+    task automatic compare(input string moment);
+        logic [21:0] rtl = {driver, tmux_p, tmux_n, tpad_pull};
+        logic [21:0] reference = {model.steer, model.mux_p, model.mux_n, model.pad_pull};
+        checks++;
+        // The reduction XOR stands in for $isunknown, which misfires on a concatenation in Icarus.
+        if (rtl !== reference || (^rtl) === 1'bx) begin
+            failures++;
+            $display("FAIL %.1f ns %s: din=%h test=%b rst_n=%b drivers=%b enables=%b%b%b, model %b %b%b%b",
+                     $realtime, moment, din, test, rst_n, driver, tmux_p, tmux_n, tpad_pull,
+                     model.steer, model.mux_p, model.mux_n, model.pad_pull);
+        end
+    endtask
+
+    // MODEL OUTPUTS
+    function automatic real difference(input real a, input real b);
+        return (a > b) ? a - b : b - a;
+    endfunction
+
+    // TPAD in test mode is the selected cell alone, so the LSB cells read as their ladder weights.
+    function automatic real reading(input int index);
+        if (index < 15)
+            return CELL_CURRENT;
+        else if (index < 19)
+            return CELL_CURRENT * 2.0 ** (index - 19);
+        else
+            return 0.0;
+    endfunction
+
+    real levels [256];
+    bit  recorded [256];
+    bit  recording = 1'b0;
+
+    task automatic check_outputs();
+        real expected;
+        bit  known = 1'b1;
+        if (enabled[8] === 1'b0)
+            expected = 0.0;
+        else if (enabled[8] === 1'b1 && driven === enabled)
+            expected = reading(enabled[4:0]);
+        else
+            known = 1'b0;
+
+        if (known) begin
+            checks++;
+            if (!(difference(tpad, expected) <= TPAD_TOLERANCE)) begin
+                failures++;
+                $display("FAIL %.1f ns model TPAD %.6e A for word %h, expected %.6e A",
+                         $realtime, tpad, enabled, expected);
+            end
+        end
+
+        if (recording && driven[8] === 1'b0) begin
+            levels[driven[7:0]] = vout;
+            recorded[driven[7:0]] = 1'b1;
+        end
+    endtask
+
+    task automatic check_levels();
+        real ideal;
+        for (int code = 0; code < 256; code++) begin
+            ideal = CELL_CURRENT / 16.0 * RESISTANCE * (2 * code - 255);
+            checks++;
+            if (!recorded[code] || !(difference(levels[code], ideal) <= LEVEL_TOLERANCE)
+                    || (code > 0 && !(levels[code] > levels[code - 1]))) begin
+                failures++;
+                $display("FAIL model VOUT %.9f V at code %0d (recorded %b), expected %.9f V",
+                         levels[code], code, recorded[code], ideal);
+            end
+        end
+    endtask
+
+    // CHECK TIMES
+    // Checking just before the next edge as well as just after this one catches an enable
+    // that moves one edge away from its cells.
+    always @(posedge clk) begin
+        #1 compare("after edge");
+        #(PERIOD - 1.5);
+        compare("before edge");
+        check_outputs();
+    end
+
+    // STIMULUS
+    task automatic apply(input logic [7:0] code, input logic mode);
+        @(negedge clk);
+        din = code;
+        test = mode;
+        vectors++;
+    endtask
+
+    initial begin
+        // POWER-UP RESET
+        #1 rst_n = 1'b0;
+        repeat (2) @(negedge clk);
+        rst_n = 1'b1;
+
+        // NORMAL MODE
+        recording = 1'b1;
+        for (int code = 0; code < 256; code++)
+            apply(code, 1'b0);
+
+        // A code reaches the outputs two edges after it is applied, so the last one is held until then.
+        repeat (3) apply(8'd255, 1'b0);
+        recording = 1'b0;
+
+        // TEST MODE
+        // Bits 7 and 6 take all four values to show that they are ignored.
+        for (int side = 0; side < 2; side++)
+            for (int index = 0; index < 32; index++)
+                for (int upper = 0; upper < 4; upper++)
+                    apply(upper * 64 + side * 32 + index, 1'b1);
+
+        // MODE CHANGES
+        apply(8'ha5, 1'b0);
+        apply(8'h03, 1'b1);
+        apply(8'h2e, 1'b1);
+        apply(8'h5a, 1'b0);
+        apply(8'h31, 1'b1);
+        apply(8'hd2, 1'b1);
+        apply(8'hff, 1'b0);
+        apply(8'h00, 1'b1);
+        apply(8'h96, 1'b0);
+
+        // RESET IN A RUN
+        // Reset falls and rises between edges, so the enables clear at once and the cells at the next edge.
+        apply(8'h25, 1'b1);
+        apply(8'h0b, 1'b1);
+        @(posedge clk);
+        #3 rst_n = 1'b0;
+        #1 compare("reset asserted");
+        apply(8'hff, 1'b1);
+        apply(8'h7e, 1'b0);
+        apply(8'h3f, 1'b1);
+        #2 rst_n = 1'b1;
+        #1 compare("reset released");
+        apply(8'h27, 1'b1);
+        apply(8'hc3, 1'b0);
+        apply(8'h2f, 1'b1);
+        apply(8'h00, 1'b0);
+
+        // SUMMARY
+        repeat (3) @(posedge clk);
+        check_levels();
+        $display("logic_bench: vectors=%0d checks=%0d failures=%0d", vectors, checks, failures);
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,109 @@
+#!/usr/bin/env python3
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
+
+import numpy as np
+
+import stimulus
+from analysis import MeasurementError
+from analysis.cell_parameters import cell_parameters, write_model_file
+from analysis.linearity import inl_dnl, worst
+from analysis.spectrum import sfdr_dbc
+from analysis.traces import at_slots, read_wrdata, value_at
+from simulation import SimulationError, run
+
+BENCH = "model"
+HOLD_VOLTS = 0.4           # near full scale, where a cell's output conductance matters most
+TONES = {"sfdr_dbc": 13, "sfdr_24m_dbc": 31}
+LONG_RECORD = 4096
+LONG_TONE = 417            # 10.18 MHz, prime to 4096 so that no two samples share a phase
+
+SPICE_OUTPUTS = ["model_codes.txt", "model_held_low.txt", "model_held_high.txt", "model_pole_p.txt", "model_pole_n.txt"]
+
+
+# TRANSISTORS
+# One deck, so the block measurements and the 256-code sweep see the same mismatch draws.
+def simulate_core(folder):
+    template = (ROOT / "benches" / "model.sp").read_text().splitlines()
+    includes = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], ROOT / "build" / "stimulus" / "model.sp"]
+    deck = [template[0]] + [f".include {path}" for path in includes] + template[1:]
+    (folder / "model.sp").write_text("\n".join(deck) + "\n")
+    for name in SPICE_OUTPUTS:
+        (folder / name).unlink(missing_ok=True)
+
+    run(["ngspice", "-b", "model.sp"], folder, "ngspice.log", minutes=10)
+
+    codes = read_wrdata(folder / "model_codes.txt")
+    levels = at_slots(codes["v-sweep"], codes["v(outp)"] - codes["v(outn)"], range(256))
+    parameters = cell_parameters(
+        read_wrdata(folder / "model_held_low.txt"), read_wrdata(folder / "model_held_high.txt"),
+        read_wrdata(folder / "model_pole_p.txt"), read_wrdata(folder / "model_pole_n.txt"), HOLD_VOLTS)
+    return levels, parameters
+
+
+# MODEL
+def compile_model(folder):
+    run(["iverilog", "-g2012", "-Wall", "-o", "model_bench.vvp", str(ROOT / "model" / "bodsegdac_model.sv"),
+         str(ROOT / "benches" / "model_bench.sv")], folder, "iverilog.log", minutes=2)
+
+
+def simulate_model(folder, name, codes, parameters="model_parameters.txt"):
+    """Time and VOUT of the model driven by codes; parameters None keeps the model's nominal values."""
+    (folder / f"{name}.hex").write_text("".join(f"{code:02x}\n" for code in codes))
+    options = [] if parameters is None else [f"+model_parameters={parameters}"]
+    run(["vvp", "-n", "model_bench.vvp"] + options + [f"+codes={name}.hex", f"+count={len(codes)}",
+         f"+trace={name}.txt"], folder, f"{name}.log", minutes=5)
+    trace = read_wrdata(folder / f"{name}.txt")
+    return trace["time"], trace["vout"]
+
+
+def model_levels(folder, parameters="model_parameters.txt"):
+    time, vout = simulate_model(folder, "model_ramp", stimulus.ramp_codes(), parameters)
+    first = stimulus.BENCHES[BENCH]["reset_slots"]
+    return np.array([value_at(time, vout, stimulus.sample_time(BENCH, first + code)) for code in range(256)])
+
+
+def model_sfdr(folder, name, cycles, count=128):
+    codes = stimulus.sine_codes(count=count, cycles=cycles, warm_up=stimulus.SINE_WARM_UP)
+    time, vout = simulate_model(folder, name, codes)
+    start = stimulus.update_edge(BENCH, stimulus.BENCHES[BENCH]["reset_slots"] + stimulus.SINE_WARM_UP)
+    return sfdr_dbc(time, vout, start, stimulus.BENCHES[BENCH]["period"], periods=count, tone_bin=cycles)
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+
+    transistor_levels, parameters = simulate_core(folder)
+    write_model_file(folder / "model_parameters.txt", parameters)
+
+    compile_model(folder)
+    levels = model_levels(folder)
+    np.savetxt(folder / "levels.txt", np.column_stack([transistor_levels, levels]), fmt="%.9e",
+               header="transistors model", comments="")
+
+    transistor_inl, _ = inl_dnl(transistor_levels)
+    inl, dnl = inl_dnl(levels)
+    print(f"inl_error_lsb = {np.max(np.abs(inl - transistor_inl)):.4f}")
+    print(f"model_inl_lsb = {worst(inl):.4f}")
+    print(f"model_dnl_lsb = {worst(dnl):.4f}")
+    print(f"transistor_inl_lsb = {worst(transistor_inl):.4f}")
+    for figure, cycles in TONES.items():
+        print(f"{figure} = {model_sfdr(folder, f'model_sine{cycles}', cycles):.3f}")
+    if os.environ.get("MODEL_LONG_RECORD") == "1":
+        print(f"sfdr_{LONG_RECORD}_dbc = {model_sfdr(folder, 'model_long', LONG_TONE, LONG_RECORD):.3f}")
+
+    print(f"full_scale_ma = {1e3 * (np.sum(parameters['current'][:15]) + parameters['current'][15:] @ parameters['weight_p']):.4f}")
+    print(f"output_pole_ns = {1e9 * np.max(parameters['capacitance'] * parameters['load'] * parameters['ladder'] / (parameters['load'] + parameters['ladder'])):.4f}")
+    print(f"ladder_side_error_pct = {100 * parameters['side_error']:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, MeasurementError, OSError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,92 @@
+bodsegdac model parameters and static sweep
+
+* Instances keep the static bench's order, so a sample draws the same mismatch in both decks.
+.param rdrive = 11.2k   ; driver output held high at typical (2.3k held low); no DC flows into a gate
+.param rgate = 50       ; a logic gate's output
+.param rhold = 1e12     ; output fixture, open for the code sweep
+.param vhold = 0
+
+* SUPPLIES
+vss VSS 0 0
+vdda VDDA_source VSS {vdd}
+rdda VDDA_source VDDA 0.5
+
+* BIAS REFERENCE
+vref IBIAS_source VSS {vdd}
+ibias IBIAS_source IBIAS 62.75u
+rbias IBIAS_source IBIAS 1meg
+
+* TESTER
+rtester TPAD TESTER 100
+vtester TESTER VSS 0
+
+* SLOT
+vslot SLOT VSS 0
+
+* CORE, BIAS AND LOADS
+xcore OUTP OUTN SWP0 SWP1 SWP2 SWP3 SWP4 SWP5 SWP6 SWP7 SWP8 SWP9 SWP10 SWP11 SWP12 SWP13 SWP14 SWP15 SWP16 SWP17 SWP18 SWN0 SWN1 SWN2 SWN3 SWN4 SWN5 SWN6 SWN7 SWN8 SWN9 SWN10 SWN11 SWN12 SWN13 SWN14 SWN15 SWN16 SWN17 SWN18 VBP VBC VDDA VSS core
+xbias IBIAS VBP VBC VDDA VSS bias
+
+* MUX OFF, PAD PULLED DOWN
+vlogic VDDD VSS {vddd}
+rmuxoff TMUX_OFF VSS {rgate}
+rpullon TPAD_ON VDDD {rgate}
+xloads OUTP OUTN TPAD TMUX_OFF TMUX_OFF TPAD_ON VSS loads
+
+* OUTPUT FIXTURE
+* Holds both outputs at vhold once rhold is made small. Each source's current is then the
+* short-circuit current of the cells steered to its side.
+rholdp OUTP HOLDP {rhold}
+vholdp HOLDP VSS {vhold}
+rholdn OUTN HOLDN {rhold}
+vholdn HOLDN VSS {vhold}
+
+* LOADS AND AC PROBES
+xcloadp OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xcloadn OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+iprobep VSS OUTP dc 0 ac 0
+iproben VSS OUTN dc 0 ac 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* CODE SWEEP
+dc vslot 0 255 1
+wrdata model_codes.txt v(OUTP) v(OUTN)
+
+* CELLS WITH THE OUTPUTS HELD AT 0 V
+alterparam rhold = 1m
+reset
+dc vslot 256 295 1
+wrdata model_held_low.txt i(vholdp) i(vholdn)
+
+* CELLS, LADDERS AND LOADS WITH THE OUTPUTS HELD AT 0.4 V
+* The ladder node voltages with no cell on that side give the weights by reciprocity.
+alterparam vhold = 0.4
+reset
+save i(vholdp) i(vholdn) v(xcore.lp0) v(xcore.lp1) v(xcore.lp2) v(xcore.lp3) v(xcore.ln0) v(xcore.ln1) v(xcore.ln2) v(xcore.ln3) @r.xloads.xrlp0.rhead[i] @r.xloads.xrlp1.rhead[i] @r.xloads.xrlp2.rhead[i] @r.xloads.xrlp3.rhead[i] @r.xloads.xrln0.rhead[i] @r.xloads.xrln1.rhead[i] @r.xloads.xrln2.rhead[i] @r.xloads.xrln3.rhead[i]
+dc vslot 256 295 1
+let load_p = @r.xloads.xrlp0.rhead[i] + @r.xloads.xrlp1.rhead[i] + @r.xloads.xrlp2.rhead[i] + @r.xloads.xrlp3.rhead[i]
+let load_n = @r.xloads.xrln0.rhead[i] + @r.xloads.xrln1.rhead[i] + @r.xloads.xrln2.rhead[i] + @r.xloads.xrln3.rhead[i]
+wrdata model_held_high.txt i(vholdp) i(vholdn) v(xcore.lp0) v(xcore.lp1) v(xcore.lp2) v(xcore.lp3) v(xcore.ln0) v(xcore.ln1) v(xcore.ln2) v(xcore.ln3) load_p load_n
+
+* OUTPUT POLE
+* 1 A into each output in turn at mid-scale, fixture open
+alterparam rhold = 1e12
+alterparam vhold = 0
+reset
+alter vslot dc = 128
+alter iprobep acmag = 1
+ac lin 4 25meg 100meg
+let conductance = real(1 / v(OUTP))
+let susceptance = imag(1 / v(OUTP))
+wrdata model_pole_p.txt conductance susceptance
+alter iprobep acmag = 0
+alter iproben acmag = 1
+ac lin 4 25meg 100meg
+let conductance = real(1 / v(OUTN))
+let susceptance = imag(1 / v(OUTN))
+wrdata model_pole_n.txt conductance susceptance
+.endc
+.end

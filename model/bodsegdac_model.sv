@@ -1,0 +1,234 @@
+// Real-number model of the segmented DAC, with cell, ladder and load values from the core's simulation.
+`timescale 1ns / 1fs
+
+module bodsegdac_model #(
+    parameter real STEP = 0.3125           // output update, ns
+) (
+    input  logic       CLK,
+    input  logic       RST_N,
+    input  logic [7:0] DIN,
+    input  logic       TEST,
+    output real        OUTP,               // V
+    output real        OUTN,               // V
+    output real        VOUT,               // OUTP - OUTN, V
+    output real        TPAD                // A into the tester, pad held at 0 V
+);
+
+    localparam int CELLS = 19;
+    localparam int UNARY = 15;
+    localparam int P = 0;
+    localparam int N = 1;
+    localparam int FIELDS = 7;             // parameter names in the file
+
+    // PARAMETERS
+    real current [CELLS];                  // A, output at 0 V
+    real conductance [CELLS];              // A/V, fall of the cell's share per volt of its output
+    real weight_p [4];                     // ladder weight of bits 0 to 3
+    real weight_n [4];
+    real load [2];                         // RL, ohm
+    real ladder [2];                       // ladder output resistance, ohm
+    real capacitance [2];                  // F on each output
+
+    // Nominal values stand until a parameter file (+model_parameters=FILE) replaces every one of them.
+    initial begin
+        string  path;
+        logic [8*16-1:0] name;             // Icarus reads %s into a packed vector, not a string
+        integer index;                     // four-state, so a garbled index reads as x
+        int     stream;
+        int     field;
+        real    value;
+        bit     seen [FIELDS * CELLS];
+
+        for (int k = 0; k < CELLS; k++) begin
+            current[k]     = 62.75e-6;
+            conductance[k] = 0.0;
+        end
+        for (int bit_index = 0; bit_index < 4; bit_index++) begin
+            weight_p[bit_index] = 2.0 ** (bit_index - 4);
+            weight_n[bit_index] = 2.0 ** (bit_index - 4);
+        end
+        for (int side = P; side <= N; side++) begin
+            load[side]        = 500.0;
+            ladder[side]      = 2000.0;
+            capacitance[side] = 2.15e-12;
+        end
+
+        if ($value$plusargs("model_parameters=%s", path)) begin
+            stream = $fopen(path, "r");
+            if (stream == 0)
+                $fatal(1, "cannot open model parameters %s", path);
+            for (int k = 0; k < FIELDS * CELLS; k++)
+                seen[k] = 0;
+
+            while ($fscanf(stream, "%s %d %g\n", name, index, value) == 3) begin
+                field = field_of(name);
+                if (field < 0 || $isunknown(index) || index < 0 || index >= size_of(field))
+                    $fatal(1, "%s: no parameter %0s %0d", path, name, index);
+                if (seen[field * CELLS + index])
+                    $fatal(1, "%s: parameter %0s %0d given twice", path, name, index);
+                seen[field * CELLS + index] = 1;
+                case (field)
+                    0: current[index] = value;
+                    1: conductance[index] = value;
+                    2: weight_p[index] = value;
+                    3: weight_n[index] = value;
+                    4: load[index] = value;
+                    5: ladder[index] = value;
+                    6: capacitance[index] = value;
+                endcase
+            end
+            if (!$feof(stream))
+                $fatal(1, "%s: a line could not be read", path);
+            $fclose(stream);
+
+            for (field = 0; field < FIELDS; field++)
+                for (int k = 0; k < size_of(field); k++)
+                    if (!seen[field * CELLS + k])
+                        $fatal(1, "%s: parameter %0d of field %0d is missing", path, k, field);
+        end
+    end
+
+
+    function automatic int field_of(input logic [8*16-1:0] name);
+        case (name)
+            "current":     return 0;
+            "conductance": return 1;
+            "weight_p":    return 2;
+            "weight_n":    return 3;
+            "load":        return 4;
+            "ladder":      return 5;
+            "capacitance": return 6;
+            default:       return -1;
+        endcase
+    endfunction
+
+    function automatic int size_of(input int field);
+        return field < 2 ? CELLS : field < 4 ? 4 : 2;
+    endfunction
+
+    // INPUT REGISTER
+    logic [7:0] code;
+    logic       test_mode;
+
+    always @(posedge CLK or negedge RST_N) begin
+        if (!RST_N) begin
+            code      <= 8'd0;
+            test_mode <= 1'b0;
+        end else begin
+            code      <= DIN;
+            test_mode <= TEST;
+        end
+    end
+
+    // STEERING
+    // Cells 0 to 14 take the thermometer code of the upper nibble, cells 15 to 18 bits 0 to 3.
+    // In test mode the selected cell goes to the side named by bit 5 and every other cell to the other.
+    function automatic logic [CELLS-1:0] steering(input logic [7:0] value, input logic test);
+        logic [CELLS-1:0] cells;
+        if (!test) begin
+            for (int k = 0; k < UNARY; k++)
+                cells[k] = (value[7:4] > k);
+            cells[CELLS-1:UNARY] = value[3:0];
+        end else begin
+            for (int k = 0; k < CELLS; k++)
+                cells[k] = (value[4:0] == k) ^ value[5];
+        end
+        return cells;
+    endfunction
+
+    // DRIVERS AND MUX ENABLES
+    // The drivers take the decoded code one edge after the register and have no reset.
+    logic [CELLS-1:0] steer;               // 1 steers the cell to OUTP
+    logic             mux_p;
+    logic             mux_n;
+    logic             pad_pull;
+
+    always @(posedge CLK)
+        steer <= steering(code, test_mode);
+
+    always @(posedge CLK or negedge RST_N) begin
+        if (!RST_N) begin
+            mux_p    <= 1'b0;
+            mux_n    <= 1'b0;
+            pad_pull <= 1'b1;
+        end else begin
+            mux_p    <= test_mode & ~code[5];
+            mux_n    <= test_mode & code[5];
+            pad_pull <= ~test_mode;
+        end
+    end
+
+    // STATIC LEVELS
+    // Each side is RL in parallel with the ladder, fed by the short-circuit currents of its cells,
+    // which fall with the output voltage by their conductances.
+    function automatic real resistance(input int side);
+        return load[side] * ladder[side] / (load[side] + ladder[side]);
+    endfunction
+
+    function automatic real short_circuit(input int side);
+        real sum = 0.0;
+        for (int k = 0; k < CELLS; k++)
+            if (steer[k] === (side == P))
+                sum += (k < UNARY) ? current[k]
+                     : current[k] * (side == P ? weight_p[k - UNARY] : weight_n[k - UNARY]);
+        return sum;
+    endfunction
+
+    function automatic real slope(input int side);
+        real sum = 0.0;
+        for (int k = 0; k < CELLS; k++)
+            if (steer[k] === (side == P))
+                sum += conductance[k];
+        return sum;
+    endfunction
+
+    function automatic real level(input int side);
+        return resistance(side) * short_circuit(side) / (1.0 + resistance(side) * slope(side));
+    endfunction
+
+    // OUTPUT POLE
+    // After each switching event an output moves from where it was towards its new level with
+    // the time constant of its resistance and capacitance. A side whose mux is on is held at 0 V.
+    real target [2];
+    real start [2];
+    real started [2];                      // ns
+
+    function automatic real settled(input int side, input real now);
+        real tau = resistance(side) * capacitance[side] * 1e9;
+        return target[side] + (start[side] - target[side]) * $exp(-(now - started[side]) / tau);
+    endfunction
+
+    initial
+        for (int side = P; side <= N; side++) begin
+            target[side]  = 0.0;
+            start[side]   = 0.0;
+            started[side] = 0.0;
+        end
+
+    always @(steer or mux_p or mux_n) begin
+        for (int side = P; side <= N; side++) begin
+            start[side]   = settled(side, $realtime);
+            started[side] = $realtime;
+            target[side]  = ((side == P && mux_p === 1'b1) || (side == N && mux_n === 1'b1)) ? 0.0 : level(side);
+        end
+    end
+
+    // OUTPUTS
+    event updated;
+
+    initial begin
+        OUTP = 0.0;
+        OUTN = 0.0;
+        VOUT = 0.0;
+        TPAD = 0.0;
+        forever begin
+            #(STEP);
+            OUTP = settled(P, $realtime);
+            OUTN = settled(N, $realtime);
+            VOUT = OUTP - OUTN;
+            TPAD = (mux_p === 1'b1) ? short_circuit(P) : (mux_n === 1'b1) ? short_circuit(N) : 0.0;
+            -> updated;
+        end
+    end
+
+endmodule

@@ -1,0 +1,148 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
+
+import stimulus
+from analysis import MeasurementError
+from analysis.cell_parameters import FIRST_SLOT, STATES, cell_parameters, static_levels, write_model_file
+from analysis.linearity import inl_dnl
+from analysis.traces import Vectors
+
+HOLD = 0.4
+NOMINAL_WEIGHTS = np.array([1, 2, 4, 8]) / 16
+
+
+def held_sweeps(current, conductance, weight_p, weight_n, load, ladder):
+    """Source currents and node voltages that a linear core gives in the held states."""
+    resistance = load * ladder / (load + ladder)
+    sweep = np.arange(FIRST_SLOT, FIRST_SLOT + STATES, dtype=float)
+    low, high = {"v-sweep": sweep}, {"v-sweep": sweep}
+    for side, weight in ((0, weight_p), (1, weight_n)):
+        share = current.copy()
+        share[15:] *= weight
+        for volts, table in ((0.0, low), (HOLD, high)):
+            currents = []
+            for row in stimulus.model_states():
+                on = np.array(row) if side == 0 else 1 - np.array(row)
+                currents.append(on @ (share - conductance * volts) - volts / resistance[side])
+            table["i(vhold" + "pn"[side] + ")"] = np.array(currents)
+        for bit in range(4):
+            high[f"v(xcore.l{'pn'[side]}{bit})"] = np.full(STATES, HOLD * weight[bit])
+        high["load_" + "pn"[side]] = np.full(STATES, HOLD / load[side])
+    return Vectors(low), Vectors(high)
+
+
+def pole(capacitance, resistance=400.0):
+    frequency = np.array([25e6, 50e6, 100e6])
+    return Vectors({"frequency": frequency, "conductance": np.full(3, 1 / resistance),
+                    "susceptance": 2 * np.pi * frequency * capacitance})
+
+
+def known_core(**changes):
+    core = {"current": np.full(19, 62.75e-6), "conductance": np.full(19, 2e-8),
+            "weight_p": NOMINAL_WEIGHTS.copy(), "weight_n": NOMINAL_WEIGHTS.copy(),
+            "load": np.array([500.0, 490.0]), "ladder": np.array([2000.0, 2100.0])}
+    core.update(changes)
+    return core
+
+
+def extract(core, capacitance=(2.2e-12, 2.3e-12)):
+    low, high = held_sweeps(**core)
+    return cell_parameters(low, high, pole(capacitance[0]), pole(capacitance[1]), HOLD)
+
+
+def test_known_core_is_recovered():
+    current = np.full(19, 62.75e-6)
+    current[4] *= 1.02
+    current[17] *= 0.99
+    weight_p = NOMINAL_WEIGHTS * np.array([1.0, 1.01, 0.99, 1.002])
+    core = known_core(current=current, weight_p=weight_p)
+    found = extract(core)
+    assert found["current"] == pytest.approx(current, rel=1e-9)
+    assert found["conductance"][:15] == pytest.approx(core["conductance"][:15], rel=1e-6)
+    assert found["weight_p"] == pytest.approx(weight_p, rel=1e-9)
+    assert found["weight_n"] == pytest.approx(NOMINAL_WEIGHTS, rel=1e-9)
+    assert found["load"] == pytest.approx([500.0, 490.0], rel=1e-9)
+    assert found["ladder"] == pytest.approx([2000.0, 2100.0], rel=1e-9)
+    assert found["capacitance"] == pytest.approx([2.2e-12, 2.3e-12], rel=1e-9)
+    assert found["side_error"] < 1e-9
+
+
+def test_lsb_conductance_is_referred_to_the_output():
+    # An LSB cell's conductance reaches the output through its ladder weight.
+    found = extract(known_core())
+    assert found["conductance"][15:] == pytest.approx(2e-8 * np.ones(4), rel=1e-6)
+
+
+@pytest.mark.parametrize("high_cell, low_cell", [(2, 9), (9, 2)])
+def test_two_unequal_cells_in_both_orders(high_cell, low_cell):
+    current = np.full(19, 62.75e-6)
+    current[high_cell] *= 1.03
+    current[low_cell] *= 0.97
+    found = extract(known_core(current=current))
+    assert np.argmax(found["current"]) == high_cell
+    assert np.argmin(found["current"]) == low_cell
+
+
+def test_one_cell_two_percent_high_gives_the_hand_worked_inl():
+    # Cell 0 moves from OUTN to OUTP at code 16. With it 2% high, the endpoint line rises 0.32 LSB more
+    # over 255 codes, so code 16 sits (0.32 - 0.32 x 16 / 255) / (1 + 0.32 / 255) = 0.2995 of the
+    # stretched LSB above it.
+    current = np.full(19, 62.75e-6)
+    current[0] *= 1.02
+    parameters = known_core(current=current, conductance=np.zeros(19),
+                            load=np.array([500.0, 500.0]), ladder=np.array([2000.0, 2000.0]))
+    levels = static_levels(parameters, [stimulus.cell_bits(code) for code in range(256)])
+    inl, _ = inl_dnl(levels)
+    assert inl[16] == pytest.approx((0.32 - 0.32 * 16 / 255) / (1 + 0.32 / 255), abs=1e-9)
+    assert np.max(np.abs(inl)) == pytest.approx(inl[16], abs=1e-9)
+
+
+def test_ideal_core_is_linear_with_full_scale_of_0_8_volts():
+    parameters = known_core(load=np.array([500.0, 500.0]), ladder=np.array([2000.0, 2000.0]),
+                            conductance=np.zeros(19))
+    levels = static_levels(parameters, [stimulus.cell_bits(code) for code in range(256)])
+    inl, dnl = inl_dnl(levels)
+    assert np.max(np.abs(inl)) < 1e-9 and np.max(np.abs(dnl)) < 1e-9
+    assert levels[-1] - levels[0] == pytest.approx(2 * 400 * 62.75e-6 * 255 / 16, rel=1e-12)
+
+
+def test_missing_vector_fails():
+    low, high = held_sweeps(**known_core())
+    del high["load_n"]
+    with pytest.raises(MeasurementError):
+        cell_parameters(low, high, pole(2e-12), pole(2e-12), HOLD)
+
+
+def test_missing_state_fails():
+    low, high = held_sweeps(**known_core())
+    short = Vectors({name: values[:-1] for name, values in dict.items(low)})
+    with pytest.raises(MeasurementError):
+        cell_parameters(short, high, pole(2e-12), pole(2e-12), HOLD)
+
+
+def test_reversed_source_current_fails():
+    low, high = held_sweeps(**known_core())
+    dict.__setitem__(low, "i(vholdp)", -low["i(vholdp)"])
+    with pytest.raises(MeasurementError):
+        cell_parameters(low, high, pole(2e-12), pole(2e-12), HOLD)
+
+
+def test_negative_capacitance_fails():
+    low, high = held_sweeps(**known_core())
+    with pytest.raises(MeasurementError):
+        cell_parameters(low, high, pole(-2e-12), pole(2e-12), HOLD)
+
+
+def test_model_file_has_every_value(tmp_path):
+    found = extract(known_core())
+    write_model_file(tmp_path / "parameters.txt", found)
+    lines = (tmp_path / "parameters.txt").read_text().splitlines()
+    assert len(lines) == 19 + 19 + 4 + 4 + 2 + 2 + 2
+    name, index, value = lines[0].split()
+    assert (name, index) == ("current", "0") and float(value) == pytest.approx(62.75e-6)

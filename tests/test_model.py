@@ -1,0 +1,94 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
+
+import model
+import stimulus
+from analysis.cell_parameters import static_levels, write_model_file
+from analysis.linearity import inl_dnl
+
+NOMINAL_TAU = 400 * 2.15e-12
+STEP = 0.3125e-9
+
+
+@pytest.fixture(scope="module")
+def folder(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("model")
+    model.compile_model(folder)
+    return folder
+
+
+def parameters(**changes):
+    values = {"current": np.full(19, 62.75e-6), "conductance": np.full(19, 3e-8),
+              "weight_p": np.array([1, 2, 4, 8]) / 16, "weight_n": np.array([1, 2, 4, 8]) / 16,
+              "load": np.array([500.0, 480.0]), "ladder": np.array([2000.0, 2050.0]),
+              "capacitance": np.array([2.0e-12, 2.2e-12])}
+    values.update(changes)
+    return values
+
+
+def test_nominal_ramp_is_linear(folder):
+    levels = model.model_levels(folder, parameters=None)
+    inl, dnl = inl_dnl(levels)
+    # Code 0 is read 11 time constants after the first step from 0 V, which leaves 1e-5 LSB.
+    assert np.max(np.abs(inl)) < 1e-4 and np.max(np.abs(dnl)) < 1e-4
+    assert levels[-1] - levels[0] == pytest.approx(2 * 400 * 62.75e-6 * 255 / 16, rel=1e-6)
+    assert levels[0] < 0 < levels[-1]
+
+
+def test_levels_follow_the_equations(folder):
+    current = np.full(19, 62.75e-6)
+    current[4] *= 1.02
+    current[16] *= 0.98
+    values = parameters(current=current, weight_p=np.array([1.01, 2, 3.96, 8.02]) / 16)
+    write_model_file(folder / "changed.txt", values)
+    levels = model.model_levels(folder, parameters="changed.txt")
+    expected = static_levels(values, [stimulus.cell_bits(code) for code in range(256)])
+    # Each level is read 9.7 ns after its step, about 9 time constants, so a 1e-4 residue of the step remains.
+    assert np.max(np.abs(levels - expected)) < 2e-4 * np.max(np.abs(np.diff(expected)))
+
+
+def test_step_follows_the_output_pole_one_edge_late(folder):
+    time, vout = model.simulate_model(folder, "step", [0, 0, 255, 255, 255], parameters=None)
+    first = stimulus.BENCHES["model"]["reset_slots"]
+    taken = stimulus.edge_time("model", first + 2)
+    update = stimulus.update_edge("model", first + 2)
+    assert update == pytest.approx(taken + 10e-9)
+
+    def at(t):
+        return vout[np.argmin(np.abs(time - t))]
+
+    low, high = at(update - STEP), at(update + 40 * STEP)
+    assert at(taken + 5 * STEP) == pytest.approx(low, abs=1e-12)
+    assert at(update) == pytest.approx(low, abs=1e-12)
+    fraction = (at(update + 3 * STEP) - low) / (high - low)
+    assert fraction == pytest.approx(1 - math.exp(-3 * STEP / NOMINAL_TAU), abs=1e-6)
+
+
+def drop_last_line(text):
+    return "".join(text.splitlines(keepends=True)[:-1])
+
+
+@pytest.mark.parametrize("name, damage", [
+    ("short", drop_last_line),
+    ("garbled", lambda text: text.replace("weight_p 2", "weight_p x", 1)),
+    ("unknown", lambda text: text.replace("ladder 1", "ladder 2", 1)),
+    ("repeated", lambda text: text.replace("current 1 ", "current 0 ", 1)),
+])
+def test_damaged_parameter_file_fails(folder, name, damage):
+    path = folder / f"{name}.txt"
+    write_model_file(path, parameters())
+    path.write_text(damage(path.read_text()))
+    with pytest.raises(model.SimulationError):
+        model.simulate_model(folder, name, [0, 255], parameters=path.name)
+
+
+def test_missing_parameter_file_fails(folder):
+    with pytest.raises(model.SimulationError):
+        model.simulate_model(folder, "absent", [0, 255], parameters="absent.txt")

@@ -1,0 +1,7 @@
+# Ladder-shunt fault not caught by the model's SFDR
+
+The plan aimed one circuit fault at the model's spectrum: the N3 shunt of the P ladder drawn as one unit (R) instead of two (2R). It is caught by the static INL (1.41 LSB) but not by the model's SFDR row. The model follows the faulted transistors closely (inl_error_lsb 0.002 LSB), and its SFDR at 10.16 MHz falls from 58.3 dBc to 53.3 dBc at typical, slow and fast (model bench, extracted core, no mismatch, 2026-12-20), which stays above the 50 dBc floor.
+
+Cause: the slip scales all four LSB weights of the P side by 0.8, which gives 1.4 LSB of a sawtooth error that repeats every 16 codes. A hand calculation of the same ladder with ideal cells (weights from the nodal equations, spectrum of the held codes) gives 53.2 dBc, in line with the model. The SFDR reaches 50 dBc only at about 2.3 LSB of such an error.
+
+What we did: the entry fault_ladder_shunt_model stays in signoff/bodsegdac.toml and in signoff/pending as a listed miss. A second slip in the same place, fault_ladder_shunt_open (the lower unit of that shunt left without its contacts, so N3 of the P ladder has no shunt), scales the weights by 4/3 and gives 2.37 LSB of INL and 48.5 dBc on the model at typical. It is aimed at sfdr_model. The design and the 50 dBc floor are unchanged.

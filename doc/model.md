@@ -1,0 +1,48 @@
+# Behavioural model
+
+model/bodsegdac_model.sv is a real-number SystemVerilog model of the whole IP with the same inputs (CLK, RST_N, DIN, TEST). It holds each of the 19 cell currents, each cell's output conductance, the weights of both ladders, RL and the ladder's output resistance on each side, and the capacitance on each output. The model bench measures all of them on the transistors at the corner and mismatch sample being judged, so the model stands for that one netlist.
+
+## Equations
+
+A side s (P or N) is RL in parallel with its ladder, R_s = RL_s R_lad,s / (RL_s + R_lad,s). The cells steered to it feed their short-circuit currents c_k, which fall with the output voltage by their conductances g_k:
+
+    V_s = R_s sum(c_k) / (1 + R_s sum(g_k))
+
+A unary cell gives c_k = I_k. An LSB cell of bit j gives c_k = w_s,j I_k, where w_s,j is the share of a current into ladder node j that reaches the output of side s. After each switching event an output moves from where it was towards its new level with tau_s = R_s C_s. The differential output is VOUT = V_P - V_N.
+
+DIN taken at rising edge k is decoded as in the RTL and reaches the outputs at edge k+1, as the drivers do. In test mode the side whose mux is on is held at 0 V by the tester, and TPAD carries that side's short-circuit current. The outputs are updated every 0.3125 ns (32 points a clock period), and the bench writes them at each update, so the spectrum code resamples exactly at the model's own points.
+
+## Parameters from the transistors
+
+The model bench (benches/model.py, a command bench) writes one ngspice deck for each corner and sample. It contains the static bench's circuit (extracted core, bias and loads, each switch gate held at the driver's static level) with the instances in the same order, plus an output fixture, the 2 pF load capacitors and two AC probes. Because the kit draws mismatch instance by instance in netlist order, the measurements and the 256-code sweep must share this one netlist.
+
+| Step in the deck | What is measured | Parameters |
+|---|---|---|
+| DC sweep of the 256 codes, fixture open | differential output of every code | the transistors' INL |
+| each cell alone on OUTP (and alone on OUTN), outputs held at 0 V | short-circuit current of each cell on each side | I_k, and the LSB cells' currents over the P ladder's weights |
+| the same with the outputs held at 0.4 V | fall of each cell's current, current in RL, ladder node voltages with no cell on that ladder | g_k, RL, R_lad, w_s,j |
+| AC admittance of each output at mid-scale, 25 to 100 MHz | susceptance over frequency | C_s |
+
+The ladder weights follow from reciprocity. With the output driven and no cell injecting into a ladder, node j sits at w_j times the output voltage, which is the share of a current into node j that reaches a shorted output. The N side's own short-circuit readings are then predicted from the P-side currents and the N weights, and the bench prints the worst miss (ladder_side_error_pct), which has stayed below 0.01% in every run.
+
+Node names lp0 to lp3 and ln0 to ln3 are labelled in the core's layout, because a bench can only reach an extracted net by a name that the layout carries (doc/failures/ladder-nodes-unnamed.md).
+
+## Figures
+
+The bench runs the model in Icarus on the 256 codes and on full-scale sines of 13 and 31 cycles in 128 samples (10.16 and 24.22 MHz) and prints:
+
+| Figure | Definition |
+|---|---|
+| inl_error_lsb | worst difference, code by code, between the model's endpoint INL and the transistors' in the same run |
+| sfdr_dbc, sfdr_24m_dbc | SFDR of the model's output, from analysis/spectrum.py as on the transistor bench |
+| model_inl_lsb, model_dnl_lsb, transistor_inl_lsb | the model's and the transistors' own figures |
+| full_scale_ma, output_pole_ns | the sum of the cell currents with the ladder weights, and the larger tau_s |
+
+With MODEL_LONG_RECORD=1 the bench also runs a 4096-sample record with 417 cycles (10.18 MHz) and prints sfdr_4096_dbc. `make model-records` runs the bench that way on 300 mismatch samples at typical.
+
+## What the model leaves out
+
+- Switching transients: the drivers' crossing, charge injection and the dip of X. The transistor benches function, settle and dynamic judge them.
+- The test mux's resistance. The transistors read 43.5 uA for a 62.7 uA cell at TPAD, and the model gives the short-circuit current. Every reading of a side is scaled alike, so the screening code's endpoint fit is not affected.
+- The LSB cells' conductances are referred to the output through their ladder, because their own drains sit at the ladder nodes.
+- Supply and bias noise, and the VDDA rail's resistance, which a capacitance-only extraction does not carry (the rail bench estimates it).
