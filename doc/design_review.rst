@@ -76,8 +76,8 @@ as first written. The table gives the fix and the run or test that covers it now
        interface.
      - moderate
      - DIN and TEST hold 0 ns at the CLK pin, in the timing table of the datasheet. The flow
-       must set its minimum input delay to match.
-     - row flow_hold, once the flow is built; it stands in the open items
+       sets a minimum input delay of 0 ns, and puts a delay cell on every input to meet it.
+     - row flow_hold (0.206 ns at the fast corner, flow run in doc/flow.md)
 
 Review of the first cut
 -----------------------
@@ -164,3 +164,21 @@ was drawn and the corners were crossed follow them.
      - minor
      - None to the design, which keeps the separate well. The floor is not moved.
      - pending row of fault_well_tie (doc/failures/well-tie-not-caught.md)
+   * - 14
+     - The ladder-shunt slip (the N3 shunt of the P ladder drawn as R) was to fail the model's
+       SFDR as well as the INL. It gives 1.41 LSB of INL, and the model's SFDR falls only from
+       58.3 to 53.3 dBc, above the 50 dBc floor.
+     - minor
+     - None to the design. The entry fault_ladder_shunt_model stays as a listed miss, and a
+       second slip in the same place, the shunt left open (2.37 LSB, 48.5 dBc on the model), is
+       aimed at sfdr_model.
+     - faults fault_ladder_shunt_model (open item) and fault_ladder_shunt_open
+       (doc/failures/ladder-shunt-model-not-caught.md)
+   * - 15
+     - The register and decoder take 4.73 ns from CLK rising to CELL valid at the slow corner
+       with the 5% derate, against the 3.5 ns of the timing budget. The flow, asked to meet
+       3.5 ns, came to 3.79 ns.
+     - minor
+     - None. The drivers' master latch needs CELL 0.5 ns before the next rising edge, which
+       leaves 4.77 ns of slack, and that is the window the flow times.
+     - row flow_setup; the function bench at the slow corner (gate netlist with the drivers)

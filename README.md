@@ -87,14 +87,16 @@ Sign-off is the `signoff` command that this machine provides, which the project 
 | circuits/ | one SPICE subcircuit a block: unit_cell, ladder, core, bias, driver, loads, and the top level bodsegdac |
 | layout/ | the Magic script that draws the core |
 | rtl/ | the code path in SystemVerilog, its Yosys script and the generator of its SPICE gate netlist |
-| benches/ | ngspice decks, their stimulus generator, the scripts that read each run, and the crossed-corner configuration; driver, source, rail and static_transient are design benches that no row uses, run with `signoff sim` |
-| analysis/ | measurement and screening code (INL, DNL, SFDR, settling, power, crossing, stack margin) |
+| model/ | the real-number SystemVerilog model of the whole IP |
+| flow/ | the OpenROAD flow's configuration and constraints for the code path, and the script that runs it and reads its results |
+| benches/ | ngspice decks, their stimulus generator, the scripts that read each run, the model and logic command benches with their Icarus testbenches, and the crossed-corner configuration; driver, source, rail and static_transient are design benches that no row uses, run with `signoff sim` |
+| analysis/ | measurement and screening code (INL, DNL, SFDR, settling, power, crossing, stack margin, the model's parameters) |
 | signoff/ | the locked limits, the two configurations (bodsegdac, core) and the open items |
 | tests/ | pytest tests, with their own inputs in tests/cases/ and the planted faults in tests/faults/ |
-| doc/ | datasheet, design review, core layout, crossed corners, driver notes, notes on failures met during design |
+| doc/ | datasheet, design review, model, flow, core layout, crossed corners, driver notes, notes on failures met during design, and the plots with the scripts that draw them |
 
 The datasheet is doc/datasheet.md, the review of the architecture and of the first cut with their fixes is doc/design_review.rst, and the drawn core is described in doc/core_layout.md.
 
 ## Tools
 
-ngspice 45, Magic, Netgen, KLayout, Yosys with read_slang, Icarus Verilog and the SKY130 PDK under $PDK_ROOT, as installed on the machine. Python 3 with NumPy and pytest runs the measurement code; .ci/run installs pytest and NumPy. The plot of the main job uses matplotlib, which `make function` installs.
+ngspice 45, Magic, Netgen, KLayout, Yosys with read_slang, Icarus Verilog 13, OpenROAD with the stock OpenROAD-flow-scripts in $FLOW_HOME and the SKY130 PDK under $PDK_ROOT, as installed on the machine. The logic bench and the reset test run in Icarus only. Python 3 with NumPy and pytest runs the measurement code; .ci/run installs pytest and NumPy. The plots use matplotlib, which `make function` and `make plots` install.
