@@ -182,3 +182,12 @@ was drawn and the corners were crossed follow them.
      - None. The drivers' master latch needs CELL 0.5 ns before the next rising edge, which
        leaves 4.77 ns of slack, and that is the window the flow times.
      - row flow_setup; the function bench at the slow corner (gate netlist with the drivers)
+   * - 16
+     - Every device of the two dummy cells is off, so their switch wells and X nodes hang on
+       junction leakage, which at -40 C leaves ngspice to step gmin at every DC point. A model
+       run at the slow corner took 50 s against 9 s at typical, and the CI run took 30.5 minutes.
+     - minor
+     - The configurations shunt every node with 1 Tohm (rshunt), which moves INL by 0.0002 LSB.
+       The node is held near VDDA in silicon by the forward-biased drain junction, so the
+       dummies are unchanged.
+     - CI time in the README (doc/failures/slow-corner-dc-sweeps.md)

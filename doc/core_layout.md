@@ -16,7 +16,7 @@ The core is the 19 unit cells with a dummy cell at each end, and both R-2R ladde
 
 Every cell is the same instance in the same orientation, and neighbouring cells share the sides of the source's guard ring. The source and cascode sit in an n-well on VDDA. The switch pair has its own n-well, 1.31 um from the VDDA well, tied to X through the switches' tap ring. The dummies are the same cell with all seven ports on VDDA.
 
-The two ladders alternate unit by unit along one row (P, N, P, N), with a dummy unit at each end on VSS, so that any gradient along the row reaches both alike. The LSB cells sit at the centre of the row, above the ladder block, and drop to their ladder nodes on met4.
+The two ladders alternate unit by unit along one row (P, N, P, N), with a dummy unit at each end on VSS, so that any gradient along the row reaches both alike. The LSB cells sit at the centre of the row, above the ladder block, and drop to their ladder nodes on met4. The drops carry the labels lp0 to lp3 and ln0 to ln3, which are not ports, so that the model bench can probe the ladder nodes in any extraction.
 
 ## Unary order
 

@@ -1,6 +1,6 @@
 # bodsegdac datasheet
 
-bodsegdac is an 8-bit, 100 MS/s current-steering DAC for SKY130 with a differential current output into on-chip loads. The 4 MSBs switch 15 unary cells, and the 4 LSBs switch four equal cells into an R-2R ladder on each output, so all 19 cells carry 16 LSB (62.75 uA). The core (the 19 cells, their dummies and both ladders) is drawn, and every figure below that involves it comes from its extraction (capacitance only). The bias, drivers, loads and logic are schematics with estimated junction areas and wire loads. Each figure names its run.
+bodsegdac is an 8-bit, 100 MS/s current-steering DAC for SKY130 with a differential current output into on-chip loads. The 4 MSBs switch 15 unary cells, and the 4 LSBs switch four equal cells into an R-2R ladder on each output, so all 19 cells carry 16 LSB (62.75 uA). The core (the 19 cells, their dummies and both ladders) is drawn, and every figure below that involves it comes from its extraction (capacitance only). The bias, drivers, loads and logic are schematics with estimated junction areas and wire loads, and the logic is also placed and routed on sky130hd. Each figure names its run.
 
 ## Ports
 
@@ -11,7 +11,7 @@ bodsegdac is an 8-bit, 100 MS/s current-steering DAC for SKY130 with a different
 | VSS | ground | single ground, also the substrate tie |
 | IBIAS | input | 62.75 uA sourced into the pin |
 | CLK | input | 100 MHz sample clock |
-| RST_N | input | asynchronous reset, active low, clears the register to code 0 and normal mode |
+| RST_N | input | asynchronous reset, active low, clears the register to code 0 and normal mode and turns both test mux enables off |
 | DIN[7:0] | input | offset-binary code, sampled at the rising edge of CLK |
 | TEST | input | production test mode, sampled with DIN |
 | OUTP, OUTN | output | differential output, 393 ohm to VSS each (490 ohm of RL with the ladder's 1.97 kohm), drives 2 pF a side |
@@ -21,13 +21,17 @@ bodsegdac is an 8-bit, 100 MS/s current-steering DAC for SKY130 with a different
 
 | Parameter | Required | Measured |
 |---|---|---|
-| DIN and TEST setup to CLK rising | 2 ns | |
-| DIN and TEST hold after CLK rising | 0 ns | not timed until the flow is built |
+| DIN and TEST setup to CLK rising | 2 ns | met with 0.497 ns of slack at the slow corner (flow run in doc/flow.md, routed layout, 5% derate) |
+| DIN and TEST hold after CLK rising | 0 ns | met with 0.206 ns of slack at the fast corner (same run) |
 | Latency | | DIN sampled at edge k reaches the outputs just after edge k+1 |
 | CLK rising to switch crossing, slow corner | 0.4 ns | 0.29 ns at 85 C (driver bench, schematic, `signoff sim signoff/bodsegdac.toml driver --corner slow --at temp=-40,85`) |
-| Full-scale settling to 0.5 LSB from the updating CLK edge, slow corner | 8 ns | 7.24 ns at 85 C, 6.24 ns at -40 C (settle bench, extracted core, in the CI run that the README names) |
+| Full-scale settling to 0.5 LSB from the updating CLK edge, slow corner | 8 ns | @@settle@@ |
 
-In test mode the mux enables follow the input register directly, so they change one edge ahead of the cells.
+The test mux enables are registered once more than the cell code, so they change at the same edge as the cells.
+
+![Full-scale settling at the slow corner](settling.png)
+
+The plot is drawn by doc/plot_settling.py from `make plots` on 2026-12-20 (settle bench, extracted core, slow corner at -40 and 85 C). The falling step at 85 C is the slowest.
 
 ## Production test
 
@@ -40,26 +44,29 @@ With TEST high, DIN[4:0] selects one of the 19 cells and DIN[5] selects the side
 | 1 | 0 to 18 | selected cell to OUTN | that cell's share of OUTN |
 | 1 | 19 to 31 | every cell to OUTP | N-side leakage |
 
-The tester reads 40 currents with TPAD held at 0 V. The screening code (analysis/screening.py) subtracts each side's zero reading, builds the P and N currents of all 256 codes from the cell weights, and takes the endpoint INL of their difference. The mux resistance scales every reading of a side alike, which the endpoint fit removes. A part with an open N-side switch or a broken N ladder is caught by the N readings.
+The procedure is:
+
+1. Hold TPAD at 0 V and set TEST high.
+2. For each side and each index 0 to 19, apply DIN and read the TPAD current once at least two rising edges have passed, because the cells and the enables follow DIN after one edge of latency.
+3. Give the 40 readings to the screening code (analysis/screening.py). It subtracts each side's zero reading, builds the P and N currents of all 256 codes from the cell weights, and takes the endpoint INL of their difference.
+
+The mux resistance scales every reading of a side alike, which the endpoint fit removes. A part with an open N-side switch or a broken N ladder is caught by the N readings. A cell reads about 43.5 uA through the mux and the tester's 100 ohm at typical. When a read moves from the P side to the N side, OUTN's 2.2 pF discharges into the pad, about 1 mA for half a nanosecond, before the reading settles.
 
 ## Results
 
-The rows of the specification, with their limits and worst figures, are in the README's results table. They come from the clean-clone CI run of 2026-12-20 (commit c303987) with the core extracted.
+Every row of the specification from the clean-clone CI run @@run@@, with the core extracted. A margin is the distance from the worst figure to the limit.
 
-| Figure | Value | Run |
-|---|---|---|
-| INL, 30 mismatch samples, typical | 0.33 LSB worst | CI run, extracted core |
-| INL, 30 mismatch samples, slow at -40 and 85 C | 0.39 LSB worst | CI run, extracted core |
-| DNL, 30 mismatch samples, typical | 0.32 LSB worst | CI run, extracted core |
-| DNL, 30 mismatch samples, slow at -40 and 85 C | 0.36 LSB worst | CI run, extracted core |
-| Settling, full-scale step to 0.5 LSB, slow | 7.24 ns (85 C), 6.24 ns (-40 C) | CI run, extracted core |
-| SFDR, 10.16 MHz, typical | 56.2 dBc | CI run, extracted core |
-| Power, typical, full-scale sine | 2.71 mW, of which 0.115 mW is the bias current | CI run, extracted core |
-| Test-mode prediction error, 30 samples | 0.057 LSB (P side), 0.007 LSB (both sides) | CI run, extracted core |
+@@rows@@
 
-### Static linearity over 300 samples
+The whole-circuit function bench converts at every corner, and its plot (doc/function.png, in the README) shows the steps and a test-mode read on each side.
 
-`make yield` runs the static bench on 300 mismatch samples at typical (`signoff sim signoff/bodsegdac.toml static --corner typical --samples 300`). In its run of 2026-12-20 on the extracted core every sample met both limits. The same run also swept each sample at -40 C and 85 C with the typical process, because two rows carry those temperatures.
+### Static linearity
+
+![INL and DNL over code, typical corner](linearity.png)
+
+The plot is drawn by doc/plot_linearity.py from `make plots` on 2026-12-20 (static bench, extracted core, typical, the run without mismatch and 30 mismatch samples at 27 C). The samples are the same as those of the CI run.
+
+`make yield` runs the static bench on 300 mismatch samples at typical. In its run of 2026-12-20 on the extracted core every sample met both limits. The same run also swept each sample at -40 C and 85 C with the typical process, because two rows carry those temperatures.
 
 | Condition | Figure | Worst (LSB) | Mean (LSB) | Sigma (LSB) |
 |---|---|---|---|---|
@@ -71,6 +78,32 @@ The rows of the specification, with their limits and worst figures, are in the R
 | typical process, 85 C | DNL | 0.290 | | |
 
 The worst and mean are taken over the samples' worst codes. At 27 C the mean plus three sigma is 0.45 LSB of INL, against the 0.45 LSB that the INL budget holds for random mismatch.
+
+### Spectrum
+
+![Output spectrum on the transistors and on the model](spectrum.png)
+
+The plot is drawn by doc/plot_spectrum.py from the dynamic bench of `make plots` on 2026-12-20 (extracted core, typical) and from the model bench at typical without mismatch in the same target. The largest spur on the transistors is the third harmonic. The model has no switching transients, so its spectrum is close to that of the quantised codes alone (58.2 dBc for this record).
+
+### Behavioural model
+
+The model (doc/model.md) takes each cell's current and conductance, the ladder weights, RL, the ladder's resistance and the output capacitance from ngspice runs of the extracted core at the same corner and sample, in the same netlist as the 256-code sweep that it is compared with.
+
+@@model@@
+
+`make model-records` runs the model bench on 300 mismatch samples at typical, each with the 128-sample spectra and a 4096-sample record of 417 cycles (10.18 MHz). Its run of 2026-12-20 (extracted core, `MODEL_LONG_RECORD=1 signoff sim signoff/bodsegdac.toml model --corner typical --samples 300`, 17.7 minutes on 6 workers) gave:
+
+| Figure | Worst | Mean | Sigma |
+|---|---|---|---|
+| INL, model | 0.504 LSB (sample 48) | 0.237 LSB | 0.072 LSB |
+| DNL, model | 0.316 LSB (sample 175) | 0.176 LSB | 0.044 LSB |
+| INL, transistors in the same runs | 0.504 LSB (sample 48) | 0.237 LSB | 0.072 LSB |
+| Model INL against the transistors, code by code | 0.0026 LSB (sample 112) | 0.0021 LSB | 0.0002 LSB |
+| SFDR, 10.16 MHz, 128 samples | 55.3 dBc (sample 258) | 58.1 dBc | 0.52 dB |
+| SFDR, 24.22 MHz, 128 samples | 54.2 dBc (sample 258) | 58.5 dBc | 1.24 dB |
+| SFDR, 10.18 MHz, 4096 samples | 56.4 dBc (sample 219) | 65.5 dBc | 2.5 dB |
+
+The transistors' INL in these runs has the worst, mean and sigma of the static bench's yield run, and samples 1 and 2, compared one by one with the static bench, agree to the fourth digit. Both decks hold the same instances in the same order, so they draw the same mismatch. Over these 300 samples the model's SFDR stays above the 50 dBc limit, and 14 of them fall below the 56 dBc of the stretch row at 24.22 MHz.
 
 ### Full-scale current
 
@@ -87,4 +120,6 @@ Full-scale current is the mean cell current, from the VDDA current of the 19 cel
 | Block | Area | Source |
 |---|---|---|
 | Core: 19 cells, 2 dummy cells, both ladders and the substrate ring | 290.35 um by 63.35 um, 18,394 um2 | drawn (doc/core_layout.md) |
-| Logic | not placed yet | |
+| Logic: placed core of the code path, 102 cells | 49.3 um by 49.3 um, 2,432 um2 (cells 1,348 um2) | flow run in doc/flow.md |
+
+![Drawn core](core_layout.png)
