@@ -25,7 +25,7 @@ bodsegdac is an 8-bit, 100 MS/s current-steering DAC for SKY130 with a different
 | DIN and TEST hold after CLK rising | 0 ns | met with 0.206 ns of slack at the fast corner (same run) |
 | Latency | | DIN sampled at edge k reaches the outputs just after edge k+1 |
 | CLK rising to switch crossing, slow corner | 0.4 ns | 0.29 ns at 85 C (driver bench, schematic, `signoff sim signoff/bodsegdac.toml driver --corner slow --at temp=-40,85`) |
-| Full-scale settling to 0.5 LSB from the updating CLK edge, slow corner | 8 ns | @@settle@@ |
+| Full-scale settling to 0.5 LSB from the updating CLK edge, slow corner | 8 ns | 7.14 ns at 85 C, 6.23 ns at -40 C (settle bench, extracted core, in the CI run that the README names) |
 
 The test mux enables are registered once more than the cell code, so they change at the same edge as the cells.
 
@@ -54,9 +54,35 @@ The mux resistance scales every reading of a side alike, which the endpoint fit 
 
 ## Results
 
-Every row of the specification from the clean-clone CI run @@run@@, with the core extracted. A margin is the distance from the worst figure to the limit.
+Every row of the specification from the clean-clone CI run of 2026-12-20 (commit f81a9ee) that the README names, with the core extracted. A margin is the distance from the worst figure to the limit.
 
-@@rows@@
+| Row | Limit | Worst | Margin | Where | Source |
+|---|---|---|---|---|---|
+| function_typical | 1 LSB | 0.018 LSB | 0.98 LSB | typical | extracted core, schematic blocks and gate netlist |
+| function | 1 LSB | 0.035 LSB | 0.96 LSB | fast | same |
+| inl | 0.9 LSB | 0.0036 LSB | 0.90 LSB | fast | extracted core |
+| inl_mismatch | 0.9 LSB | 0.33 LSB | 0.57 LSB | typical, sample 19 of 30 | extracted core |
+| dnl | 0.6 LSB | 0.0005 LSB | 0.60 LSB | fast | extracted core |
+| dnl_mismatch | 0.6 LSB | 0.32 LSB | 0.28 LSB | typical, sample 23 of 30 | extracted core |
+| settling | 8 ns | 7.14 ns | 0.86 ns | slow, 85 C | extracted core |
+| settling_6ns (stretch) | 6 ns | 7.14 ns | missed by 1.14 ns | slow, 85 C | extracted core |
+| sfdr | 45 dBc | 56.2 dBc | 11.2 dB | typical | extracted core |
+| power | 5.5 mW | 2.71 mW | 2.79 mW | typical | extracted core |
+| sfdr_model | 50 dBc | 57.3 dBc | 7.3 dB | slow, sample 6 of 10 | model, parameters from the extracted core |
+| sfdr_model_24m (stretch) | 56 dBc | 56.2 dBc | 0.2 dB | slow, sample 6 of 10 | model |
+| model_agreement | 0.1 LSB | 0.005 LSB | 0.095 LSB | fast, sample 3 of 10 | model against the extracted core |
+| test_prediction | 0.15 LSB | 0.057 LSB | 0.093 LSB | typical, sample 7 of 30 | extracted core |
+| logic_bench | 0 | 0 | | Icarus | RTL and gate netlist |
+| logic_reset | 0 | 0 | | Icarus | RTL and gate netlist |
+| flow_setup | 0 ns | 0.497 ns | 0.497 ns | slow | routed layout |
+| flow_hold | 0 ns | 0.206 ns | 0.206 ns | fast | routed layout |
+| flow_violations | 0 | 0 | | | routed layout |
+| stack_margin (project row) | 50 mV | 173 mV | 123 mV | slow, 85 C | extracted core |
+| inl_mismatch_slow (project row) | 0.9 LSB | 0.39 LSB | 0.51 LSB | slow, -40 C, sample 19 of 30 | extracted core |
+| dnl_mismatch_slow (project row) | 0.6 LSB | 0.36 LSB | 0.24 LSB | slow, -40 C, sample 23 of 30 | extracted core |
+| inl_slow_hot (project row) | 0.9 LSB | 0.0032 LSB | 0.90 LSB | slow, 85 C | extracted core |
+
+In every row above the bias, drivers, loads and logic are schematics. The power of 2.71 mW includes 0.115 mW of bias current.
 
 The whole-circuit function bench converts at every corner, and its plot (doc/function.png, in the README) shows the steps and a test-mode read on each side.
 
@@ -89,7 +115,13 @@ The plot is drawn by doc/plot_spectrum.py from the dynamic bench of `make plots`
 
 The model (doc/model.md) takes each cell's current and conductance, the ladder weights, RL, the ladder's resistance and the output capacitance from ngspice runs of the extracted core at the same corner and sample, in the same netlist as the 256-code sweep that it is compared with.
 
-@@model@@
+| Corner, 10 samples each | Model INL against transistors | Model SFDR, 10.16 MHz | Model SFDR, 24.22 MHz | Output pole | Full-scale current |
+|---|---|---|---|---|---|
+| typical | 0.0018 to 0.0022 LSB | 57.6 to 58.8 dBc | 56.5 to 60.0 dBc | 0.86 to 0.87 ns | 0.993 to 1.030 mA |
+| slow | 0.0006 to 0.0011 LSB | 57.3 to 58.9 dBc | 56.2 to 60.1 dBc | 1.05 ns | 0.945 to 0.985 mA |
+| fast | 0.0042 to 0.0050 LSB | 57.7 to 58.7 dBc | 56.7 to 60.0 dBc | 0.70 to 0.71 ns | 1.026 to 1.061 mA |
+
+These come from the model bench in the CI run. The model agrees with the transistors 20 times more closely than the 0.1 LSB that the specification asks, because every effect that sets the static levels (cell currents, output conductance, ladder weights and loads) is measured on the same netlist. The pole and the full-scale current are the model's own parameters.
 
 `make model-records` runs the model bench on 300 mismatch samples at typical, each with the 128-sample spectra and a 4096-sample record of 417 cycles (10.18 MHz). Its run of 2026-12-20 (extracted core, `MODEL_LONG_RECORD=1 signoff sim signoff/bodsegdac.toml model --corner typical --samples 300`, 17.7 minutes on 6 workers) gave:
 

@@ -52,6 +52,8 @@ Flow run of 2026-12-20 07:50 UTC, extracted from the routed layout by the flow's
 | violations | 0 | the router's DRC errors after detailed routing (0), nets that break the antenna rule after the flow's repair (0), the flow's KLayout DRC of 6_final.gds (0), and max slew and capacitance violators at both corners (0) |
 | core_area_um2 | 2432.3 | the placed core, not the cells' own area |
 
+The flow bench in the CI run of 2026-12-20 (commit f81a9ee) gave the same figures at both corners to the last digit.
+
 The kit's Liberty sets no fanout limit, so no fanout violation is counted. The detailed router skips the kit's via enclosure rules (DRT-0349), which is why the KLayout deck, with its metal and via checks, is counted too. The core is 49.3 um square inside a 54.1 um die. The cells take 1348 um2 of it (55%), of which 428 um2 is buffers that the flow added for timing.
 
 The worst setup path is an input (DIN[6] into its register) at the slow corner, and the worst hold path is the release of RST_N at the fast corner. With 0 ns of hold at the pin and about 0.2 ns of tree latency at fast, every input needs a delay cell (dlygate4sd3_1), which takes 0.36 ns at fast and 1.08 ns at slow. That delay comes out of the 2 ns setup window, so the input window, not the decoder, sets the setup slack.

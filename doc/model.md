@@ -23,7 +23,7 @@ The model bench (benches/model.py, a command bench) writes one ngspice deck for 
 | the same with the outputs held at 0.4 V | fall of each cell's current, current in RL, ladder node voltages with no cell on that ladder | g_k, RL, R_lad, w_s,j |
 | AC admittance of each output at mid-scale, 25 to 100 MHz | susceptance over frequency | C_s |
 
-The ladder weights follow from reciprocity. With the output driven and no cell injecting into a ladder, node j sits at w_j times the output voltage, which is the share of a current into node j that reaches a shorted output. The N side's own short-circuit readings are then predicted from the P-side currents and the N weights, and the bench prints the worst miss (ladder_side_error_pct), which has stayed below 0.01% in every run.
+The ladder weights follow from reciprocity. With the output driven and no cell injecting into a ladder, node j sits at w_j times the output voltage, which is the share of a current into node j that reaches a shorted output. The N side's own short-circuit readings are then predicted from the P-side currents and the N weights, and the bench prints the worst miss (ladder_side_error_pct). It stayed below 0.01% in the CI run of 2026-12-20 and in the 300 runs of `make model-records`.
 
 Node names lp0 to lp3 and ln0 to ln3 are labelled in the core's layout, because a bench can only reach an extracted net by a name that the layout carries (doc/failures/ladder-nodes-unnamed.md).
 
