@@ -57,7 +57,7 @@ Planted faults, each a patch in tests/faults/ applied to a copy:
 | fault_well_tie: the switch-pair n-well on VDDA instead of X (layout and schematic) | stack_margin | not caught, 133 mV; open item (doc/failures/well-tie-not-caught.md) |
 | fault_ladder_shunt_model: the slip of fault_ladder_shunt | sfdr_model | not caught, 53.0 dBc; open item (doc/failures/ladder-shunt-model-not-caught.md) |
 
-Both misses stand in signoff/pending, which CI prints, so the verdict of signoff/bodsegdac.toml is SIGNOFF OPEN. Every row of the specification is built, and every binding row is met. The stretch row settling_6ns is missed at the slow corner, as the architecture expected (the loads alone need 6.5 ns there).
+Both misses stand in signoff/pending, which CI prints, so the verdict of signoff/bodsegdac.toml is SIGNOFF OPEN. Every row of the specification is built, and every binding row is met. The stretch row settling_6ns is missed at the slow corner, where the loads alone need 6.5 ns.
 
 The same run printed more figures that no row judges. The prediction from both sides' readings misses the 256-code INL by 0.007 LSB at worst over the 30 samples. The switch gates cross at 11 mV (-40 C) and 19 mV (85 C) above VSS at the slow corner, and X rises by 13 mV at most. The bias current accounts for 0.115 mW of the power. One unary cell reads 41.9 to 43.5 uA at TPAD through the mux and the tester's 100 ohm, on either side, in the function bench. The model's parameters put the output pole at 0.70 to 1.05 ns and the full-scale current at 0.945 to 1.061 mA over the corners and samples.
 

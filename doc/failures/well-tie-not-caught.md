@@ -5,3 +5,13 @@ The plan put the switch pair in its own n-well tied to X because a well on VDDA 
 It is not caught. On the extracted core at the slow corner the stack margin falls from 185 to 154 mV at -40 C and from 173 to 133 mV at 85 C (`signoff sim signoff/bodsegdac.toml headroom --corner slow` in a patched copy, 2026-12-20), well above the 50 mV floor. With about 0.8 V of reverse bias from VDDA to X, the pfet_01v8_lvt model gives the switch only 30 to 40 mV more threshold, a quarter of what the plan assumed.
 
 The static INL with the fault is 0.0006, 0.0003 and 0.0017 LSB at typical, slow and fast (same copy, no mismatch), so no linearity row sees it either. The 50 mV floor stays as it is. The fault stays in signoff/pending as not caught, and the separate well stays in the design, because it is what keeps the margin at the 185 mV measured and costs only the well spacing.
+
+We aimed the fault at three rows in turn, each in a patched copy on the extracted core at the slow corner, -40 and 85 C, with no mismatch (`signoff sim signoff/bodsegdac.toml static settle headroom --corner slow --at temp=-40,85 --samples 0`, 2026-12-20, after the mux enables were registered again and the 1 Tohm shunts added):
+
+| Attempt | Row and limit | Clean core | With the fault |
+|---|---|---|---|
+| 1 | stack_margin, 50 mV at least | 185 mV (-40 C), 173 mV (85 C) | 154 mV, 133 mV |
+| 2 | settling, 8 ns at most | 6.23 ns, 7.14 ns | 6.97 ns, 7.36 ns |
+| 3 | inl_slow_hot and inl at slow, 0.9 LSB at most | 0.0032 LSB at 85 C | 0.0003 LSB (-40 C), 0.0018 LSB (85 C) |
+
+The fault slows the full-scale step by 0.74 ns at -40 C and doubles the rise of X during the step (13 to 28 mV), but no row reaches its limit. The entry stays aimed at stack_margin, the row the slip is about.
