@@ -109,7 +109,7 @@ The worst and mean are taken over the samples' worst codes. At 27 C the mean plu
 
 ![Output spectrum on the transistors and on the model](spectrum.png)
 
-The plot is drawn by doc/plot_spectrum.py from the dynamic bench of `make plots` on 2026-12-20 (extracted core, typical) and from the model bench at typical without mismatch in the same target. The largest spur on the transistors is the third harmonic. The model has no switching transients, so its spectrum is close to that of the quantised codes alone (58.2 dBc for this record).
+The plot is drawn by doc/plot_spectrum.py from the dynamic bench of `make plots` on 2026-12-20 (extracted core, typical) and from the model bench at typical without mismatch in the same target. The largest spur on the transistors is the third harmonic. The model has no switching transients, so its spectrum is close to that of the quantised codes alone, which give 58.2 dBc on this record when the ideal codes are held for each period and passed through analysis/spectrum.py.
 
 ### Behavioural model
 

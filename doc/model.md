@@ -43,6 +43,7 @@ With MODEL_LONG_RECORD=1 the bench also runs a 4096-sample record with 417 cycle
 ## What the model leaves out
 
 - Switching transients: the drivers' crossing, charge injection and the dip of X. The transistor benches function, settle and dynamic judge them.
-- The test mux's resistance. The transistors read 43.5 uA for a 62.7 uA cell at TPAD, and the model gives the short-circuit current. Every reading of a side is scaled alike, so the screening code's endpoint fit is not affected.
+- The test mux's resistance. The transistors read 43.5 uA for a 62.7 uA cell at TPAD (function bench at typical, extracted core, CI run of 2026-12-20), and the model gives the short-circuit current. Every reading of a side is scaled alike, so the screening code's endpoint fit is not affected.
 - The LSB cells' conductances are referred to the output through their ladder, because their own drains sit at the ladder nodes.
+- The model takes bit j of the LSB cells to enter ladder node j. A tap drawn to the wrong node would be modelled wrongly, and the model's agreement row would report it rather than follow it.
 - Supply and bias noise, and the VDDA rail's resistance, which a capacitance-only extraction does not carry (the rail bench estimates it).
