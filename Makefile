@@ -37,6 +37,7 @@ layout-plot: build/layout/core.gds
 
 # CHECKS
 test:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
@@ -46,7 +47,7 @@ signoff: all
 function: all
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	signoff sim signoff/bodsegdac.toml function --corner typical --samples 0
-	$(PYTHON) doc/plot_function.py
+	$(PYTHON) doc/plot_function.py --output build/plots/function.png
 
 # RECORDS
 # Runs too long for CI. Each leaves its run folder and a table in build/records/.
@@ -85,17 +86,18 @@ model-records: all records
 
 # DATASHEET PLOTS
 # The static samples run at 27 C alone, because the rows that carry -40 and 85 C would add runs that
-# no plot reads. The dynamic bench takes about 10 minutes.
+# no plot reads. The dynamic bench takes about 10 minutes. The function target draws its plot in
+# build/plots/, and only this target copies it to doc/, so a run of make function leaves doc/ as committed.
 PLOTS = build/records/plots
 
-plots: all records
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+plots: function records
 	signoff sim signoff/bodsegdac.toml static --corner typical --samples 30 --at temp=27 -j 4 --out $(PLOTS)/static
 	signoff sim signoff/bodsegdac.toml settle --corner slow --at temp=-40,85 --samples 0 -j 2 --out $(PLOTS)/settle
 	signoff sim signoff/bodsegdac.toml dynamic model --corner typical --samples 0 -j 2 --out $(PLOTS)/dynamic
 	$(PYTHON) doc/plot_linearity.py --output doc/linearity.png $(PLOTS)/static/spec/static/typical_temp_27.0 $(PLOTS)/static/spec/static/typical_temp_27.0_sample_*
 	$(PYTHON) doc/plot_settling.py --output doc/settling.png $(PLOTS)/settle/spec/settle/slow_temp_-40.0 $(PLOTS)/settle/spec/settle/slow_temp_85.0
 	$(PYTHON) doc/plot_spectrum.py --output doc/spectrum.png --model $(PLOTS)/dynamic/spec/model/typical $(PLOTS)/dynamic/spec/dynamic/typical
+	cp build/plots/function.png doc/function.png
 
 clean:
 	rm -rf build

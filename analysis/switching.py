@@ -41,3 +41,15 @@ def clock_edge_near(time, clock, nominal, threshold, tolerance=1e-9):
     if abs(nearest - nominal) > tolerance:
         raise MeasurementError(f"no rising clock edge within {tolerance * 1e9:.1f} ns of {nominal * 1e9:.2f} ns")
     return float(nearest)
+
+
+def first_rise(time, signal):
+    """First time signal rises through half its final value, as an enable pin does at power-up."""
+    time, signal = _checked_trace(time, signal)
+    final = signal[-1]
+    if final <= signal[0]:
+        raise MeasurementError(f"signal ends at {final:g}, not above its start at {signal[0]:g}")
+    edges = rising_edges(time, signal, 0.5 * final)
+    if len(edges) == 0:
+        raise MeasurementError(f"signal never rises through {0.5 * final:g}")
+    return float(edges[0])

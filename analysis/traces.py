@@ -63,8 +63,10 @@ def read_text(path):
         raise MeasurementError(f"{path} is not a text file") from None
 
 
-def read_wrdata(path):
-    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+def read_wrdata(path, min_rows=2):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    An AC run at a single frequency writes one data row, so its reader passes min_rows=1."""
     path = Path(path)
     text = read_text(path)
 
@@ -89,8 +91,8 @@ def read_wrdata(path):
         if len(fields) != len(names):
             raise MeasurementError(f"{where}: {len(fields)} fields, expected {len(names)}")
         rows.append([_parse_float(field, where) for field in fields])
-    if len(rows) < 2:
-        raise MeasurementError(f"{path}: {len(rows)} data rows, at least 2 are needed")
+    if len(rows) < min_rows:
+        raise MeasurementError(f"{path}: {len(rows)} data rows, at least {min_rows} are needed")
 
     table = np.array(rows)
     return Vectors((name, table[:, column].copy()) for column, name in enumerate(names))
@@ -134,6 +136,20 @@ def _checked_trace(time, *signals):
     if time[-1] <= time[0]:
         raise MeasurementError("trace spans no time")
     return arrays
+
+
+def _window(time, signal, start, end):
+    """Points of a checked trace over [start, end], with both ends interpolated."""
+    inside = (time > start) & (time < end)
+    window_time = np.concatenate(([start], time[inside], [end]))
+    window_value = np.concatenate(
+        ([np.interp(start, time, signal)], signal[inside], [np.interp(end, time, signal)])
+    )
+    return window_time, window_value
+
+
+def _trapezoid_mean(time, value):
+    return float(np.sum(0.5 * (value[1:] + value[:-1]) * np.diff(time)) / (time[-1] - time[0]))
 
 
 def _crossings(time, signal, threshold, rising):

@@ -3,6 +3,8 @@ bodsegdac whole-circuit function
 .include ../circuits/bodsegdac.sp
 .include ../build/stimulus/function.sp
 
+.param ibias = 62.75u   ; reference current into the pin
+
 * SUPPLIES
 vss VSS 0 0
 vdda VDDA_source VSS {vdd}
@@ -10,10 +12,15 @@ rdda VDDA_source VDDA 0.5
 vddd VDDD_source VSS {vddd}
 rddd VDDD_source VDDD 0.5
 
+* ENABLE
+* held high through a gate's output resistance
+ven EN_source VSS {vddd}
+ren EN_source EN 50
+
 * BIAS REFERENCE
-* 62.75 uA into the pin, with 1 Mohm of output resistance
+* ibias into the pin, with 1 Mohm of output resistance
 vref IBIAS_source VSS {vdd}
-ibias IBIAS_source IBIAS 62.75u
+ibias IBIAS_source IBIAS {ibias}
 rbias IBIAS_source IBIAS 1meg
 
 * TESTER
@@ -31,7 +38,7 @@ vclk CLK_source VSS pulse(0 {vddd} 9.95n 100p 100p 4.9n 10n)
 rclk CLK_source CLK 50
 
 * DAC
-xdut VDDA VDDD VSS IBIAS CLK RST_N DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 TEST OUTP OUTN TPAD bodsegdac
+xdut VDDA VDDD VSS IBIAS CLK RST_N EN DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 TEST OUTP OUTN TPAD bodsegdac
 
 .control
 save v(OUTP) v(OUTN) v(CLK) i(vtester)

@@ -8,8 +8,11 @@ module logic_bench;
     localparam real LEVEL_TOLERANCE = 1e-6;    // V
     localparam real TPAD_TOLERANCE = 1e-9;     // A
 
-    logic        clk = 1'b0;
+    logic        clk = 1'b0;              // free-running, paces the stimulus and the checks
+    logic        clock_on = 1'b1;         // changed only while clk is low
+    logic        gated_clk;
     logic        rst_n = 1'b1;
+    logic        en = 1'b1;
     logic [7:0]  din = 8'd0;
     logic        test = 1'b0;
     logic [18:0] cells;
@@ -21,13 +24,15 @@ module logic_bench;
     real         vout;
     real         tpad;
 
-    int vectors = 0;
-    int checks = 0;
-    int failures = 0;
+    int  vectors = 0;
+    int  checks = 0;
+    int  failures = 0;
+    real rose = -1.0e9;                    // ns, last rise of EN
 
     bodsegdac_logic dut (
-        .CLK(clk),
+        .CLK(gated_clk),
         .RST_N(rst_n),
+        .EN(en),
         .DIN(din),
         .TEST(test),
         .CELL(cells),
@@ -37,8 +42,9 @@ module logic_bench;
     );
 
     bodsegdac_model model (
-        .CLK(clk),
+        .CLK(gated_clk),
         .RST_N(rst_n),
+        .EN(en),
         .DIN(din),
         .TEST(test),
         .OUTP(outp),
@@ -49,6 +55,8 @@ module logic_bench;
 
     always #(PERIOD / 2) clk = ~clk;
 
+    assign gated_clk = clk & clock_on;
+
     initial begin
         #(4 * 1000 * PERIOD);
         $fatal(1, "logic_bench: stimulus did not finish");
@@ -57,7 +65,7 @@ module logic_bench;
     // DRIVER REGISTER
     logic [18:0] driver;
 
-    always @(posedge clk)
+    always @(posedge gated_clk)
         driver <= cells;
 
     // INPUT PIPELINE
@@ -66,16 +74,16 @@ module logic_bench;
     logic [8:0] driven;                    // no reset, like the drivers
     logic [8:0] enabled;
 
-    always @(posedge clk or negedge rst_n)
+    always @(posedge gated_clk or negedge rst_n)
         if (!rst_n)
             registered <= 9'd0;
         else
             registered <= {test, din};
 
-    always @(posedge clk)
+    always @(posedge gated_clk)
         driven <= registered;
 
-    always @(posedge clk or negedge rst_n)
+    always @(posedge gated_clk or negedge rst_n)
         if (!rst_n)
             enabled <= 9'd0;
         else
@@ -89,9 +97,25 @@ module logic_bench;
         // The reduction XOR stands in for $isunknown, which misfires on a concatenation in Icarus.
         if (rtl !== reference || (^rtl) === 1'bx) begin
             failures++;
-            $display("FAIL %.1f ns %s: din=%h test=%b rst_n=%b drivers=%b enables=%b%b%b, model %b %b%b%b",
-                     $realtime, moment, din, test, rst_n, driver, tmux_p, tmux_n, tpad_pull,
+            $display("FAIL %.1f ns %s: din=%h test=%b rst_n=%b en=%b drivers=%b enables=%b%b%b, model %b %b%b%b",
+                     $realtime, moment, din, test, rst_n, en, driver, tmux_p, tmux_n, tpad_pull,
                      model.steer, model.mux_p, model.mux_n, model.pad_pull);
+        end
+    endtask
+
+    // SLEEP
+    // The model's outputs follow EN at their next update, so every change of EN is placed at least
+    // 1 ns away from a check.
+    function automatic bit outputs_off();
+        return en !== 1'b1 || $realtime < rose + model.WAKE;
+    endfunction
+
+    task automatic check_asleep(input string moment);
+        checks++;
+        if ({tmux_p, tmux_n, tpad_pull} !== 3'b001 || {model.mux_p, model.mux_n, model.pad_pull} !== 3'b001) begin
+            failures++;
+            $display("FAIL %.1f ns %s: en=%b enables=%b%b%b, model %b%b%b, expected 001 while asleep",
+                     $realtime, moment, en, tmux_p, tmux_n, tpad_pull, model.mux_p, model.mux_n, model.pad_pull);
         end
     endtask
 
@@ -114,9 +138,20 @@ module logic_bench;
     bit  recorded [256];
     bit  recording = 1'b0;
 
-    task automatic check_outputs();
+    task automatic check_outputs(input string moment);
         real expected;
         bit  known = 1'b1;
+
+        if (outputs_off()) begin
+            checks++;
+            if (outp != 0.0 || outn != 0.0 || vout != 0.0 || tpad != 0.0) begin
+                failures++;
+                $display("FAIL %.1f ns %s: model OUTP %.6f V OUTN %.6f V VOUT %.6f V TPAD %.6e A, expected 0 (en=%b)",
+                         $realtime, moment, outp, outn, vout, tpad, en);
+            end
+            return;
+        end
+
         if (enabled[8] === 1'b0)
             expected = 0.0;
         else if (enabled[8] === 1'b1 && driven === enabled)
@@ -128,8 +163,8 @@ module logic_bench;
             checks++;
             if (!(difference(tpad, expected) <= TPAD_TOLERANCE)) begin
                 failures++;
-                $display("FAIL %.1f ns model TPAD %.6e A for word %h, expected %.6e A",
-                         $realtime, tpad, enabled, expected);
+                $display("FAIL %.1f ns %s: model TPAD %.6e A for word %h, expected %.6e A",
+                         $realtime, moment, tpad, enabled, expected);
             end
         end
 
@@ -153,6 +188,20 @@ module logic_bench;
         end
     endtask
 
+    // Each output after a wake-up, with the driven code long settled.
+    task automatic check_level(input logic [7:0] code, input string moment);
+        real unit = CELL_CURRENT / 16.0 * RESISTANCE;
+        int  steps = code;
+        checks++;
+        if (driven !== {1'b0, code} || !(difference(outp, unit * steps) <= LEVEL_TOLERANCE)
+                || !(difference(outn, unit * (255 - steps)) <= LEVEL_TOLERANCE)
+                || !(difference(vout, unit * (2 * steps - 255)) <= LEVEL_TOLERANCE)) begin
+            failures++;
+            $display("FAIL %.1f ns %s: model OUTP %.9f V OUTN %.9f V for word %h, expected code %h",
+                     $realtime, moment, outp, outn, driven, code);
+        end
+    endtask
+
     // CHECK TIMES
     // Checking just before the next edge as well as just after this one catches an enable
     // that moves one edge away from its cells.
@@ -160,7 +209,9 @@ module logic_bench;
         #1 compare("after edge");
         #(PERIOD - 1.5);
         compare("before edge");
-        check_outputs();
+        check_outputs("before edge");
+        if (en === 1'b0)
+            check_asleep("before edge");
     end
 
     // STIMULUS
@@ -172,6 +223,8 @@ module logic_bench;
     endtask
 
     initial begin
+        real cancelled;                    // ns, rise of EN whose wake-up is cut short
+
         // POWER-UP RESET
         #1 rst_n = 1'b0;
         repeat (2) @(negedge clk);
@@ -220,6 +273,82 @@ module logic_bench;
         apply(8'hc3, 1'b0);
         apply(8'h2f, 1'b1);
         apply(8'h00, 1'b0);
+
+        // SLEEP IN TEST MODE
+        // EN moves between edges, so the enables follow it at once and not at the next edge.
+        repeat (3) apply(8'h2c, 1'b1);
+        #2 en = 1'b0;
+        #1 check_asleep("sleep entered");
+        check_outputs("sleep entered");
+
+        // TEST MODE WHILE ASLEEP
+        // The register and the cells keep running, with the enables off and TPAD at zero.
+        apply(8'h0e, 1'b1);
+        apply(8'h33, 1'b1);
+        apply(8'h1f, 1'b1);
+        apply(8'h6a, 1'b0);
+        apply(8'h12, 1'b1);
+        repeat (3) apply(8'h04, 1'b1);
+
+        // WAKE-UP IN TEST MODE
+        // The enables turn on with EN, and TPAD stays at zero until the wake-up delay has run out.
+        #2 en = 1'b1;
+        rose = $realtime;
+        #1 compare("waking, test mode");
+        check_outputs("waking, test mode");
+        #(rose + model.WAKE - 1.0 - $realtime) check_outputs("wake-up delay ending");
+        #2 check_outputs("woken, test mode");
+
+        // SLEEP IN NORMAL MODE
+        // Codes applied while asleep reach the drivers, so the outputs wake at the last of them.
+        // A fall of EN during the wake-up delay cancels it, and the next rise starts it again.
+        repeat (3) apply(8'h5c, 1'b0);
+        #2 en = 1'b0;
+        #1 check_asleep("asleep, normal mode");
+        check_outputs("asleep, normal mode");
+        apply(8'h3a, 1'b0);
+        apply(8'hd7, 1'b0);
+        #2 en = 1'b1;
+        cancelled = $realtime;
+        rose = $realtime;
+        #200 en = 1'b0;
+        #1 check_asleep("wake-up cancelled");
+        check_outputs("wake-up cancelled");
+        #99 en = 1'b1;
+        rose = $realtime;
+        #(cancelled + model.WAKE + 1.0 - $realtime) check_outputs("cancelled delay run out");
+        #(rose + model.WAKE - 1.0 - $realtime) check_outputs("wake-up delay ending");
+        #2 check_outputs("woken, normal mode");
+        check_level(8'hd7, "woken, normal mode");
+
+        // RESET WHILE ASLEEP, CLOCK STOPPED
+        // EN and RST_N act without an edge, and EN high after the pulse leaves code 0 in normal mode.
+        // Every step falls between the checks on the free-running clock.
+        repeat (3) apply(8'h2b, 1'b1);
+        clock_on = 1'b0;
+        #2 en = 1'b0;
+        #1 check_asleep("asleep, clock stopped");
+        check_outputs("asleep, clock stopped");
+        #4 rst_n = 1'b0;
+        #1 compare("reset asleep, clock stopped");
+        #1 rst_n = 1'b1;
+        #1 check_asleep("reset released asleep, clock stopped");
+        din = 8'h00;
+        test = 1'b0;
+        #2 en = 1'b1;
+        rose = $realtime;
+        #1 compare("awake after reset, clock stopped");
+        check_outputs("awake after reset, clock stopped");
+        checks++;
+        if (cells !== 19'd0 || {tmux_p, tmux_n, tpad_pull} !== 3'b001
+                || model.code !== 8'd0 || model.test_mode !== 1'b0) begin
+            failures++;
+            $display("FAIL %.1f ns awake after reset: cells=%b enables=%b%b%b, model code %h test %b",
+                     $realtime, cells, tmux_p, tmux_n, tpad_pull, model.code, model.test_mode);
+        end
+        @(negedge clk) clock_on = 1'b1;
+        #(rose + model.WAKE + 1.0 - $realtime) check_outputs("woken after reset");
+        check_level(8'h00, "woken after reset");
 
         // SUMMARY
         repeat (3) @(posedge clk);

@@ -4,6 +4,7 @@ module logic_reset;
 
     logic        clk = 1'b0;
     logic        rst_n;                    // every input starts unknown
+    logic        en;
     logic [7:0]  din;
     logic        test;
     logic [18:0] cells;
@@ -17,6 +18,7 @@ module logic_reset;
     bodsegdac_logic dut (
         .CLK(clk),
         .RST_N(rst_n),
+        .EN(en),
         .DIN(din),
         .TEST(test),
         .CELL(cells),
@@ -58,12 +60,14 @@ module logic_reset;
             #1;
             din = (step % 2) ? 8'bx : 8'(37 * step + 11);
             test = (step % 3) ? 1'bx : step[0];
+            en = (step % 4) ? 1'bx : step[2];
             #1 check("reset held, inputs moving, clock idle");
         end
 
         // CLOCKED UNDER RESET
         din = 8'bx;
         test = 1'bx;
+        en = 1'bx;
         repeat (3)
             clock("reset held, inputs unknown");
         din = 8'hff;
@@ -74,6 +78,7 @@ module logic_reset;
         // RELEASE
         din = 8'h5a;
         test = 1'b0;
+        en = 1'b1;
         #2 rst_n = 1'b1;
         #1 check("reset released");
         clock("normal code");
@@ -81,6 +86,24 @@ module logic_reset;
         test = 1'b1;
         clock("test code");
         clock("test code held");
+
+        // ASLEEP
+        #1 en = 1'b0;
+        #1 check("asleep, test code");
+        clock("asleep, test code");
+        din = 8'bx;
+        test = 1'bx;
+        #2 rst_n = 1'b0;
+        #1 check("reset asserted asleep, inputs unknown");
+        clock("reset held asleep, inputs unknown");
+        din = 8'h23;
+        test = 1'b1;
+        #1 rst_n = 1'b1;
+        #1 check("reset released asleep");
+        clock("asleep, test code after reset");
+        #1 en = 1'b1;
+        #1 check("awake, test code");
+        clock("awake, test code");
 
         // ASSERTED WITH THE CLOCK HIGH
         #2 clk = 1'b1;

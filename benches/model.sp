@@ -5,15 +5,21 @@ bodsegdac model parameters and static sweep
 .param rgate = 50       ; a logic gate's output
 .param rhold = 1e12     ; output fixture, open for the code sweep
 .param vhold = 0
+.param ibias = 62.75u   ; reference current into the pin
 
 * SUPPLIES
 vss VSS 0 0
 vdda VDDA_source VSS {vdd}
 rdda VDDA_source VDDA 0.5
 
+* ENABLE
+* held high through a gate's output resistance
+ven EN_source VSS {vddd}
+ren EN_source EN 50
+
 * BIAS REFERENCE
 vref IBIAS_source VSS {vdd}
-ibias IBIAS_source IBIAS 62.75u
+ibias IBIAS_source IBIAS {ibias}
 rbias IBIAS_source IBIAS 1meg
 
 * TESTER
@@ -25,7 +31,7 @@ vslot SLOT VSS 0
 
 * CORE, BIAS AND LOADS
 xcore OUTP OUTN SWP0 SWP1 SWP2 SWP3 SWP4 SWP5 SWP6 SWP7 SWP8 SWP9 SWP10 SWP11 SWP12 SWP13 SWP14 SWP15 SWP16 SWP17 SWP18 SWN0 SWN1 SWN2 SWN3 SWN4 SWN5 SWN6 SWN7 SWN8 SWN9 SWN10 SWN11 SWN12 SWN13 SWN14 SWN15 SWN16 SWN17 SWN18 VBP VBC VDDA VSS core
-xbias IBIAS VBP VBC VDDA VSS bias
+xbias IBIAS EN VBP VBC VDDA VSS bias
 
 * MUX OFF, PAD PULLED DOWN
 vlogic VDDD VSS {vddd}

@@ -9,6 +9,7 @@ module model_bench;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
+    logic       en = 1'b1;                 // awake from time 0
     logic [7:0] din = 8'd0;
     logic       test = 1'b0;
     real        outp;
@@ -19,6 +20,7 @@ module model_bench;
     bodsegdac_model dut (
         .CLK(clk),
         .RST_N(rst_n),
+        .EN(en),
         .DIN(din),
         .TEST(test),
         .OUTP(outp),

@@ -13,6 +13,7 @@ bodsegdac rail resistance
 .param rrail = 20      ; met3, 0.6 um wide and 260 um long
 .param rdrive = 11.2k
 .param rgate = 50
+.param ibias = 62.75u   ; reference current into the pin
 
 * SUPPLIES
 vss VSS 0 0
@@ -20,9 +21,14 @@ vdda VDDA_source VSS {vdd}
 rdda VDDA_source VDDA 0.5
 vlogic VDDD VSS {vddd}
 
+* ENABLE
+* held high through a gate's output resistance
+ven EN_source VSS {vddd}
+ren EN_source EN 50
+
 * BIAS REFERENCE
 vref IBIAS_source VSS {vdd}
-ibias IBIAS_source IBIAS 62.75u
+ibias IBIAS_source IBIAS {ibias}
 rbias IBIAS_source IBIAS 1meg
 
 * SLOT
@@ -123,7 +129,7 @@ rrailn18 RAILN18 RAILN19 {rrail / 20}
 rrailn19 RAILN19 RAILN20 {rrail / 20}
 
 * BIAS AND LOADS
-xbias IBIAS VBP VBC VDDA VSS bias
+xbias IBIAS EN VBP VBC VDDA VSS bias
 rtester TPAD VSS 100
 rmuxoff TMUX_OFF VSS {rgate}
 rpullon TPAD_ON VDDD {rgate}

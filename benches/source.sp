@@ -1,17 +1,24 @@
 bodsegdac unit cell operating point
 .include ../circuits/unit_cell.sp
 
+.param ibias = 62.75u   ; reference current into the pin
+
 * SUPPLIES
 vss VSS 0 0
 vdda VDDA VSS {vdd}
 vddd VDDD VSS {vddd}
 
+* ENABLE
+* held high through a gate's output resistance
+ven EN_source VSS {vddd}
+ren EN_source EN 50
+
 * BIAS REFERENCE
-* 62.75 uA into the pin, with 1 Mohm of output resistance
+* ibias into the pin, with 1 Mohm of output resistance
 vref IBIAS_source VSS {vdd}
-ibias IBIAS_source IBIAS 62.75u
+ibias IBIAS_source IBIAS {ibias}
 rbias IBIAS_source IBIAS 1meg
-xbias IBIAS VBP VBC VDDA VSS bias
+xbias IBIAS EN VBP VBC VDDA VSS bias
 
 * CELLS AT FULL SCALE
 * switch to OUTP on, both outputs held at the full-scale level of 0.39 V. The second cell

@@ -10,16 +10,22 @@ bodsegdac static linearity
 * a code, and the drivers are judged by the function, settle and dynamic benches.
 .param rdrive = 11.2k   ; driver output held high at typical (2.3k held low); no DC flows into a gate
 .param rgate = 50       ; a logic gate's output
+.param ibias = 62.75u   ; reference current into the pin
 
 * SUPPLIES
 vss VSS 0 0
 vdda VDDA_source VSS {vdd}
 rdda VDDA_source VDDA 0.5
 
+* ENABLE
+* held high through a gate's output resistance
+ven EN_source VSS {vddd}
+ren EN_source EN 50
+
 * BIAS REFERENCE
-* 62.75 uA into the pin, with 1 Mohm of output resistance
+* ibias into the pin, with 1 Mohm of output resistance
 vref IBIAS_source VSS {vdd}
-ibias IBIAS_source IBIAS 62.75u
+ibias IBIAS_source IBIAS {ibias}
 rbias IBIAS_source IBIAS 1meg
 
 * TESTER
@@ -32,7 +38,7 @@ vslot SLOT VSS 0
 
 * CORE, BIAS AND LOADS
 xcore OUTP OUTN SWP0 SWP1 SWP2 SWP3 SWP4 SWP5 SWP6 SWP7 SWP8 SWP9 SWP10 SWP11 SWP12 SWP13 SWP14 SWP15 SWP16 SWP17 SWP18 SWN0 SWN1 SWN2 SWN3 SWN4 SWN5 SWN6 SWN7 SWN8 SWN9 SWN10 SWN11 SWN12 SWN13 SWN14 SWN15 SWN16 SWN17 SWN18 VBP VBC VDDA VSS core
-xbias IBIAS VBP VBC VDDA VSS bias
+xbias IBIAS EN VBP VBC VDDA VSS bias
 
 * MUX OFF, PAD PULLED DOWN
 * the logic's outputs at their static levels

@@ -2,6 +2,8 @@ bodsegdac static linearity through the drivers
 .include ../circuits/core.sp
 .include ../build/stimulus/static_transient.sp
 
+.param ibias = 62.75u   ; reference current into the pin
+
 * SUPPLIES
 vss VSS 0 0
 vdda VDDA_source VSS {vdd}
@@ -9,10 +11,15 @@ rdda VDDA_source VDDA 0.5
 vddd VDDD_source VSS {vddd}
 rddd VDDD_source VDDD 0.5
 
+* ENABLE
+* held high through a gate's output resistance
+ven EN_source VSS {vddd}
+ren EN_source EN 50
+
 * BIAS REFERENCE
-* 62.75 uA into the pin, with 1 Mohm of output resistance
+* ibias into the pin, with 1 Mohm of output resistance
 vref IBIAS_source VSS {vdd}
-ibias IBIAS_source IBIAS 62.75u
+ibias IBIAS_source IBIAS {ibias}
 rbias IBIAS_source IBIAS 1meg
 
 * TESTER
@@ -50,7 +57,7 @@ xdriver16 D16 CLK SWP16 SWN16 VDDD VSS driver
 xdriver17 D17 CLK SWP17 SWN17 VDDD VSS driver
 xdriver18 D18 CLK SWP18 SWN18 VDDD VSS driver
 xcore OUTP OUTN SWP0 SWP1 SWP2 SWP3 SWP4 SWP5 SWP6 SWP7 SWP8 SWP9 SWP10 SWP11 SWP12 SWP13 SWP14 SWP15 SWP16 SWP17 SWP18 SWN0 SWN1 SWN2 SWN3 SWN4 SWN5 SWN6 SWN7 SWN8 SWN9 SWN10 SWN11 SWN12 SWN13 SWN14 SWN15 SWN16 SWN17 SWN18 VBP VBC VDDA VSS core
-xbias IBIAS VBP VBC VDDA VSS bias
+xbias IBIAS EN VBP VBC VDDA VSS bias
 
 * WIRE LOADS
 * as in the top level

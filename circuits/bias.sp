@@ -1,13 +1,33 @@
 * BIAS
-* IBIAS sets the cell current through a 1:1 NMOS mirror. VBP comes from a replica of the unit cell,
-* VBC from a cascode replica under three ladder units, so the source keeps I*3R of VSD.
-.subckt bias IBIAS VBP VBC VDDA VSS
+* IBIAS sets the cell current through a 1:1 NMOS mirror. VBP comes from a replica
+* of the unit cell, VBC from an lvt diode a ninth of the cascode's width, so the source keeps a VSD
+* that scales with its own VDS(sat). EN low pulls the mirror off and both bias lines to VDDA.
+.subckt bias IBIAS EN VBP VBC VDDA VSS
+
+* ENABLE ON VDDA
+* EN comes from the VDDD domain, which may sit 0.36 V under VDDA, so the first pfet can be just
+* under threshold while EN is high. Long channels keep that current small, and EN is a mode pin
+* with no timing to meet.
+xinv1n ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xinv1p ENB EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xinv2n ENA ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xinv2p ENA ENB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * NMOS MIRROR
-* W/L 40 gives under 0.15 V of VDS(sat), because VBP is only 0.25 V at slow cold
-xin IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=7.25 pd=43 ps=54
-xsinkp VBP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=7.25 pd=43 ps=54
-xsinkc VBC IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=7.25 pd=43 ps=54
+* L 2 takes a quarter off the drift of full scale with VDDA against L 1, because the sink's drain
+* is VBP and follows VDDA. A cascoded sink holds the drift under 1 LSB but stalls ngspice's DC
+* sweeps (doc/failures/bias-cascode-dc-sweeps.md).
+xin IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=5.8 as=7.25 pd=43 ps=54
+xsinkp VBP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=5.8 as=7.25 pd=43 ps=54
+xsinkc VBC IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=5.8 as=7.25 pd=43 ps=54
+
+* POWER-DOWN
+* The pull-down takes the pin current with the mirror's gate near 60 mV. The pull-ups are
+* high-threshold, so their leakage into VBP and VBC stays negligible at the fast corner, hot.
+* Both are off in normal mode, because their gates are then at VDDA.
+xoff IBIAS ENB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpullp VBP ENA VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpullc VBC ENA VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * UNIT CELL REPLICA
 * same devices as the cell, switch on, drain on VBP
@@ -16,12 +36,9 @@ xrcascode RX VBC RS VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=
 xrswitch VBP VSS RX RX sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.6 ps=17.2
 
 * CASCODE BIAS
-* 5.9 kohm from three ladder units gives 0.37 V of source VSD, 0.17 V over VDS(sat) at slow
-xrc0 VDDA RC1 VSS sky130_fd_pr__res_high_po w=2.85 l=16
-xrc1 RC1 RC2 VSS sky130_fd_pr__res_high_po w=2.85 l=16
-xrc2 RC2 RT VSS sky130_fd_pr__res_high_po w=2.85 l=16
-* body on VDDA as in the cell's cascode, so both see the same body effect
-xcdiode VBC VBC RT VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=17.2 ps=34.3
+* W/L 3.5 against the cascode's 32 gives the source 0.31 V of VSD at 62.75 uA and 0.22 V at
+* 31.4 uA (slow, -40 C), about 0.1 V over VDS(sat) at both currents
+xcdiode VBC VBC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1.75 l=0.5 ad=0.508 as=0.508 pd=4.08 ps=4.08
 
 * DECOUPLING
 * top plate on the bias line, bottom plate on VDDA

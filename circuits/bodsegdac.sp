@@ -1,8 +1,8 @@
 * BODSEGDAC
-.subckt bodsegdac VDDA VDDD VSS IBIAS CLK RST_N DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 TEST OUTP OUTN TPAD
+.subckt bodsegdac VDDA VDDD VSS IBIAS CLK RST_N EN DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 TEST OUTP OUTN TPAD
 
 * CODE PATH
-xlogic VDDD VSS CLK RST_N DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 TEST CELL0 CELL1 CELL2 CELL3 CELL4 CELL5 CELL6 CELL7 CELL8 CELL9 CELL10 CELL11 CELL12 CELL13 CELL14 CELL15 CELL16 CELL17 CELL18 TMUX_P TMUX_N TPAD_PULL bodsegdac_logic
+xlogic VDDD VSS CLK RST_N EN DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 TEST CELL0 CELL1 CELL2 CELL3 CELL4 CELL5 CELL6 CELL7 CELL8 CELL9 CELL10 CELL11 CELL12 CELL13 CELL14 CELL15 CELL16 CELL17 CELL18 TMUX_P TMUX_N TPAD_PULL bodsegdac_logic
 
 * SWITCH DRIVERS
 xdriver0 CELL0 CLK SWP0 SWN0 VDDD VSS driver
@@ -27,7 +27,7 @@ xdriver18 CELL18 CLK SWP18 SWN18 VDDD VSS driver
 
 * CORE, BIAS AND LOADS
 xcore OUTP OUTN SWP0 SWP1 SWP2 SWP3 SWP4 SWP5 SWP6 SWP7 SWP8 SWP9 SWP10 SWP11 SWP12 SWP13 SWP14 SWP15 SWP16 SWP17 SWP18 SWN0 SWN1 SWN2 SWN3 SWN4 SWN5 SWN6 SWN7 SWN8 SWN9 SWN10 SWN11 SWN12 SWN13 SWN14 SWN15 SWN16 SWN17 SWN18 VBP VBC VDDA VSS core
-xbias IBIAS VBP VBC VDDA VSS bias
+xbias IBIAS EN VBP VBC VDDA VSS bias
 xloads OUTP OUTN TPAD TMUX_P TMUX_N TPAD_PULL VSS loads
 
 * WIRE LOADS
@@ -92,6 +92,8 @@ cwsp17 SWP17 VSS 5f
 cwsn17 SWN17 VSS 5f
 cwsp18 SWP18 VSS 5f
 cwsn18 SWN18 VSS 5f
+* enable from its pin to the logic and the bias, about 150 um
+cwen EN VSS 20f
 * test mux enables
 cwtp TMUX_P VSS 10f
 cwtn TMUX_N VSS 10f

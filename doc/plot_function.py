@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import argparse
 import sys
 from pathlib import Path
 
@@ -16,6 +17,10 @@ RUN = root / "build/signoff/bodsegdac.sim.function/spec/function/typical/functio
 
 
 def main():
+    parser = argparse.ArgumentParser(description="Differential output and TPAD current of the function bench at typical.")
+    parser.add_argument("--output", type=Path, default=root / "build/plots/function.png")
+    arguments = parser.parse_args()
+
     trace = read_wrdata(RUN)
     time_ns = trace["time"] * 1e9
     offset = stimulus.BENCHES["function"]["reset_slots"]
@@ -30,7 +35,9 @@ def main():
     pad.set_ylabel("TPAD (uA)")
     pad.set_xlabel("time (ns)")
     figure.tight_layout()
-    figure.savefig(root / "doc/function.png", dpi=90)
+    arguments.output.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(arguments.output, dpi=90)
+    print(f"wrote {arguments.output}")
 
 
 if __name__ == "__main__":

@@ -20,6 +20,13 @@ set_input_delay -clock CLK -min 0.0 $data_inputs
 set_input_delay -clock CLK -max 8.0 [get_ports RST_N]
 set_input_delay -clock CLK -min 0.0 [get_ports RST_N]
 
+# SLEEP
+# EN changes the mode asynchronously and the IP needs about a microsecond to wake, so the path from EN
+# to the mux enables and the pad pull-down is left out of the clocked setup and hold checks.
+# The input delay only keeps check_setup from reporting EN as unconstrained.
+set_input_delay -clock CLK 0.0 [get_ports EN]
+set_false_path -from [get_ports EN] -to [get_ports {TMUX_P TMUX_N TPAD_PULL}]
+
 # OUTPUT LOADS
 # Gate capacitance is charge over swing in ngspice at ff, the largest of the tt, ss and ff corners,
 # and wire is the schematic's estimate in circuits/bodsegdac.sp.

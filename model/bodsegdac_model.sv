@@ -2,10 +2,12 @@
 `timescale 1ns / 1fs
 
 module bodsegdac_model #(
-    parameter real STEP = 0.3125           // output update, ns
+    parameter real STEP = 0.3125,          // output update, ns
+    parameter real WAKE = 320.0            // from EN rising to the outputs' return, ns
 ) (
     input  logic       CLK,
     input  logic       RST_N,
+    input  logic       EN,                 // low to sleep
     input  logic [7:0] DIN,
     input  logic       TEST,
     output real        OUTP,               // V
@@ -138,7 +140,11 @@ module bodsegdac_model #(
 
     // DRIVERS AND MUX ENABLES
     // The drivers take the decoded code one edge after the register and have no reset.
+    // EN gates the registered enables as the logic does, with no clock.
     logic [CELLS-1:0] steer;               // 1 steers the cell to OUTP
+    logic             enable_p;
+    logic             enable_n;
+    logic             pull;
     logic             mux_p;
     logic             mux_n;
     logic             pad_pull;
@@ -148,15 +154,38 @@ module bodsegdac_model #(
 
     always @(posedge CLK or negedge RST_N) begin
         if (!RST_N) begin
-            mux_p    <= 1'b0;
-            mux_n    <= 1'b0;
-            pad_pull <= 1'b1;
+            enable_p <= 1'b0;
+            enable_n <= 1'b0;
+            pull     <= 1'b1;
         end else begin
-            mux_p    <= test_mode & ~code[5];
-            mux_n    <= test_mode & code[5];
-            pad_pull <= ~test_mode;
+            enable_p <= test_mode & ~code[5];
+            enable_n <= test_mode & code[5];
+            pull     <= ~test_mode;
         end
     end
+
+    assign mux_p    = EN & enable_p;
+    assign mux_n    = EN & enable_n;
+    assign pad_pull = ~EN | pull;
+
+    // SLEEP
+    // Each rise of EN is numbered, and its number is passed to woken WAKE ns later. The IP is awake
+    // while EN is high and the last rise has been woken, so a fall during the delay cancels that rise.
+    // EN already high at time 0 counts as awake, so a bench that starts awake sees no wake-up delay.
+    int   rises = 0;
+    int   woken = 0;
+    logic awake;
+
+    always @(EN)
+        if (EN === 1'b1) begin
+            rises++;
+            if ($realtime == 0.0)
+                woken = rises;
+            else
+                woken <= #(WAKE) rises;
+        end
+
+    assign awake = (EN === 1'b1) && (woken == rises);
 
     // STATIC LEVELS
     // Each side is RL in parallel with the ladder, fed by the short-circuit currents of its cells,
@@ -214,6 +243,8 @@ module bodsegdac_model #(
     end
 
     // OUTPUTS
+    // Asleep or waking, every output reads 0. The register, drivers and output pole keep running,
+    // so the outputs come back at the level of the current code.
     event updated;
 
     initial begin
@@ -223,10 +254,11 @@ module bodsegdac_model #(
         TPAD = 0.0;
         forever begin
             #(STEP);
-            OUTP = settled(P, $realtime);
-            OUTN = settled(N, $realtime);
+            OUTP = awake ? settled(P, $realtime) : 0.0;
+            OUTN = awake ? settled(N, $realtime) : 0.0;
             VOUT = OUTP - OUTN;
-            TPAD = (mux_p === 1'b1) ? short_circuit(P) : (mux_n === 1'b1) ? short_circuit(N) : 0.0;
+            TPAD = !awake ? 0.0
+                 : (mux_p === 1'b1) ? short_circuit(P) : (mux_n === 1'b1) ? short_circuit(N) : 0.0;
             -> updated;
         end
     end

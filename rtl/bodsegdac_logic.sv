@@ -1,7 +1,8 @@
-// Code path of the segmented DAC: input register, cell decoder and test-mode select.
+// Code path of the segmented DAC: input register, cell decoder, test-mode select and sleep gating.
 module bodsegdac_logic (
     input  logic        CLK,
     input  logic        RST_N,
+    input  logic        EN,
     input  logic [7:0]  DIN,
     input  logic        TEST,
     output logic [18:0] CELL,
@@ -55,16 +56,27 @@ module bodsegdac_logic (
 
     // MUX ENABLES
     // The drivers hold CELL for one more edge, so the enables are registered once more to move with the cells.
+    logic enable_p;
+    logic enable_n;
+    logic pull;
+
     always_ff @(posedge CLK or negedge RST_N) begin
         if (!RST_N) begin
-            TMUX_P    <= 1'b0;
-            TMUX_N    <= 1'b0;
-            TPAD_PULL <= 1'b1;
+            enable_p <= 1'b0;
+            enable_n <= 1'b0;
+            pull     <= 1'b1;
         end else begin
-            TMUX_P    <= test_mode & ~side;
-            TMUX_N    <= test_mode & side;
-            TPAD_PULL <= ~test_mode;
+            enable_p <= test_mode & ~side;
+            enable_n <= test_mode & side;
+            pull     <= ~test_mode;
         end
     end
+
+    // SLEEP
+    // EN gates the registered enables without passing through a flop, so the mux opens and the pad
+    // is pulled down even with CLK stopped.
+    assign TMUX_P    = EN & enable_p;
+    assign TMUX_N    = EN & enable_n;
+    assign TPAD_PULL = ~EN | pull;
 
 endmodule

@@ -10,9 +10,53 @@ set dont_use {-dont_use *__probe* -dont_use *__lpflow* -dont_use *__dly* -dont_u
 file mkdir [file dirname $netlist]
 
 # READ
-read_liberty -lib $liberty
 read_slang $root/rtl/bodsegdac_logic.sv
 hierarchy -check -top bodsegdac_logic
+
+# PORT ORDER
+# read_slang numbers the ports with Yosys's own names (CLK, EN) ahead of the others, so they are
+# numbered again in the order of the RTL's port list, which the SPICE subcircuit takes.
+proc slurp {path} {
+    set stream [open $path]
+    set text [read $stream]
+    close $stream
+    return $text
+}
+
+if {![regexp {module\s+bodsegdac_logic\s*\(([^;]*)\);} [slurp $root/rtl/bodsegdac_logic.sv] -> header]} {
+    error "no port list for bodsegdac_logic in the RTL"
+}
+set ports {}
+foreach line [split [regsub -all {//[^\n]*} $header {}] \n] {
+    if {[regexp {(\w+)\s*,?\s*$} $line -> name]} {
+        lappend ports $name
+    }
+}
+
+set rtlil [file rootname $netlist]_read.il
+write_rtlil $rtlil
+set numbered 0
+set lines {}
+foreach line [split [slurp $rtlil] \n] {
+    if {[regexp {^(\s*wire .*\m(?:input|output|inout)) \d+ \\(\S+)$} $line -> head name]} {
+        set position [lsearch -exact $ports $name]
+        if {$position < 0} {
+            error "port $name is not in the RTL's port list"
+        }
+        set line "$head [expr {$position + 1}] \\$name"
+        incr numbered
+    }
+    lappend lines $line
+}
+if {$numbered != [llength $ports]} {
+    error "$numbered ports renumbered, the RTL lists [llength $ports]"
+}
+set stream [open $rtlil w]
+puts -nonewline $stream [join $lines \n]
+close $stream
+design -reset
+read_rtlil $rtlil
+read_liberty -lib $liberty
 
 # SYNTHESIS
 synth -top bodsegdac_logic -flatten

@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd"
 
-PORTS = (["VDDD", "VSS", "CLK", "RST_N"] + [f"DIN{bit}" for bit in range(8)] + ["TEST"]
+PORTS = (["VDDD", "VSS", "CLK", "RST_N", "EN"] + [f"DIN{bit}" for bit in range(8)] + ["TEST"]
          + [f"CELL{bit}" for bit in range(19)] + ["TMUX_P", "TMUX_N", "TPAD_PULL"])
 
 

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from analysis import MeasurementError
-from analysis.switching import clock_edge_near, crossing_voltage, rise_above
+from analysis.switching import clock_edge_near, crossing_voltage, first_rise, rise_above
 
 TIME = np.linspace(0, 10e-9, 1001)
 
@@ -69,3 +69,26 @@ def test_edge_far_from_nominal_fails():
 def test_garbled_trace_fails():
     with pytest.raises(MeasurementError):
         crossing_voltage(TIME, np.full_like(TIME, np.nan), np.zeros_like(TIME), 1e-9, 5e-9)
+
+
+# ENABLE EDGE
+
+def test_first_rise_through_half_the_final_value():
+    # 0 to 1.62 V over 3 to 3.2 ns, so the 0.81 V point is at 3.1 ns
+    enable = np.interp(TIME, [3e-9, 3.2e-9], [0.0, 1.62])
+    assert first_rise(TIME, enable) == pytest.approx(3.1e-9, abs=1e-13)
+
+
+def test_first_of_two_rises_is_taken():
+    enable = np.interp(TIME, [2e-9, 2.2e-9, 4e-9, 4.2e-9, 6e-9, 6.2e-9], [0.0, 1.8, 1.8, 0.0, 0.0, 1.8])
+    assert first_rise(TIME, enable) == pytest.approx(2.1e-9, abs=1e-13)
+
+
+@pytest.mark.parametrize("enable", [
+    np.interp(TIME, [3e-9, 3.2e-9], [1.8, 0.0]),
+    np.full_like(TIME, 1.8),
+    np.interp(TIME, [3e-9, 3.2e-9], [1.0, 1.8]),
+])
+def test_enable_that_never_rises_fails(enable):
+    with pytest.raises(MeasurementError):
+        first_rise(TIME, enable)

@@ -76,6 +76,15 @@ def test_garbled_file_fails(tmp_path, text, message):
         read_wrdata(write(tmp_path, text))
 
 
+def test_single_row_is_read_only_when_allowed():
+    # An AC run at one frequency writes one row.
+    data = read_wrdata(CASES / "wrdata_supply_ac.txt", min_rows=1)
+    assert list(data) == ["frequency", "gain_real", "gain_imag"]
+    assert data["gain_imag"] == pytest.approx([-5e-3])
+    with pytest.raises(MeasurementError, match="1 data rows, at least 2"):
+        read_wrdata(CASES / "wrdata_supply_ac.txt")
+
+
 def test_missing_file_fails(tmp_path):
     with pytest.raises(MeasurementError, match="cannot read"):
         read_wrdata(tmp_path / "absent.txt")

@@ -93,7 +93,7 @@ The crossed-corner, yield and agreement records were run before the mux enables 
 
 ## Running
 
-The main job simulates the whole circuit, with its logic and the extracted core, at 100 MS/s at the typical corner and plots the output (doc/function.png). The target installs matplotlib with pip before it plots.
+The main job simulates the whole circuit, with its logic and the extracted core, at 100 MS/s at the typical corner and plots the output in build/plots/function.png. The target installs matplotlib with pip before it plots, and it leaves doc/ as committed. `make plots` runs it and copies the plot to doc/function.png, the figure below.
 
     make function
 

@@ -14,12 +14,16 @@ Every delay is referenced to the CLK pin, and the clock is propagated through th
 | DIN, TEST input delay, max | 8 ns | 2 ns setup to CLK rising, datasheet |
 | DIN, TEST input delay, min | 0 ns | 0 ns hold after CLK rising, datasheet |
 | RST_N input delay | as DIN | the release is timed by recovery and removal, and the assertion is asynchronous |
-| Input transition | 0.1 ns | the benches' 100 ps source edges |
+| EN input delay | 0 ns | EN is an asynchronous mode input |
+| EN to TMUX_P, TMUX_N, TPAD_PULL | false path | the mode changes asynchronously and the IP takes about a microsecond to wake |
+| Input transition | 0.1 ns, every input | the benches' 100 ps source edges |
 | Output delay, max | 0.5 ns | driver master setup before the next CLK rising |
 | Output delay, min | -0.1 ns | the driver's master closes 55 to 82 ps after the CLK pin at ff and 85 C (doc/driver_design.md), rounded up |
 | Load on CELL[18:0] | 9.7 fF | driver D input 1.66 fF, wire 8 fF |
 | Load on TMUX_P, TMUX_N | 23 fF | mux nfet gate (w 10 um) 13.0 fF, wire 10 fF |
 | Load on TPAD_PULL | 12.6 fF | pull-down nfet gate (w 2 um) 2.6 fF, wire 10 fF |
+
+EN only gates the registered mux enables and the pad pull-down, with no flip-flop in its path, so the false path takes it out of the setup and hold checks entirely. Its input delay is there so that OpenSTA's check_setup finds no unconstrained input.
 
 The wire loads are the schematic's estimates in circuits/bodsegdac.sp. We measured the gate loads in ngspice with the kit's models, as the charge drawn over a full-swing step on the pin divided by the swing, with the other terminals at their static levels. The driver's D input takes 1.56, 1.61 and 1.66 fF at ss, tt and ff with CLK low and the master transparent, and about 1.0 fF with CLK high. The SDC uses the largest value. The outputs all take the driver's window, because the mux enables switch with the cells.
 

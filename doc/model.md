@@ -1,6 +1,24 @@
 # Behavioural model
 
-model/bodsegdac_model.sv is a real-number SystemVerilog model of the whole IP with the same inputs (CLK, RST_N, DIN, TEST). It holds each of the 19 cell currents, each cell's output conductance, the weights of both ladders, RL and the ladder's output resistance on each side, and the capacitance on each output. The model bench measures all of them on the transistors at the corner and mismatch sample being judged, so the model stands for that one netlist.
+model/bodsegdac_model.sv is a real-number SystemVerilog model of the whole IP with the same inputs (CLK, RST_N, EN, DIN, TEST). It holds each of the 19 cell currents, each cell's output conductance, the weights of both ladders, RL and the ladder's output resistance on each side, and the capacitance on each output. The model bench measures all of them on the transistors at the corner and mismatch sample being judged, so the model stands for that one netlist.
+
+## Ports and parameters
+
+| Port | Direction | Description |
+|---|---|---|
+| CLK | input | 100 MHz clock, DIN and TEST taken at the rising edge |
+| RST_N | input | asynchronous reset, active low |
+| EN | input | power-down, active high (the IP sleeps while EN is low) |
+| DIN[7:0] | input | code |
+| TEST | input | test mode, DIN[4:0] selects the cell and DIN[5] the side |
+| OUTP, OUTN | output, real | output voltages (V) |
+| VOUT | output, real | OUTP - OUTN (V) |
+| TPAD | output, real | current into the tester with the pad held at 0 V (A) |
+
+| Parameter | Unit | Description |
+|---|---|---|
+| STEP | ns | interval between output updates |
+| WAKE | ns | delay from EN rising to the return of the outputs |
 
 ## Equations
 
@@ -11,6 +29,16 @@ A side s (P or N) is RL in parallel with its ladder, R_s = RL_s R_lad,s / (RL_s 
 A unary cell gives c_k = I_k. An LSB cell of bit j gives c_k = w_s,j I_k, where w_s,j is the share of a current into ladder node j that reaches the output of side s. After each switching event an output moves from where it was towards its new level with tau_s = R_s C_s. The differential output is VOUT = V_P - V_N.
 
 DIN taken at rising edge k is decoded as in the RTL and reaches the outputs at edge k+1, as the drivers do. In test mode the side whose mux is on is held at 0 V by the tester, and TPAD carries that side's short-circuit current. The outputs are updated every 0.3125 ns (32 points a clock period), and the bench writes them at each update, so the spectrum code resamples exactly at the model's own points.
+
+## Sleep
+
+While EN is low, OUTP, OUTN, VOUT and TPAD are 0. EN gates the registered mux enables directly, as the logic does, so both enables are off and the pad pull-down is on even with CLK stopped. The input register, the drivers and the output pole keep running if CLK does, and a reset while asleep clears the register as it does when awake.
+
+After EN rises, the outputs stay at 0 for WAKE ns and then take the level of the current code, which is the level that the same code gives when the model has been awake throughout. A fall of EN within the delay puts the model back to sleep, and the next rise starts a full delay. The outputs follow EN, and the end of the delay, at their next update. EN already high at time 0 counts as awake, so the model bench, which holds EN high, measures with no wake-up delay.
+
+WAKE stands for the transistors' wake-up and is set from the run of the wake bench. The value of WAKE and the run it comes from are given in the datasheet.
+
+The logic bench (benches/logic_bench.sv) runs the model beside the RTL and its gate netlist and checks sleep entry and exit, with the outputs read 1 ns before and 1 ns after the delay runs out. It also checks test mode while asleep, a wake-up cut short by a fall of EN, and a reset pulsed while asleep with CLK stopped, after which EN high leaves code 0 in normal mode.
 
 ## Parameters from the transistors
 
@@ -43,6 +71,7 @@ With MODEL_LONG_RECORD=1 the bench also runs a 4096-sample record with 417 cycle
 ## What the model leaves out
 
 - Switching transients: the drivers' crossing, charge injection and the dip of X. The transistor benches function, settle and dynamic judge them.
+- The wake-up transient. The outputs return as a step when WAKE runs out.
 - The test mux's resistance. The transistors read 43.5 uA for a 62.7 uA cell at TPAD (function bench at typical, extracted core, CI run of 2026-12-20), and the model gives the short-circuit current. Every reading of a side is scaled alike, so the screening code's endpoint fit is not affected.
 - The LSB cells' conductances are referred to the output through their ladder, because their own drains sit at the ladder nodes.
 - The model takes bit j of the LSB cells to enter ladder node j. A tap drawn to the wrong node would be modelled wrongly, and the model's agreement row would report it rather than follow it.
