@@ -1,7 +1,7 @@
 PYTHON ?= python3
 STIMULUS = $(addprefix build/stimulus/,static.sp static_transient.sp model.sp testmode.sp function.sp settle.sp dynamic.sp)
 
-.PHONY: all logic stimulus layout layout-plot test signoff function clean records static-agreement crossed yield model-records plots
+.PHONY: all logic stimulus layout layout-plot test signoff function clean records static-agreement crossed yield model-records half-scale plots
 
 all: logic stimulus layout
 
@@ -83,6 +83,11 @@ model-records: all records
 	MODEL_LONG_RECORD=1 signoff sim signoff/bodsegdac.toml model --corner typical --samples 300 -j 6 --out build/records/model
 	$(PYTHON) benches/model_records.py build/records/model/spec/model > build/records/model.md
 	cat build/records/model.md
+
+# Power and spectrum at 0.5 mA full scale (IBIAS 31.4 uA), typical. The dynamic bench takes about 10 minutes.
+half-scale: all records
+	signoff sim signoff/bodsegdac.toml dynamic --corner typical --samples 0 --at ibias=31.4u --out build/records/half_scale
+	cat build/records/half_scale/spec/table.md
 
 # DATASHEET PLOTS
 # The static samples run at 27 C alone, because the rows that carry -40 and 85 C would add runs that

@@ -30,7 +30,10 @@ SPICE_OUTPUTS = ["model_codes.txt", "model_held_low.txt", "model_held_high.txt",
 def simulate_core(folder):
     template = (ROOT / "benches" / "model.sp").read_text().splitlines()
     includes = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], ROOT / "build" / "stimulus" / "model.sp"]
-    deck = [template[0]] + [f".include {path}" for path in includes] + template[1:]
+    # IBIAS is a parameter that a row may set, and signoff hands a command bench its value in the
+    # environment only.
+    ibias = os.environ.get("SIGNOFF_IBIAS", "62.75u")
+    deck = [template[0]] + [f".include {path}" for path in includes] + [f".param ibias = {ibias}"] + template[1:]
     (folder / "model.sp").write_text("\n".join(deck) + "\n")
     for name in SPICE_OUTPUTS:
         (folder / name).unlink(missing_ok=True)

@@ -5,7 +5,6 @@ bodsegdac model parameters and static sweep
 .param rgate = 50       ; a logic gate's output
 .param rhold = 1e12     ; output fixture, open for the code sweep
 .param vhold = 0
-.param ibias = 62.75u   ; reference current into the pin
 
 * SUPPLIES
 vss VSS 0 0

@@ -191,3 +191,59 @@ was drawn and the corners were crossed follow them.
        The node is held near VDDA in silicon by the forward-biased drain junction, so the
        dummies are unchanged.
      - CI time in the README (doc/failures/slow-corner-dc-sweeps.md)
+
+Review of the macro plan and of the release
+-------------------------------------------
+
+The plan for the macro and the release that met the specification were reviewed before the bias
+was reworked. The rows below are the findings that the bias rework answers. They keep the review's
+own numbers (M for the macro plan, R for the release).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 9 30 21
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R2
+     - Full scale follows VDDA at a fixed IBIAS, because the mirror's output VDS is VBP, which
+       moves 0.36 V across the supply range. No bench moved VDDA.
+     - moderate
+     - Supply bench and project row fullscale_supply (1 LSB). A cascoded mirror met the row
+       (0.39 to 0.81 LSB) but made ngspice step gmin at nearly every DC code under signoff, which
+       would take CI far past its budget. The mirror is 40/2 instead of 40/1, and the row is
+       unmet after three recorded attempts.
+     - row fullscale_supply in signoff/pending (doc/fullscale_supply.md,
+       doc/failures/bias-cascode-dc-sweeps.md); the ripple gain at 10 MHz is printed
+   * - M1
+     - A wake-up measured on the whole circuit never settles, because each clock edge kicks the
+       output by about 1 LSB through the drivers.
+     - serious
+     - The wake bench is bias, core and loads with the switch gates held at code 255 by the
+       drivers' static levels, the reference switched on with EN.
+     - project row wake_up (slow, -40 and 85 C), stretch row wake_up_half; tests of
+       analysis/wake.py (single pole of known time constant within 1%, both directions, a trace
+       that never settles, a flat trace, a missing or garbled file)
+   * - M2
+     - One inverter on VDDA gives only ENB, which would hold the pull-ups on in normal mode, and
+       the planted slip on the pull-up would then be the working circuit.
+     - serious
+     - Two inverters on VDDA: ENB drives the mirror's pull-down, EN at VDDA's level drives the
+       hvt pull-ups, which are off in normal mode whatever VDDD is. The slip (the VBC pull-up's
+       gate on ENB) is planted. The pull-up is sized for sleep, so at full current the VBC sink
+       holds VBC down against it and INL only reaches 0.10 LSB. At 0.5 mA the cascodes lose their
+       margin, so the fault is aimed at stack_margin_half.
+     - rows sleep_current and wake_up; fault fault_bias_enable on stack_margin_half (headroom
+       bench)
+   * - M5
+     - VBC gave the source a VSD of I times 3R, which halves with the current while VDS(sat)
+       falls by the square root of 2, so at 31.4 uA the source's margin was about 42 mV at slow
+       and 85 C.
+     - moderate
+     - VBC comes from an lvt diode of W/L 3.5 against the cascode's 32, so the source's VSD
+       scales with the square root of the current like its VDS(sat).
+     - project row stack_margin_half (31.4 uA, slow, -40 and 85 C); rows stack_margin,
+       inl_mismatch_half and dnl_mismatch_half

@@ -21,7 +21,7 @@ set_input_delay -clock CLK -max 8.0 [get_ports RST_N]
 set_input_delay -clock CLK -min 0.0 [get_ports RST_N]
 
 # SLEEP
-# EN changes the mode asynchronously and the IP needs about a microsecond to wake, so the path from EN
+# EN changes the mode asynchronously and the IP needs about 0.3 us to wake, so the path from EN
 # to the mux enables and the pad pull-down is left out of the clocked setup and hold checks.
 # The input delay only keeps check_setup from reporting EN as unconstrained.
 set_input_delay -clock CLK 0.0 [get_ports EN]

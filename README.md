@@ -1,50 +1,58 @@
 # bodsegdac
 
-bodsegdac is an 8-bit, 100 MS/s segmented current-steering DAC for SKY130, built as a hard macro for a microcontroller that drives a waveform-generator output. The 4 MSBs switch 15 unary unit cells and the 4 LSBs switch four equal cells into an R-2R ladder on each output, so all 19 cells carry the same 62.75 uA (16 LSB) and match as one device. Full scale is 1 mA into 393 ohm and 2 pF a side. A production test reads the 19 cell currents through an on-chip test mux, on both outputs, instead of measuring 256 codes.
+bodsegdac is an 8-bit, 100 MS/s segmented current-steering DAC for SKY130, built as a hard macro for a microcontroller that drives a waveform-generator output. The 4 MSBs switch 15 unary unit cells and the 4 LSBs switch four equal cells into an R-2R ladder on each output, so all 19 cells carry the same 62.75 uA (16 LSB) and match as one device. Full scale is 1 mA into 393 ohm and 2 pF a side. A production test reads the 19 cell currents through an on-chip test mux, on both outputs, instead of measuring 256 codes. EN puts the IP to sleep (0.16 uA at typical) and wakes it within 311 ns, and IBIAS may be set anywhere from 31.4 uA to 62.75 uA for 0.5 mA to 1 mA of full scale.
 
 ```
  DIN[7:0] TEST ──► logic ──CELL[18:0]──► driver x19 ──SWP/SWN──► core ──────────► OUTP/OUTN ──► loads ──► TPAD
  CLK RST_N ──────► register,             master-slave,             19 unit cells         RL per side,
                    4-to-15 decoder,      low crossing              2 R-2R ladders        test mux on
                    test select                                                           both outputs
- IBIAS ──► bias ──VBP/VBC──────────────────────────────────────────►
+ IBIAS EN ──► bias ──VBP/VBC───────────────────────────────────────►
 ```
 
-Every block is transistors on the kit's devices: the unit cells, ladders, bias, drivers and loads are hand-written SPICE in circuits/, and the code path is SystemVerilog synthesised by Yosys to sky130_fd_sc_hd and simulated on the kit's cell netlists. The core (the 19 cells with their dummies and both ladders) is drawn by a short Magic script in layout/, and every bench simulates its extraction. The bias, drivers, loads and logic are still schematics with estimated junction areas and wire loads. The code path is also placed and routed by the kit's stock OpenROAD flow (flow/). A real-number SystemVerilog model (model/) takes its cell, ladder and load values from ngspice runs of the extracted core at each corner and mismatch sample, and carries the long records.
+Every block is transistors on the kit's devices: the unit cells, ladders, bias, drivers and loads are hand-written SPICE in circuits/, and the code path is SystemVerilog synthesised by Yosys to sky130_fd_sc_hd and simulated on the kit's cell netlists. The core (the 19 cells with their dummies and both ladders) is drawn by a short Magic script in layout/, and every bench simulates its extraction. The bias, drivers, loads and logic are still schematics with estimated junction areas and wire loads. The bias holds VBP and VBC from a replica of the unit cell and an lvt diode, and with EN low it pulls the NMOS mirror off and both bias lines to VDDA. The code path is also placed and routed by the kit's stock OpenROAD flow (flow/). A real-number SystemVerilog model (model/) takes its cell, ladder and load values from ngspice runs of the extracted core at each corner and mismatch sample, and carries the long records.
 
 ## Results
 
-All figures come from the clean-clone run of `bash .ci/run` on 2026-12-20 (commit f81a9ee, empty HOME, 18.8 minutes on 8 cores, SIGNOFF PASS for the core and SIGNOFF OPEN for the whole, exit 0). The core is simulated from its extraction (capacitance only), the other blocks from their schematics. Corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high resistors and capacitors) and fast (ff, 1.98 V, 85 C, low resistors and capacitors). Mismatch runs use 30 fixed seeds, and the model's rows 10 at each corner.
+All figures come from the clean-clone run of `bash .ci/run` on 2026-12-20 (commit d902ca6, empty HOME, 16.1 minutes on 8 cores, SIGNOFF PASS for the core and SIGNOFF OPEN for the whole, exit 0). The core is simulated from its extraction (capacitance only), the other blocks from their schematics. Corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high resistors and capacitors) and fast (ff, 1.98 V, 85 C, low resistors and capacitors). Mismatch runs use 30 fixed seeds, and the model's rows 10 at each corner. IBIAS is 62.75 uA unless a row says 31.4 uA.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| function_typical: settled code error, whole circuit at 100 MS/s | 1 LSB | 0.018 LSB | typical |
-| function: the same at every corner | 1 LSB | 0.035 LSB | fast |
-| inl: differential endpoint INL | 0.9 LSB | 0.0036 LSB | fast |
+| function_typical: settled code error, whole circuit at 100 MS/s | 1 LSB | 0.014 LSB | typical |
+| function: the same at every corner | 1 LSB | 0.029 LSB | slow |
+| inl: differential endpoint INL | 0.9 LSB | 0.0015 LSB | fast |
 | inl_mismatch | 0.9 LSB | 0.33 LSB | typical, sample 19 of 30 |
-| dnl | 0.6 LSB | 0.0005 LSB | fast |
+| dnl | 0.6 LSB | 0.0002 LSB | fast |
 | dnl_mismatch | 0.6 LSB | 0.32 LSB | typical, sample 23 of 30 |
-| settling: full-scale step to 0.5 LSB from the CLK edge | 8 ns | 7.14 ns | slow, 85 C (6.23 ns at -40 C) |
-| settling_6ns (stretch) | 6 ns | 7.14 ns, missed | slow, 85 C |
-| sfdr: 10.16 MHz full-scale sine | 45 dBc | 56.2 dBc | typical |
+| settling: full-scale step to 0.5 LSB from the CLK edge | 8 ns | 7.17 ns | slow, 85 C (6.31 ns at -40 C) |
+| settling_6ns (stretch) | 6 ns | 7.17 ns, missed | slow, 85 C |
+| sfdr: 10.16 MHz full-scale sine | 45 dBc | 56.1 dBc | typical |
 | power: both supplies and the bias current, same sine | 5.5 mW | 2.71 mW | typical |
-| sfdr_model: the model, 10.16 MHz | 50 dBc | 57.3 dBc | slow, sample 6 of 10 |
-| sfdr_model_24m (stretch): the model, 24.22 MHz | 56 dBc | 56.2 dBc | slow, sample 6 of 10 |
-| model_agreement: model INL against the transistors, code by code | 0.1 LSB | 0.005 LSB | fast, sample 3 of 10 |
+| sfdr_model: the model, 10.16 MHz | 50 dBc | 57.2 dBc | slow, sample 6 of 10 |
+| sfdr_model_24m (stretch): the model, 24.22 MHz | 56 dBc | 56.1 dBc | slow, sample 6 of 10 |
+| model_agreement: model INL against the transistors, code by code | 0.1 LSB | 0.0022 LSB | fast, sample 3 of 10 |
 | test_prediction: INL from the 19 P-side readings against the 256-code INL | 0.15 LSB | 0.057 LSB | typical, sample 7 of 30 |
-| logic_bench: failures of the RTL and its gate netlist against the model | 0 | 0 | Icarus, 1066 vectors |
+| logic_bench: failures of the RTL and its gate netlist against the model | 0 | 0 | Icarus, 1104 vectors |
 | logic_reset: unknown outputs after reset | 0 | 0 | Icarus, RTL and gate netlist |
-| flow_setup: worst setup slack, slow and fast, 5% derate | 0 ns | 0.497 ns | slow |
-| flow_hold: worst hold slack, same | 0 ns | 0.206 ns | fast |
+| flow_setup: worst setup slack, slow and fast, 5% derate | 0 ns | 0.478 ns | slow |
+| flow_hold: worst hold slack, same | 0 ns | 0.138 ns | fast |
 | flow_violations: routing, antenna, DRC, slew and capacitance | 0 | 0 | routed layout |
 | area_core (stretch, no limit) | | 18,394 um2 | drawn core |
-| area_logic (stretch, no limit) | | 2,432 um2 | placed core of the code path |
-| stack_margin (project row): VSD less VDS(sat) of every source and cascode | 50 mV min | 173 mV | slow, 85 C |
-| inl_mismatch_slow (project row) | 0.9 LSB | 0.39 LSB | slow, -40 C, sample 19 of 30 |
+| area_logic (stretch, no limit) | | 2,734 um2 | placed core of the code path |
+| stack_margin (project row): VSD less VDS(sat) of every source and cascode | 50 mV min | 151 mV | slow, -40 C |
+| inl_mismatch_slow (project row) | 0.9 LSB | 0.38 LSB | slow, -40 C, sample 19 of 30 |
 | dnl_mismatch_slow (project row) | 0.6 LSB | 0.36 LSB | slow, -40 C, sample 23 of 30 |
-| inl_slow_hot (project row) | 0.9 LSB | 0.0032 LSB | slow, 85 C |
+| inl_slow_hot (project row) | 0.9 LSB | 0.0029 LSB | slow, 85 C |
+| fullscale_supply (project row): change of full scale from VDDA 1.62 V to 1.98 V | 1 LSB | 9.95 LSB, missed; open item | slow (7.82 typical, 6.64 fast) |
+| stack_margin_half (project row): as stack_margin at 31.4 uA | 50 mV min | 106 mV | slow, -40 C |
+| sleep_current (project row): VDDA plus VDDD, EN low, CLK stopped | 1 uA | 0.155 uA | typical |
+| sleep_current_fast (stretch, no limit) | | 3.92 uA | fast |
+| wake_up (project row): EN rising to the last exit from the 0.5 LSB band, code 255 | 1000 ns | 311 ns | slow, 85 C (305 ns at -40 C) |
+| wake_up_half (stretch, no limit): the same at 31.4 uA | | 509 ns | slow, -40 C |
+| inl_mismatch_half (project row): INL at 31.4 uA | 0.9 LSB | 0.43 LSB | typical, sample 19 of 30 |
+| dnl_mismatch_half (project row): DNL at 31.4 uA | 0.6 LSB | 0.40 LSB | typical, sample 23 of 30 |
 
-signoff/core.toml judges the drawn core alone in the same run: zero DRC errors in the kit's KLayout deck and in Magic's rules, an LVS match, and the row inl on the extracted core at the three corners (0.0036 LSB at worst).
+signoff/core.toml judges the drawn core alone in the same run: zero DRC errors in the kit's KLayout deck and in Magic's rules, an LVS match, and the row inl on the extracted core at the three corners.
 
 Planted faults, each a patch in tests/faults/ applied to a copy:
 
@@ -52,14 +60,15 @@ Planted faults, each a patch in tests/faults/ applied to a copy:
 |---|---|---|
 | fault_missing_via: a via left out between a cell's drain and its output rail (layout) | core LVS | caught |
 | fault_ladder_shunt: the N3 shunt of the P ladder drawn as R (layout) | inl | caught, 1.41 LSB |
-| fault_ladder_shunt_open: the same shunt left without its contacts (layout) | sfdr_model | caught, 47.6 dBc, 28 of 30 runs under 50 dBc |
-| fault_thermometer_compare: the thermometer decoded with > in place of >= (RTL) | logic_bench | caught, 992 failures |
-| fault_well_tie: the switch-pair n-well on VDDA instead of X (layout and schematic) | stack_margin | not caught, 133 mV; open item (doc/failures/well-tie-not-caught.md) |
+| fault_ladder_shunt_open: the same shunt left without its contacts (layout) | sfdr_model | caught, 47.5 dBc, 28 of 30 runs under 50 dBc |
+| fault_thermometer_compare: the thermometer decoded with > in place of >= (RTL) | logic_bench | caught, 1264 failures |
+| fault_bias_enable: the VBC pull-up's gate on ENB in place of EN at VDDA's level (schematic) | stack_margin_half | caught, -96.9 mV at slow, 85 C |
+| fault_well_tie: the switch-pair n-well on VDDA instead of X (layout and schematic) | stack_margin | not caught, 96.1 mV; open item (doc/failures/well-tie-not-caught.md) |
 | fault_ladder_shunt_model: the slip of fault_ladder_shunt | sfdr_model | not caught, 53.0 dBc; open item (doc/failures/ladder-shunt-model-not-caught.md) |
 
-Both misses stand in signoff/pending, which CI prints, so the verdict of signoff/bodsegdac.toml is SIGNOFF OPEN. Every row of the specification is built, and every binding row is met. The stretch row settling_6ns is missed at the slow corner, where the loads alone need 6.5 ns.
+The two misses and the unmet row fullscale_supply stand in signoff/pending, which CI prints, with the rows of the blocks that are not drawn yet, so the verdict of signoff/bodsegdac.toml is SIGNOFF OPEN. The bias's pull-up is sized for sleep, so with fault_bias_enable at full current the VBC sink holds VBC down against it and INL only rises to 0.10 LSB (fast). At 31.4 uA the sink is half as strong and the cascodes lose their margin, which is why that fault is aimed at stack_margin_half. Full scale follows VDDA through the output conductance of the mirror under the bias replica. A cascoded mirror met fullscale_supply but made ngspice step gmin at nearly every code of the DC sweeps under signoff, so the mirror stays plain (doc/fullscale_supply.md, doc/failures/bias-cascode-dc-sweeps.md). The stretch row settling_6ns is missed at the slow corner, where the loads alone need 6.5 ns.
 
-The same run printed more figures that no row judges. The prediction from both sides' readings misses the 256-code INL by 0.007 LSB at worst over the 30 samples. The switch gates cross at 11 mV (-40 C) and 19 mV (85 C) above VSS at the slow corner, and X rises by 13 mV at most. The bias current accounts for 0.115 mW of the power. One unary cell reads 41.9 to 43.5 uA at TPAD through the mux and the tester's 100 ohm, on either side, in the function bench. The model's parameters put the output pole at 0.70 to 1.05 ns and the full-scale current at 0.945 to 1.061 mA over the corners and samples.
+The same run printed more figures that no row judges. The prediction from both sides' readings misses the 256-code INL by 0.0067 LSB at worst over the 30 samples. The switch gates cross at 10 mV (-40 C) and 19 mV (85 C) above VSS at the slow corner, and X rises by 7 mV at most. The bias current accounts for 0.115 mW of the power. One unary cell reads 41.7 to 43.5 uA at TPAD through the mux and the tester's 100 ohm, on either side, in the function bench. The ripple gain of the differential output at 10 MHz, at code 255, is 35 mV/V at typical, 58 mV/V at slow and 30 mV/V at fast. Asleep, the fast corner draws 0.06 uA from VDDA and 3.86 uA from VDDD, which is the logic's leakage. The model's parameters put the output pole at 0.70 to 1.06 ns and the full-scale current at 0.942 to 1.051 mA over the corners and samples.
 
 ### Bench times
 
@@ -67,17 +76,20 @@ From the run folders of the same CI run, one thread a run, 8 runs at a time:
 
 | Bench | Runs | Time a run |
 |---|---|---|
-| static (DC sweep of 256 codes) | 94 | 9 s median, 13 s at most |
-| testmode (DC sweep of 40 readings and 256 codes) | 30 | 10 s median |
-| headroom | 2 | 2 s |
-| model (block runs and 256-code sweep in ngspice, model in Icarus) | 30 | 14 s median, 21 s at most |
-| logic (RTL and gate netlist, bench and reset test) | 1 | 3 s |
-| flow (OpenROAD, 2 threads) | 1 | 3.4 min |
-| settle | 2 | 56 s |
-| function | 3 | 3.8 to 4.3 min |
-| dynamic | 1 | 10.0 min |
+| static (DC sweep of 256 codes) | 124 | 9 s median, 61 s at most |
+| testmode (DC sweep of 40 readings and 256 codes) | 30 | 5 s median |
+| headroom | 4 | 2 s |
+| supply (VDDA sweep at codes 0 and 255, one AC point) | 3 | 3 s median |
+| wake (3 us transient of bias, core and loads) | 4 | 23 s median |
+| sleep (1 us transient of the whole circuit) | 2 | 51 s |
+| model (block runs and 256-code sweep in ngspice, model in Icarus) | 30 | 16 s median, 27 s at most |
+| logic (RTL and gate netlist, bench and reset test) | 1 | 2 s |
+| flow (OpenROAD, 2 threads) | 1 | 2.5 min |
+| settle | 2 | 65 s |
+| function | 3 | 4.2 min median, 4.5 min at most |
+| dynamic | 1 | 8.8 min |
 
-The spec rows took 11.2 minutes, the faults 6.7 minutes (a fault reruns its row one run at a time, so the 30 model runs of fault_ladder_shunt_open take most of it), and the core's configuration 1.5 minutes.
+The spec rows took 10.3 minutes and the faults 4.9 minutes. The static runs that took longest are the few whose DC sweeps still stepped gmin (doc/failures/bias-cascode-dc-sweeps.md).
 
 ### Records outside CI
 
@@ -87,9 +99,10 @@ The spec rows took 11.2 minutes, the faults 6.7 minutes (a fault reruns its row 
 | `make crossed` | each block's shortest bench at nine crossed corners | nothing fails; settling 7.64 ns at ff, 1.98 V, high resistors and capacitors, 85 C; stack margin 76.2 mV at ss, 1.62 V, low resistors, 85 C, extracted core (doc/crossed_corners.md) |
 | `make yield` | 300 static samples at typical | INL worst 0.50, mean 0.24, sigma 0.072 LSB; DNL worst 0.32, mean 0.18, sigma 0.044 LSB, extracted core (doc/datasheet.md) |
 | `make model-records` | the model bench on 300 samples at typical, with a 4096-sample spectrum | model INL against the transistors 0.0026 LSB at worst; model SFDR 55.3 dBc (128 samples) and 56.4 dBc (4096 samples) at worst, extracted core (doc/datasheet.md) |
-| `make plots` | the static, settle, dynamic and model runs behind the datasheet's plots | doc/linearity.png, doc/settling.png, doc/spectrum.png |
+| `make half-scale` | the dynamic bench at typical with IBIAS at 31.4 uA | SFDR 57.3 dBc, power 1.50 mW, extracted core (doc/datasheet.md) |
+| `make plots` | the function, static, settle, dynamic and model runs behind the datasheet's plots | doc/function.png, doc/linearity.png, doc/settling.png, doc/spectrum.png |
 
-The crossed-corner, yield and agreement records were run before the mux enables were registered again and the 1 Tohm shunts were added. The enables do not enter the DC sweeps, and the shunts moved the INL of the sample checked by 0.0002 LSB. The crossed-corner settling and function runs have not been repeated since.
+The crossed-corner, yield, agreement and model records and the plots were run before the mux enables were registered again, the 1 Tohm shunts were added and the bias was reworked with EN. The enables do not enter the DC sweeps, and the shunts moved the INL of the sample checked by 0.0002 LSB. The bias sets a common gain, so its rework moved the rows of mismatch by 0.01 LSB at most in the CI run (inl_mismatch_slow from 0.39 to 0.38 LSB). None of these records has been repeated since.
 
 ## Running
 
@@ -117,10 +130,10 @@ Sign-off is the `signoff` command that this machine provides, which the project 
 | model/ | the real-number SystemVerilog model of the whole IP |
 | flow/ | the OpenROAD flow's configuration and constraints for the code path, and the script that runs it and reads its results |
 | benches/ | ngspice decks, their stimulus generator, the scripts that read each run, the model and logic command benches with their Icarus testbenches, and the crossed-corner configuration; driver, source, rail and static_transient are design benches that no row uses, run with `signoff sim` |
-| analysis/ | measurement and screening code (INL, DNL, SFDR, settling, power, crossing, stack margin, the model's parameters) |
+| analysis/ | measurement and screening code (INL, DNL, SFDR, settling, power and supply current, crossing, stack margin, wake-up, full scale against VDDA, the model's parameters) |
 | signoff/ | the locked limits, the two configurations (bodsegdac, core) and the open items |
 | tests/ | pytest tests, with their own inputs in tests/cases/ and the planted faults in tests/faults/ |
-| doc/ | datasheet, design review, model, flow, core layout, crossed corners, driver notes, notes on failures met during design, and the plots with the scripts that draw them |
+| doc/ | datasheet, design review, model, flow, core layout, crossed corners, driver notes, the attempts at full scale against VDDA, notes on failures met during design, and the plots with the scripts that draw them |
 
 The datasheet is doc/datasheet.md, the review of the architecture and of the first cut with their fixes is doc/design_review.rst, and the drawn core is described in doc/core_layout.md.
 

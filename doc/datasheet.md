@@ -9,25 +9,70 @@ bodsegdac is an 8-bit, 100 MS/s current-steering DAC for SKY130 with a different
 | VDDA | supply | 1.62 to 1.98 V, bias and unit cells |
 | VDDD | supply | 1.62 to 1.98 V, logic, drivers and test mux control |
 | VSS | ground | single ground, also the substrate tie |
-| IBIAS | input | 62.75 uA sourced into the pin |
+| IBIAS | input | 31.4 to 62.75 uA sourced into the pin, which sets full scale at nominally 255/16 times IBIAS |
 | CLK | input | 100 MHz sample clock |
 | RST_N | input | asynchronous reset, active low, clears the register to code 0 and normal mode and turns both test mux enables off |
+| EN | input | power-down, VDDD domain, active high; low puts the IP to sleep, turns both test mux enables off and pulls TPAD down |
 | DIN[7:0] | input | offset-binary code, sampled at the rising edge of CLK |
 | TEST | input | production test mode, sampled with DIN |
 | OUTP, OUTN | output | differential output, 393 ohm to VSS each (490 ohm of RL with the ladder's 1.97 kohm), drives 2 pF a side |
 | TPAD | analog output | test current, held at 0 V by the tester |
 
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDDA | 1.62 | 1.8 | 1.98 | V |
+| VDDD, independent of VDDA | 1.62 | 1.8 | 1.98 | V |
+| IBIAS | 31.4 | 62.75 | 62.75 | uA |
+| CLK | | 100 | 100 | MHz |
+| EN, logic level of the VDDD domain | 0 | | VDDD | V |
+| Temperature | -40 | 27 | 85 | C |
+
 ## Timing
 
 | Parameter | Required | Measured |
 |---|---|---|
-| DIN and TEST setup to CLK rising | 2 ns | met with 0.497 ns of slack at the slow corner (flow run in doc/flow.md, routed layout, 5% derate) |
-| DIN and TEST hold after CLK rising | 0 ns | met with 0.206 ns of slack at the fast corner (same run) |
+| DIN and TEST setup to CLK rising | 2 ns | met with 0.478 ns of slack at the slow corner (flow bench of the CI run, doc/flow.md, routed layout, 5% derate) |
+| DIN and TEST hold after CLK rising | 0 ns | met with 0.138 ns of slack at the fast corner (same run) |
 | Latency | | DIN sampled at edge k reaches the outputs just after edge k+1 |
 | CLK rising to switch crossing, slow corner | 0.4 ns | 0.29 ns at 85 C (driver bench, schematic, `signoff sim signoff/bodsegdac.toml driver --corner slow --at temp=-40,85`) |
-| Full-scale settling to 0.5 LSB from the updating CLK edge, slow corner | 8 ns | 7.14 ns at 85 C, 6.23 ns at -40 C (settle bench, extracted core, in the CI run that the README names) |
+| Full-scale settling to 0.5 LSB from the updating CLK edge, slow corner | 8 ns | 7.17 ns at 85 C, 6.31 ns at -40 C (settle bench, extracted core, in the CI run that the README names) |
 
 The test mux enables are registered once more than the cell code, so they change at the same edge as the cells.
+
+## Power-down
+
+EN low puts the IP to sleep without a clock. Inside the bias, two inverters on VDDA turn EN into ENB and into EN at VDDA's level. ENB turns on an nfet that pulls the NMOS mirror's gate to VSS, so neither bias branch sinks current, and EN at VDDA's level turns on two high-threshold pfets that pull VBP and VBC to VDDA, so every source and cascode is off. In normal mode the pull-ups' gates sit at VDDA, so they are off whatever VDDD is. The logic turns both test mux enables off and pulls TPAD down while EN is low, without a clock, and the input register keeps running if CLK does. The chip should turn its reference off with EN. If it does not, the pin current flows to VSS through the mirror's pull-down and no supply current rises.
+
+| Parameter | Limit | Measured | Conditions and run |
+|---|---|---|---|
+| Sleep current, VDDA plus VDDD | 1 uA at typical | 0.155 uA (0.094 uA VDDA, 0.061 uA VDDD) | sleep bench, whole circuit, EN low and CLK stopped, reference left on, averaged over 0.5 us, CI run |
+| Sleep current at the fast corner | none | 3.92 uA (3.86 uA of it from VDDD, the logic's leakage) | same |
+| Wake-up, EN rising to the last exit from the 0.5 LSB band at code 255 | 1 us at slow, -40 and 85 C | 311 ns (85 C), 305 ns (-40 C) | wake bench, bias, core and loads, reference switched on with EN, CI run |
+| Wake-up at IBIAS 31.4 uA | none | 509 ns (-40 C), 500 ns (85 C) | same |
+
+Waking is set by the replica's sink pulling VBP down from VDDA against about 17 pF of source gates and decoupling, then by the replica loop's settling. The behavioural model holds its outputs at 0 for WAKE = 320 ns after EN rises, the slow corner's 311 ns at 85 C from the CI run rounded up.
+
+## Full scale and supply
+
+Full scale is nominally 255/16 times IBIAS, set through a 1:1 mirror into a replica of the unit cell. The headroom bench gives the full-scale current from the cells' VDDA current at code 255:
+
+| IBIAS | Slow, -40 C | Slow, 85 C |
+|---|---|---|
+| 62.75 uA | 0.963 mA | 0.991 mA |
+| 31.4 uA | 0.492 mA | 0.509 mA |
+
+At 31.4 uA the source's VSD shrinks with the square root of the current, like its VDS(sat), because VBC comes from an lvt diode a ninth of the cascode's width. The stack margin at slow is 106 mV (-40 C) and 159 mV (85 C) at 31.4 uA, and 151 mV and 173 mV at 62.75 uA.
+
+| Figure at IBIAS 31.4 uA, typical | Limit | Measured | Run |
+|---|---|---|---|
+| INL, 30 mismatch samples | 0.9 LSB | 0.43 LSB (sample 19) | static bench, extracted core, CI run |
+| DNL, 30 mismatch samples | 0.6 LSB | 0.40 LSB (sample 23) | same |
+| SFDR, 10.16 MHz | none | 57.3 dBc | `make half-scale` on 2026-12-20, extracted core |
+| Power, both supplies and the bias current | none | 1.50 mW | same |
+
+Full scale follows VDDA, because the sink under the replica has VBP as its drain and VBP moves with VDDA. From 1.62 V to 1.98 V at a fixed IBIAS full scale moves 7.8 LSB at typical, 9.95 LSB at slow and 6.6 LSB at fast (supply bench, CI run), against the 1 LSB of the project row fullscale_supply, which is unmet and open (doc/fullscale_supply.md). A chip that moves VDDA should hold its reference to VDDA or accept this gain change. Ripple on VDDA at 10 MHz reaches the differential output at code 255 with a gain of 35 mV/V at typical, 58 mV/V at slow and 30 mV/V at fast.
 
 ![Full-scale settling at the slow corner](settling.png)
 
@@ -54,33 +99,39 @@ The mux resistance scales every reading of a side alike, which the endpoint fit 
 
 ## Results
 
-Every row of the specification from the clean-clone CI run of 2026-12-20 (commit f81a9ee) that the README names, with the core extracted. A margin is the distance from the worst figure to the limit.
+Every row of the specification and the project's rows from the clean-clone CI run of 2026-12-20 (commit d902ca6) that the README names, with the core extracted. A margin is the distance from the worst figure to the limit.
 
 | Row | Limit | Worst | Margin | Where | Source |
 |---|---|---|---|---|---|
-| function_typical | 1 LSB | 0.018 LSB | 0.98 LSB | typical | extracted core, schematic blocks and gate netlist |
-| function | 1 LSB | 0.035 LSB | 0.96 LSB | fast | same |
-| inl | 0.9 LSB | 0.0036 LSB | 0.90 LSB | fast | extracted core |
+| function_typical | 1 LSB | 0.014 LSB | 0.99 LSB | typical | extracted core, schematic blocks and gate netlist |
+| function | 1 LSB | 0.029 LSB | 0.97 LSB | slow | same |
+| inl | 0.9 LSB | 0.0015 LSB | 0.90 LSB | fast | extracted core |
 | inl_mismatch | 0.9 LSB | 0.33 LSB | 0.57 LSB | typical, sample 19 of 30 | extracted core |
-| dnl | 0.6 LSB | 0.0005 LSB | 0.60 LSB | fast | extracted core |
+| dnl | 0.6 LSB | 0.0002 LSB | 0.60 LSB | fast | extracted core |
 | dnl_mismatch | 0.6 LSB | 0.32 LSB | 0.28 LSB | typical, sample 23 of 30 | extracted core |
-| settling | 8 ns | 7.14 ns | 0.86 ns | slow, 85 C | extracted core |
-| settling_6ns (stretch) | 6 ns | 7.14 ns | missed by 1.14 ns | slow, 85 C | extracted core |
-| sfdr | 45 dBc | 56.2 dBc | 11.2 dB | typical | extracted core |
+| settling | 8 ns | 7.17 ns | 0.83 ns | slow, 85 C | extracted core |
+| settling_6ns (stretch) | 6 ns | 7.17 ns | missed by 1.17 ns | slow, 85 C | extracted core |
+| sfdr | 45 dBc | 56.1 dBc | 11.1 dB | typical | extracted core |
 | power | 5.5 mW | 2.71 mW | 2.79 mW | typical | extracted core |
-| sfdr_model | 50 dBc | 57.3 dBc | 7.3 dB | slow, sample 6 of 10 | model, parameters from the extracted core |
-| sfdr_model_24m (stretch) | 56 dBc | 56.2 dBc | 0.2 dB | slow, sample 6 of 10 | model |
-| model_agreement | 0.1 LSB | 0.005 LSB | 0.095 LSB | fast, sample 3 of 10 | model against the extracted core |
+| sfdr_model | 50 dBc | 57.2 dBc | 7.2 dB | slow, sample 6 of 10 | model, parameters from the extracted core |
+| sfdr_model_24m (stretch) | 56 dBc | 56.1 dBc | 0.1 dB | slow, sample 6 of 10 | model |
+| model_agreement | 0.1 LSB | 0.0022 LSB | 0.098 LSB | fast, sample 3 of 10 | model against the extracted core |
 | test_prediction | 0.15 LSB | 0.057 LSB | 0.093 LSB | typical, sample 7 of 30 | extracted core |
 | logic_bench | 0 | 0 | | Icarus | RTL and gate netlist |
 | logic_reset | 0 | 0 | | Icarus | RTL and gate netlist |
-| flow_setup | 0 ns | 0.497 ns | 0.497 ns | slow | routed layout |
-| flow_hold | 0 ns | 0.206 ns | 0.206 ns | fast | routed layout |
+| flow_setup | 0 ns | 0.478 ns | 0.478 ns | slow | routed layout |
+| flow_hold | 0 ns | 0.138 ns | 0.138 ns | fast | routed layout |
 | flow_violations | 0 | 0 | | | routed layout |
-| stack_margin (project row) | 50 mV | 173 mV | 123 mV | slow, 85 C | extracted core |
-| inl_mismatch_slow (project row) | 0.9 LSB | 0.39 LSB | 0.51 LSB | slow, -40 C, sample 19 of 30 | extracted core |
+| stack_margin (project row) | 50 mV | 151 mV | 101 mV | slow, -40 C | extracted core |
+| inl_mismatch_slow (project row) | 0.9 LSB | 0.38 LSB | 0.52 LSB | slow, -40 C, sample 19 of 30 | extracted core |
 | dnl_mismatch_slow (project row) | 0.6 LSB | 0.36 LSB | 0.24 LSB | slow, -40 C, sample 23 of 30 | extracted core |
-| inl_slow_hot (project row) | 0.9 LSB | 0.0032 LSB | 0.90 LSB | slow, 85 C | extracted core |
+| inl_slow_hot (project row) | 0.9 LSB | 0.0029 LSB | 0.90 LSB | slow, 85 C | extracted core |
+| fullscale_supply (project row) | 1 LSB | 9.95 LSB | missed by 8.95 LSB, open | slow | extracted core |
+| stack_margin_half (project row) | 50 mV | 106 mV | 56 mV | slow, -40 C, IBIAS 31.4 uA | extracted core |
+| sleep_current (project row) | 1 uA | 0.155 uA | 0.845 uA | typical | extracted core, schematic blocks and gate netlist |
+| wake_up (project row) | 1000 ns | 311 ns | 689 ns | slow, 85 C | extracted core |
+| inl_mismatch_half (project row) | 0.9 LSB | 0.43 LSB | 0.47 LSB | typical, sample 19 of 30, IBIAS 31.4 uA | extracted core |
+| dnl_mismatch_half (project row) | 0.6 LSB | 0.40 LSB | 0.20 LSB | typical, sample 23 of 30, IBIAS 31.4 uA | extracted core |
 
 In every row above the bias, drivers, loads and logic are schematics. The power of 2.71 mW includes 0.115 mW of bias current.
 
@@ -117,11 +168,11 @@ The model (doc/model.md) takes each cell's current and conductance, the ladder w
 
 | Corner, 10 samples each | Model INL against transistors | Model SFDR, 10.16 MHz | Model SFDR, 24.22 MHz | Output pole | Full-scale current |
 |---|---|---|---|---|---|
-| typical | 0.0018 to 0.0022 LSB | 57.6 to 58.8 dBc | 56.5 to 60.0 dBc | 0.86 to 0.87 ns | 0.993 to 1.030 mA |
-| slow | 0.0006 to 0.0011 LSB | 57.3 to 58.9 dBc | 56.2 to 60.1 dBc | 1.05 ns | 0.945 to 0.985 mA |
-| fast | 0.0042 to 0.0050 LSB | 57.7 to 58.7 dBc | 56.7 to 60.0 dBc | 0.70 to 0.71 ns | 1.026 to 1.061 mA |
+| typical | 0.0013 to 0.0019 LSB | 57.6 to 58.8 dBc | 56.5 to 60.0 dBc | 0.86 to 0.87 ns | 0.985 to 1.026 mA |
+| slow | 0.0007 to 0.0015 LSB | 57.2 to 58.9 dBc | 56.1 to 60.1 dBc | 1.05 to 1.06 ns | 0.942 to 0.986 mA |
+| fast | 0.0018 to 0.0022 LSB | 57.8 to 58.8 dBc | 56.8 to 60.0 dBc | 0.70 to 0.71 ns | 1.014 to 1.051 mA |
 
-These come from the model bench in the CI run. The model agrees with the transistors 20 times more closely than the 0.1 LSB that the specification asks, because every effect that sets the static levels (cell currents, output conductance, ladder weights and loads) is measured on the same netlist. The pole and the full-scale current are the model's own parameters.
+These come from the model bench in the CI run. The model agrees with the transistors 40 times more closely than the 0.1 LSB that the specification asks, because every effect that sets the static levels (cell currents, output conductance, ladder weights and loads) is measured on the same netlist. The pole and the full-scale current are the model's own parameters.
 
 `make model-records` runs the model bench on 300 mismatch samples at typical, each with the 128-sample spectra and a 4096-sample record of 417 cycles (10.18 MHz). Its run of 2026-12-20 (extracted core, `MODEL_LONG_RECORD=1 signoff sim signoff/bodsegdac.toml model --corner typical --samples 300`, 17.7 minutes on 6 workers) gave:
 
@@ -139,19 +190,19 @@ The transistors' INL in these runs has the worst, mean and sigma of the static b
 
 ### Full-scale current
 
-Full-scale current is the mean cell current, from the VDDA current of the 19 cells at code 255, times 255/16. From `signoff sim signoff/bodsegdac.toml static headroom --corner typical,slow,fast --samples 0` on 2026-12-20 (extracted core, no mismatch):
+Full-scale current is the mean cell current, from the VDDA current of the 19 cells at code 255, times 255/16. From `signoff sim signoff/bodsegdac.toml static supply headroom wake --corner typical,slow,fast --samples 0 --at temp=-40,85 --at ibias=62.75u,31.4u` on 2026-12-20 (extracted core, no mismatch, the bias of the CI run), at IBIAS 62.75 uA:
 
 | Corner | -40 C | 85 C |
 |---|---|---|
-| typical process, 1.8 V | 0.990 mA | 1.014 mA |
-| slow (ss, 1.62 V, high resistors) | 0.957 mA | 0.990 mA |
-| fast (ff, 1.98 V, low resistors) | 1.017 mA | 1.036 mA |
+| typical process, 1.8 V | 0.992 mA | 1.012 mA |
+| slow (ss, 1.62 V, high resistors) | 0.963 mA | 0.991 mA |
+| fast (ff, 1.98 V, low resistors) | 1.016 mA | 1.031 mA |
 
 ### Area
 
 | Block | Area | Source |
 |---|---|---|
 | Core: 19 cells, 2 dummy cells, both ladders and the substrate ring | 290.35 um by 63.35 um, 18,394 um2 | drawn (doc/core_layout.md) |
-| Logic: placed core of the code path, 102 cells | 49.3 um by 49.3 um, 2,432 um2 (cells 1,348 um2) | flow run in doc/flow.md |
+| Logic: placed core of the code path | 2,734 um2 (cells 1,494 um2) | flow bench of the CI run (doc/flow.md) |
 
 ![Drawn core](core_layout.png)

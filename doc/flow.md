@@ -15,7 +15,7 @@ Every delay is referenced to the CLK pin, and the clock is propagated through th
 | DIN, TEST input delay, min | 0 ns | 0 ns hold after CLK rising, datasheet |
 | RST_N input delay | as DIN | the release is timed by recovery and removal, and the assertion is asynchronous |
 | EN input delay | 0 ns | EN is an asynchronous mode input |
-| EN to TMUX_P, TMUX_N, TPAD_PULL | false path | the mode changes asynchronously and the IP takes about a microsecond to wake |
+| EN to TMUX_P, TMUX_N, TPAD_PULL | false path | the mode changes asynchronously and the IP takes about 0.3 us to wake |
 | Input transition | 0.1 ns, every input | the benches' 100 ps source edges |
 | Output delay, max | 0.5 ns | driver master setup before the next CLK rising |
 | Output delay, min | -0.1 ns | the driver's master closes 55 to 82 ps after the CLK pin at ff and 85 C (doc/driver_design.md), rounded up |
@@ -42,23 +42,23 @@ A 5% derate (set_timing_derate -early 0.95 -late 1.05, on cell and net delays) i
 
 ## Results
 
-Flow run of 2026-12-20 07:50 UTC, extracted from the routed layout by the flow's OpenSTA. The run took 3 min 17 s on 2 threads (NUM_CORES = 2) on a shared machine, of which the flow's steps took 129 s and its KLayout DRC 12 s.
+Flow bench of the clean-clone CI run of 2026-12-20 (commit d902ca6) that the README names, extracted from the routed layout by the flow's OpenSTA. The bench took 2.5 minutes on 2 threads (NUM_CORES = 2).
 
 | Corner | Setup slack (ns) | Hold slack (ns) | Max slew and capacitance violators |
 |---|---|---|---|
-| slow | 0.497 | 0.410 | 0 |
-| fast | 1.562 | 0.206 | 0 |
+| slow | 0.478 | 0.179 | 0 |
+| fast | 1.551 | 0.138 | 0 |
 
 | Printed figure | Value | Contents |
 |---|---|---|
-| setup_slack_ns | 0.497 | worst of both corners |
-| hold_slack_ns | 0.206 | worst of both corners, removal included |
-| violations | 0 | the router's DRC errors after detailed routing (0), nets that break the antenna rule after the flow's repair (0), the flow's KLayout DRC of 6_final.gds (0), and max slew and capacitance violators at both corners (0) |
-| core_area_um2 | 2432.3 | the placed core, not the cells' own area |
+| setup_slack_ns | 0.478 | worst of both corners |
+| hold_slack_ns | 0.138 | worst of both corners, removal included |
+| violations | 0 | the router's DRC errors after detailed routing, nets that break the antenna rule after the flow's repair, the flow's KLayout DRC of 6_final.gds, and max slew and capacitance violators at both corners |
+| core_area_um2 | 2733.9 | the placed core, not the cells' own area |
 
-The flow bench in the CI run of 2026-12-20 (commit f81a9ee) gave the same figures at both corners to the last digit.
+The EN gating of the mux enables added cells to the code path, and the core grew from 2432.3 um2 to 2733.9 um2. The cells take 1494 um2 of it (55%).
 
-The kit's Liberty sets no fanout limit, so no fanout violation is counted. The detailed router skips the kit's via enclosure rules (DRT-0349), which is why the KLayout deck, with its metal and via checks, is counted too. The core is 49.3 um square inside a 54.1 um die. The cells take 1348 um2 of it (55%), of which 428 um2 is buffers that the flow added for timing.
+The kit's Liberty sets no fanout limit, so no fanout violation is counted. The detailed router skips the kit's via enclosure rules (DRT-0349), which is why the KLayout deck, with its metal and via checks, is counted too. 
 
 The worst setup path is an input (DIN[6] into its register) at the slow corner, and the worst hold path is the release of RST_N at the fast corner. With 0 ns of hold at the pin and about 0.2 ns of tree latency at fast, every input needs a delay cell (dlygate4sd3_1), which takes 0.36 ns at fast and 1.08 ns at slow. That delay comes out of the 2 ns setup window, so the input window, not the decoder, sets the setup slack.
 
