@@ -36,8 +36,8 @@ xrcascode RX VBC RS VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=
 xrswitch VBP VSS RX RX sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.6 ps=17.2
 
 * CASCODE BIAS
-* W/L 3.5 against the cascode's 32 gives the source 0.31 V of VSD at 62.75 uA and 0.22 V at
-* 31.4 uA (slow, -40 C), about 0.1 V over VDS(sat) at both currents
+* W/L 3.5 against the cascode's 32 gives the source 0.34 V of VSD at 62.75 uA and 0.25 V at
+* 31.4 uA (slow, -40 C), 0.15 V and 0.11 V over its VDS(sat)
 xcdiode VBC VBC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1.75 l=0.5 ad=0.508 as=0.508 pd=4.08 ps=4.08
 
 * DECOUPLING

@@ -112,7 +112,7 @@ The main job simulates the whole circuit, with its logic and the extracted core,
 
 ![Differential output and TPAD current of the function bench at typical](doc/function.png)
 
-The plot is the run of `make function` on 2026-12-20, with the core extracted: code steps across the MSB and LSB boundaries, full-scale steps, then one test-mode read on each side, with the settled sample points marked. The mux enables now change with the cells, so TPAD carries one cell on each side. The spike of about 1 mA for half a nanosecond at the P-to-N read is OUTN's 2.2 pF discharging into the pad as the N enable turns on.
+The plot comes from `make plots` on 2026-12-20, after the bias rework with EN, with the core extracted: code steps across the MSB and LSB boundaries, full-scale steps, then one test-mode read on each side, with the settled sample points marked. The mux enables now change with the cells, so TPAD carries one cell on each side. The spike of about 0.75 mA for half a nanosecond at the P-to-N read is OUTN's 2.2 pF discharging into the pad as the N enable turns on.
 
 The tests of the measurement code, the screening code, the model and the logic:
 
@@ -139,4 +139,4 @@ The datasheet is doc/datasheet.md, the review of the architecture and of the fir
 
 ## Tools
 
-ngspice 45, Magic, Netgen, KLayout, Yosys with read_slang, Icarus Verilog 13, OpenROAD with the stock OpenROAD-flow-scripts in $FLOW_HOME and the SKY130 PDK under $PDK_ROOT, as installed on the machine. The logic bench and the reset test run in Icarus only. Python 3 with NumPy and pytest runs the measurement code; .ci/run installs pytest and NumPy. The plots use matplotlib, which `make function` and `make plots` install.
+ngspice 45, Magic, Netgen, KLayout, Yosys with read_slang, Icarus Verilog 13, OpenROAD with the stock OpenROAD-flow-scripts in $FLOW_HOME and the SKY130 PDK under $PDK_ROOT, as installed on the machine. The logic bench and the reset test run in Icarus only. Python 3 with NumPy and pytest runs the measurement code, and `make test` installs both. The plots use matplotlib, which `make function` and `make plots` install.

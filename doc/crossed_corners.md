@@ -84,3 +84,12 @@ No judged figure fails at a crossed corner, and no block stops working. The foll
 - The stack margin falls to 76.2 mV at ss with low resistors, 1.62 V and 85 C, against the 50 mV minimum and 173 mV at the locked slow corner and 85 C. The cascode's bias takes its source's headroom from three ladder units, so low resistors leave the source less VSD. The row is judged at the slow corner alone, which has high resistors, so this case is recorded here and not in CI.
 - The driver's crossing reaches 0.113 V at fast_high_rc against the 0.15 V limit, the same as at the locked fast corner, because the driver bench holds none of the PDK's resistors or capacitors.
 - The source bench failed at every corner in the first run, and at typical too, because its deck placed unit_cell while including circuits/core.sp, which signoff drops once the core is a cell. The deck now includes circuits/unit_cell.sp, and the run above measured it.
+
+## After the bias rework
+
+The table above predates the bias rework with EN. Once VBC came from the lvt diode in place of three ladder units, the headroom and supply benches were run again at the nine crossed corners, each at -40 and 85 C and at IBIAS 62.75 uA and 31.4 uA (`signoff sim benches/crossed.toml headroom supply --corner <the nine> --samples 0 --at ibias=62.75u,31.4u` on 2026-12-20, extracted core).
+
+- The least stack margin is 140 mV at 62.75 uA (sf, 1.62 V, -40 C) and 94.9 mV at 31.4 uA (the same corner). At ss with low resistors and 85 C it is now 202 mV, against 76.2 mV before, because the source's VSD no longer depends on the resistors.
+- Full scale moves 6.4 to 10.8 LSB from VDDA 1.62 V to 1.98 V (fs at 85 C to sf at -40 C), in line with the locked corners, and the 10 MHz ripple gain is 21 to 60 mV/V.
+
+The settling, function, static, testmode and driver runs of the table were not repeated.

@@ -47,12 +47,14 @@ EN low puts the IP to sleep without a clock. Inside the bias, two inverters on V
 
 | Parameter | Limit | Measured | Conditions and run |
 |---|---|---|---|
-| Sleep current, VDDA plus VDDD | 1 uA at typical | 0.155 uA (0.094 uA VDDA, 0.061 uA VDDD) | sleep bench, whole circuit, EN low and CLK stopped, reference left on, averaged over 0.5 us, CI run |
+| Sleep current, VDDA plus VDDD | 1 uA at typical | 0.155 uA (0.094 uA VDDA, 0.061 uA VDDD) | sleep bench, whole circuit, EN low and CLK stopped, reference left on, averaged over the second half of a 1 us record, CI run |
 | Sleep current at the fast corner | none | 3.92 uA (3.86 uA of it from VDDD, the logic's leakage) | same |
 | Wake-up, EN rising to the last exit from the 0.5 LSB band at code 255 | 1 us at slow, -40 and 85 C | 311 ns (85 C), 305 ns (-40 C) | wake bench, bias, core and loads, reference switched on with EN, CI run |
 | Wake-up at IBIAS 31.4 uA | none | 509 ns (-40 C), 500 ns (85 C) | same |
 
-Waking is set by the replica's sink pulling VBP down from VDDA against about 17 pF of source gates and decoupling, then by the replica loop's settling. The behavioural model holds its outputs at 0 for WAKE = 320 ns after EN rises, the slow corner's 311 ns at 85 C from the CI run rounded up.
+At typical the VDDA share still falls across the averaging window (0.13 uA in its first half, 0.06 uA in its second), as the bias lines finish charging to VDDA, so the sleep current above overstates the settled figure.
+
+Waking is set by the replica's sink pulling VBP down from VDDA, against about 6.6 pF of source gates and decoupling while the sources are off (the slew of VBP in the wake bench at slow, 85 C), then by the replica loop's settling. The behavioural model holds its outputs at 0 for WAKE = 320 ns after EN rises, the slow corner's 311 ns at 85 C from the CI run rounded up.
 
 ## Full scale and supply
 
@@ -76,7 +78,7 @@ Full scale follows VDDA, because the sink under the replica has VBP as its drain
 
 ![Full-scale settling at the slow corner](settling.png)
 
-The plot is drawn by doc/plot_settling.py from `make plots` on 2026-12-20 (settle bench, extracted core, slow corner at -40 and 85 C). The falling step at 85 C is the slowest.
+The plot is drawn by doc/plot_settling.py from `make plots` on 2026-12-20, after the bias rework with EN (settle bench, extracted core, slow corner at -40 and 85 C). The falling step at 85 C is the slowest.
 
 ## Production test
 
@@ -95,7 +97,7 @@ The procedure is:
 2. For each side and each index 0 to 19, apply DIN and read the TPAD current once at least two rising edges have passed, because the cells and the enables follow DIN after one edge of latency.
 3. Give the 40 readings to the screening code (analysis/screening.py). It subtracts each side's zero reading, builds the P and N currents of all 256 codes from the cell weights, and takes the endpoint INL of their difference.
 
-The mux resistance scales every reading of a side alike, which the endpoint fit removes. A part with an open N-side switch or a broken N ladder is caught by the N readings. A cell reads about 43.5 uA through the mux and the tester's 100 ohm at typical. When a read moves from the P side to the N side, OUTN's 2.2 pF discharges into the pad, about 1 mA for half a nanosecond, before the reading settles.
+The mux resistance scales every reading of a side alike, which the endpoint fit removes. A part with an open N-side switch or a broken N ladder is caught by the N readings. A cell reads about 43.5 uA through the mux and the tester's 100 ohm at typical. When a read moves from the P side to the N side, OUTN's 2.2 pF discharges into the pad, about 0.75 mA for half a nanosecond, before the reading settles.
 
 ## Results
 
@@ -141,7 +143,7 @@ The whole-circuit function bench converts at every corner, and its plot (doc/fun
 
 ![INL and DNL over code, typical corner](linearity.png)
 
-The plot is drawn by doc/plot_linearity.py from `make plots` on 2026-12-20 (static bench, extracted core, typical, the run without mismatch and 30 mismatch samples at 27 C). The samples are the same as those of the CI run.
+The plot is drawn by doc/plot_linearity.py from `make plots` on 2026-12-20, after the bias rework with EN (static bench, extracted core, typical, the run without mismatch and 30 mismatch samples at 27 C). The samples are the same as those of the CI run.
 
 `make yield` runs the static bench on 300 mismatch samples at typical. In its run of 2026-12-20 on the extracted core every sample met both limits. The same run also swept each sample at -40 C and 85 C with the typical process, because two rows carry those temperatures.
 
@@ -160,7 +162,7 @@ The worst and mean are taken over the samples' worst codes. At 27 C the mean plu
 
 ![Output spectrum on the transistors and on the model](spectrum.png)
 
-The plot is drawn by doc/plot_spectrum.py from the dynamic bench of `make plots` on 2026-12-20 (extracted core, typical) and from the model bench at typical without mismatch in the same target. The largest spur on the transistors is the third harmonic. The model has no switching transients, so its spectrum is close to that of the quantised codes alone, which give 58.2 dBc on this record when the ideal codes are held for each period and passed through analysis/spectrum.py.
+The plot is drawn by doc/plot_spectrum.py from the dynamic bench of `make plots` on 2026-12-20, after the bias rework with EN (extracted core, typical) and from the model bench at typical without mismatch in the same target. The largest spur on the transistors is the third harmonic. The model has no switching transients, so its spectrum is close to that of the quantised codes alone, which give 58.2 dBc on this record when the ideal codes are held for each period and passed through analysis/spectrum.py.
 
 ### Behavioural model
 

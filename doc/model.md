@@ -36,7 +36,7 @@ While EN is low, OUTP, OUTN, VOUT and TPAD are 0. EN gates the registered mux en
 
 After EN rises, the outputs stay at 0 for WAKE ns and then take the level of the current code, which is the level that the same code gives when the model has been awake throughout. A fall of EN within the delay puts the model back to sleep, and the next rise starts a full delay. The outputs follow EN, and the end of the delay, at their next update. EN already high at time 0 counts as awake, so the model bench, which holds EN high, measures with no wake-up delay.
 
-WAKE stands for the transistors' wake-up and is set from the run of the wake bench. The value of WAKE and the run it comes from are given in the datasheet.
+WAKE stands for the transistors' wake-up. It is 320 ns, the longest wake-up of the wake bench rounded up: 311 ns at slow and 85 C in the CI run of commit d902ca6 (bias, extracted core and loads, code 255, IBIAS 62.75 uA). At 31.4 uA the same bench gives up to 509 ns, which a user of the model sets through WAKE.
 
 The logic bench (benches/logic_bench.sv) runs the model beside the RTL and its gate netlist and checks sleep entry and exit, with the outputs read 1 ns before and 1 ns after the delay runs out. It also checks test mode while asleep, a wake-up cut short by a fall of EN, and a reset pulsed while asleep with CLK stopped, after which EN high leaves code 0 in normal mode.
 
