@@ -4,7 +4,7 @@ bodsegdac is an 8-bit, 100 MS/s segmented current-steering DAC for SKY130, built
 
 ```
  DIN[7:0] TEST ──► logic ──CELL[18:0]──► driver x19 ──SWP/SWN──► core ──────────► OUTP/OUTN ──► loads ──► TPAD
- CLK RST_N ──────► register,             master-slave,             19 unit cells         RL per side,
+ CLK RST_N EN ───► register,             master-slave,             19 unit cells         RL per side,
                    4-to-15 decoder,      low crossing              2 R-2R ladders        test mux on
                    test select                                                           both outputs
  IBIAS EN ──► bias ──VBP/VBC───────────────────────────────────────►

@@ -41,6 +41,10 @@ bodsegdac is an 8-bit, 100 MS/s current-steering DAC for SKY130 with a different
 
 The test mux enables are registered once more than the cell code, so they change at the same edge as the cells.
 
+![Full-scale settling at the slow corner](settling.png)
+
+The plot is drawn by doc/plot_settling.py from `make plots` on 2026-12-20, after the bias rework with EN (settle bench, extracted core, slow corner at -40 and 85 C). The falling step at 85 C is the slowest.
+
 ## Power-down
 
 EN low puts the IP to sleep without a clock. Inside the bias, two inverters on VDDA turn EN into ENB and into EN at VDDA's level. ENB turns on an nfet that pulls the NMOS mirror's gate to VSS, so neither bias branch sinks current, and EN at VDDA's level turns on two high-threshold pfets that pull VBP and VBC to VDDA, so every source and cascode is off. In normal mode the pull-ups' gates sit at VDDA, so they are off whatever VDDD is. The logic turns both test mux enables off and pulls TPAD down while EN is low, without a clock, and the input register keeps running if CLK does. The chip should turn its reference off with EN. If it does not, the pin current flows to VSS through the mirror's pull-down and no supply current rises.
@@ -74,11 +78,7 @@ At 31.4 uA the source's VSD shrinks with the square root of the current, like it
 | SFDR, 10.16 MHz | none | 57.3 dBc | `make half-scale` on 2026-12-20, extracted core |
 | Power, both supplies and the bias current | none | 1.50 mW | same |
 
-Full scale follows VDDA, because the sink under the replica has VBP as its drain and VBP moves with VDDA. From 1.62 V to 1.98 V at a fixed IBIAS full scale moves 7.8 LSB at typical, 9.95 LSB at slow and 6.6 LSB at fast (supply bench, CI run), against the 1 LSB of the project row fullscale_supply, which is unmet and open (doc/fullscale_supply.md). A chip that moves VDDA should hold its reference to VDDA or accept this gain change. Ripple on VDDA at 10 MHz reaches the differential output at code 255 with a gain of 35 mV/V at typical, 58 mV/V at slow and 30 mV/V at fast.
-
-![Full-scale settling at the slow corner](settling.png)
-
-The plot is drawn by doc/plot_settling.py from `make plots` on 2026-12-20, after the bias rework with EN (settle bench, extracted core, slow corner at -40 and 85 C). The falling step at 85 C is the slowest.
+Full scale follows VDDA, because the sink under the replica has VBP as its drain and VBP moves with VDDA. From 1.62 V to 1.98 V at a fixed IBIAS full scale moves 7.8 LSB at typical, 9.95 LSB at slow and 6.6 LSB at fast (supply bench, CI run), against the 1 LSB of the project row fullscale_supply, which is unmet and open (doc/fullscale_supply.md). A chip whose VDDA moves across its range sees this as a gain change of up to 10 LSB, about 4%. Ripple on VDDA at 10 MHz reaches the differential output at code 255 with a gain of 35 mV/V at typical, 58 mV/V at slow and 30 mV/V at fast.
 
 ## Production test
 
