@@ -56,7 +56,7 @@ EN low puts the IP to sleep without a clock. Inside the bias, two inverters on V
 | Wake-up, EN rising to the last exit from the 0.5 LSB band at code 255 | 1 us at slow, -40 and 85 C | 311 ns (85 C), 305 ns (-40 C) | wake bench, bias, core and loads, reference switched on with EN, CI run |
 | Wake-up at IBIAS 31.4 uA | none | 509 ns (-40 C), 500 ns (85 C) | same |
 
-At typical the VDDA share still falls across the averaging window (0.13 uA in its first half, 0.06 uA in its second), as the bias lines finish charging to VDDA, so the sleep current above overstates the settled figure. An operating point of the static bench's circuit (bias, extracted core and loads, no latches) with EN low draws 1.6 nA from VDDA at typical and holds the mirror's gate at 53 to 72 mV over the three corners (ngspice run by hand from the CI run's static decks).
+At typical the VDDA share still falls across the averaging window (0.13 uA in its first half, 0.06 uA in its second), as the bias lines finish charging to VDDA, so the sleep current above overstates the settled figure. An operating point of the static bench's circuit (bias, extracted core and loads, no latches) with EN low draws 1.6 nA from VDDA at typical and holds the mirror's gate at 53 to 72 mV over the three corners (ngspice run outside signoff on the CI run's static decks with EN at 0 V).
 
 Waking is set by the replica's sink pulling VBP down from VDDA, against about 6.6 pF of source gates and decoupling while the sources are off (the slew of VBP in the wake bench at slow, 85 C), then by the replica loop's settling. The behavioural model holds its outputs at 0 for WAKE = 320 ns after EN rises, the slow corner's 311 ns at 85 C from the CI run rounded up.
 
