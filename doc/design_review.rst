@@ -234,8 +234,9 @@ own numbers (M for the macro plan, R for the release).
      - Two inverters on VDDA: ENB drives the mirror's pull-down, EN at VDDA's level drives the
        hvt pull-ups, which are off in normal mode whatever VDDD is. The slip (the VBC pull-up's
        gate on ENB) is planted. The pull-up is sized for sleep, so at full current the VBC sink
-       holds VBC down against it and INL only reaches 0.10 LSB. At 0.5 mA the cascodes lose their
-       margin, so the fault is aimed at stack_margin_half.
+       holds VBC down against it and INL only reaches 0.10 LSB (design run on a patched copy,
+       doc/failures/bias-enable-fault-on-inl.md). At 0.5 mA the cascodes lose their margin, so the
+       fault is aimed at stack_margin_half.
      - rows sleep_current and wake_up; fault fault_bias_enable on stack_margin_half (headroom
        bench)
    * - M5

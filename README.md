@@ -66,7 +66,7 @@ Planted faults, each a patch in tests/faults/ applied to a copy:
 | fault_well_tie: the switch-pair n-well on VDDA instead of X (layout and schematic) | stack_margin | not caught, 96.1 mV; open item (doc/failures/well-tie-not-caught.md) |
 | fault_ladder_shunt_model: the slip of fault_ladder_shunt | sfdr_model | not caught, 53.0 dBc; open item (doc/failures/ladder-shunt-model-not-caught.md) |
 
-The two misses and the unmet row fullscale_supply stand in signoff/pending, which CI prints, with the rows of the blocks that are not drawn yet, so the verdict of signoff/bodsegdac.toml is SIGNOFF OPEN. The bias's pull-up is sized for sleep, so with fault_bias_enable at full current the VBC sink holds VBC down against it and INL only rises to 0.10 LSB (fast). At 31.4 uA the sink is half as strong and the cascodes lose their margin, which is why that fault is aimed at stack_margin_half. Full scale follows VDDA through the output conductance of the mirror under the bias replica. A cascoded mirror met fullscale_supply but made ngspice step gmin at nearly every code of the DC sweeps under signoff, so the mirror stays plain (doc/fullscale_supply.md, doc/failures/bias-cascode-dc-sweeps.md). The stretch row settling_6ns is missed at the slow corner, where the loads alone need 6.5 ns.
+The two misses and the unmet row fullscale_supply stand in signoff/pending, which CI prints, with the rows of the blocks that are not drawn yet, so the verdict of signoff/bodsegdac.toml is SIGNOFF OPEN. The bias's pull-up is sized for sleep, so with fault_bias_enable at full current the VBC sink holds VBC down against it and INL only rises to 0.10 LSB (fast, design run on a patched copy, doc/failures/bias-enable-fault-on-inl.md). At 31.4 uA the sink is half as strong and the cascodes lose their margin, which is why that fault is aimed at stack_margin_half. Full scale follows VDDA through the output conductance of the mirror under the bias replica. A cascoded mirror met fullscale_supply but made ngspice step gmin at nearly every code of the DC sweeps under signoff, so the mirror stays plain (doc/fullscale_supply.md, doc/failures/bias-cascode-dc-sweeps.md). The stretch row settling_6ns is missed at the slow corner, where the loads alone need 6.5 ns.
 
 The same run printed more figures that no row judges. The prediction from both sides' readings misses the 256-code INL by 0.0067 LSB at worst over the 30 samples. The switch gates cross at 10 mV (-40 C) and 19 mV (85 C) above VSS at the slow corner, and X rises by 7 mV at most. The bias current accounts for 0.115 mW of the power. One unary cell reads 41.7 to 43.5 uA at TPAD through the mux and the tester's 100 ohm, on either side, in the function bench. The ripple gain of the differential output at 10 MHz, at code 255, is 35 mV/V at typical, 58 mV/V at slow and 30 mV/V at fast. Asleep, the fast corner draws 0.06 uA from VDDA and 3.86 uA from VDDD, which is the logic's leakage. The model's parameters put the output pole at 0.70 to 1.06 ns and the full-scale current at 0.942 to 1.051 mA over the corners and samples.
 

@@ -51,9 +51,9 @@ EN low puts the IP to sleep without a clock. Inside the bias, two inverters on V
 
 | Parameter | Limit | Measured | Conditions and run |
 |---|---|---|---|
-| Sleep current, VDDA plus VDDD | 1 uA at typical | 0.155 uA (0.094 uA VDDA, 0.061 uA VDDD) | sleep bench, whole circuit, EN low and CLK stopped, reference left on, averaged over the second half of a 1 us record, CI run |
+| Sleep current, VDDA plus VDDD | 1 uA at typical | 0.155 uA (0.094 uA VDDA, 0.061 uA VDDD) | sleep bench, whole circuit (extracted core, schematic bias, drivers, loads and gate netlist), EN low and CLK stopped, reference left on, averaged over the second half of a 1 us record, CI run |
 | Sleep current at the fast corner | none | 3.92 uA (3.86 uA of it from VDDD, the logic's leakage) | same |
-| Wake-up, EN rising to the last exit from the 0.5 LSB band at code 255 | 1 us at slow, -40 and 85 C | 311 ns (85 C), 305 ns (-40 C) | wake bench, bias, core and loads, reference switched on with EN, CI run |
+| Wake-up, EN rising to the last exit from the 0.5 LSB band at code 255 | 1 us at slow, -40 and 85 C | 311 ns (85 C), 305 ns (-40 C) | wake bench, extracted core with schematic bias and loads, reference switched on with EN, CI run |
 | Wake-up at IBIAS 31.4 uA | none | 509 ns (-40 C), 500 ns (85 C) | same |
 
 At typical the VDDA share still falls across the averaging window (0.13 uA in its first half, 0.06 uA in its second), as the bias lines finish charging to VDDA, so the sleep current above overstates the settled figure. An operating point of the static bench's circuit (bias, extracted core and loads, no latches) with EN low draws 1.6 nA from VDDA at typical and holds the mirror's gate at 53 to 72 mV over the three corners (ngspice run outside signoff on the CI run's static decks with EN at 0 V).
@@ -62,7 +62,7 @@ Waking is set by the replica's sink pulling VBP down from VDDA, against about 6.
 
 ## Full scale and supply
 
-Full scale is nominally 255/16 times IBIAS, set through a 1:1 mirror into a replica of the unit cell. The headroom bench gives the full-scale current from the cells' VDDA current at code 255:
+Full scale is nominally 255/16 times IBIAS, set through a 1:1 mirror into a replica of the unit cell. The headroom bench of the CI run (extracted core, schematic bias and loads) gives the full-scale current from the cells' VDDA current at code 255:
 
 | IBIAS | Slow, -40 C | Slow, 85 C |
 |---|---|---|
@@ -78,7 +78,7 @@ At 31.4 uA the source's VSD shrinks with the square root of the current, like it
 | SFDR, 10.16 MHz | none | 57.3 dBc | `make half-scale` on 2026-12-20, extracted core |
 | Power, both supplies and the bias current | none | 1.50 mW | same |
 
-Full scale follows VDDA, because the sink under the replica has VBP as its drain and VBP moves with VDDA. From 1.62 V to 1.98 V at a fixed IBIAS full scale moves 7.8 LSB at typical, 9.95 LSB at slow and 6.6 LSB at fast (supply bench, CI run), against the 1 LSB of the project row fullscale_supply, which is unmet and open (doc/fullscale_supply.md). A chip whose VDDA moves across its range sees this as a gain change of up to 10 LSB, about 4%. Ripple on VDDA at 10 MHz reaches the differential output at code 255 with a gain of 35 mV/V at typical, 58 mV/V at slow and 30 mV/V at fast.
+Full scale follows VDDA, because the sink under the replica has VBP as its drain and VBP moves with VDDA. From 1.62 V to 1.98 V at a fixed IBIAS full scale moves 7.8 LSB at typical, 9.95 LSB at slow and 6.6 LSB at fast (supply bench, extracted core, schematic bias and loads, CI run), against the 1 LSB of the project row fullscale_supply, which is unmet and open (doc/fullscale_supply.md). A chip whose VDDA moves across its range sees this as a gain change of up to 10 LSB, about 4%. Ripple on VDDA at 10 MHz reaches the differential output at code 255 with a gain of 35 mV/V at typical, 58 mV/V at slow and 30 mV/V at fast.
 
 ## Production test
 
