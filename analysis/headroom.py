@@ -28,3 +28,20 @@ def stack_margin(vdda, sources, commons, source_vdsat, cascode_vdsat):
     source_margin = values["vdda"] - sources - abs(values["source_vdsat"])
     cascode_margin = sources - commons - abs(values["cascode_vdsat"])
     return float(min(source_margin.min(), cascode_margin.min()))
+
+
+def saturation_margin(drain, source, vdsat):
+    """VDS less VDS(sat) of one device, in volts; negative in triode."""
+    values = []
+    for name, value in [("drain", drain), ("source", source), ("vdsat", vdsat)]:
+        try:
+            value = float(value)
+        except (TypeError, ValueError):
+            raise MeasurementError(f"{name} must be a number, got {value!r}") from None
+        if not np.isfinite(value):
+            raise MeasurementError(f"{name} is not finite")
+        values.append(value)
+    drain, source, vdsat = values
+    if drain < source:
+        raise MeasurementError(f"drain at {drain:g} V is below the source at {source:g} V")
+    return drain - source - abs(vdsat)

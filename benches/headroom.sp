@@ -56,6 +56,12 @@ set wr_vecnames
 let cells_ma = i(vcells) * 1000
 let source_vdsat = @m.xbias.xrsource.msky130_fd_pr__pfet_01v8[vdsat]
 let cascode_vdsat = @m.xbias.xrcascode.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+
+* The sink under the replica, and the bias branches on VDDA
+let sink_vdsat = @m.xbias.xsinkp.msky130_fd_pr__nfet_01v8[vdsat]
+let replica_ua = @m.xbias.xrsource.msky130_fd_pr__pfet_01v8[id] * 1e6
+let vbc_branch_ua = @m.xbias.xcdiode.msky130_fd_pr__pfet_01v8_lvt[id] * 1e6
+wrdata mirror.txt v(VDDA) v(VBP) sink_vdsat replica_ua vbc_branch_ua
 wrdata headroom.txt v(VDDA_CORE) cells_ma source_vdsat cascode_vdsat v(xcore.xcell0.s) v(xcore.xcell1.s) v(xcore.xcell2.s) v(xcore.xcell3.s) v(xcore.xcell4.s) v(xcore.xcell5.s) v(xcore.xcell6.s) v(xcore.xcell7.s) v(xcore.xcell8.s) v(xcore.xcell9.s) v(xcore.xcell10.s) v(xcore.xcell11.s) v(xcore.xcell12.s) v(xcore.xcell13.s) v(xcore.xcell14.s) v(xcore.xcell15.s) v(xcore.xcell16.s) v(xcore.xcell17.s) v(xcore.xcell18.s) v(xcore.xcell0.x) v(xcore.xcell1.x) v(xcore.xcell2.x) v(xcore.xcell3.x) v(xcore.xcell4.x) v(xcore.xcell5.x) v(xcore.xcell6.x) v(xcore.xcell7.x) v(xcore.xcell8.x) v(xcore.xcell9.x) v(xcore.xcell10.x) v(xcore.xcell11.x) v(xcore.xcell12.x) v(xcore.xcell13.x) v(xcore.xcell14.x) v(xcore.xcell15.x) v(xcore.xcell16.x) v(xcore.xcell17.x) v(xcore.xcell18.x)
 .endc
 .end

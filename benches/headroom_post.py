@@ -5,7 +5,8 @@ from pathlib import Path
 
 sys.path[:0] = [str(Path(__file__).resolve().parents[1])]
 
-from analysis.headroom import stack_margin
+from analysis import MeasurementError
+from analysis.headroom import saturation_margin, stack_margin
 from analysis.traces import at_slots, read_wrdata
 
 CELLS = 19
@@ -28,6 +29,23 @@ def main():
     margin = stack_margin(at("v(vdda_core)"), sources, commons, at("source_vdsat"), at("cascode_vdsat"))
     print(f"stack_margin_mv = {1000 * margin:.1f}")
     print(f"full_scale_ma = {at('cells_ma') / CELLS * FULL_SCALE_CELLS:.4f}")
+
+    # SINK UNDER THE REPLICA
+    mirror = read_wrdata(Path(os.environ["SIGNOFF_DIR"]) / "mirror.txt", min_rows=1)
+
+    def last(name):
+        return float(mirror[name][-1])
+
+    sink = saturation_margin(last("v(vbp)"), 0.0, last("sink_vdsat"))
+    print(f"mirror_sink_margin_mv = {1000 * sink:.1f}")
+
+    # BIAS CURRENT FROM VDDA
+    branches = {name: last(name) for name in ["replica_ua", "vbc_branch_ua"]}
+    if min(branches.values()) <= 0:
+        raise MeasurementError(f"bias branch currents must be positive, got {branches}")
+    for name, value in branches.items():
+        print(f"bias_{name} = {value:.3f}")
+    print(f"bias_vdda_uw = {last('v(vdda)') * sum(branches.values()):.2f}")
 
 
 if __name__ == "__main__":

@@ -19,7 +19,7 @@ CELL_MODELS = [CELLS / "primitives.v", CELLS / "sky130_fd_sc_hd.v"]
 
 # Counts that a complete run reaches, so that a bench which stops early cannot pass.
 COUNTS = {
-    "logic_bench": {"vectors": 552, "checks": 2351},
+    "logic_bench": {"vectors": 552, "checks": 3132},
     "logic_reset": {"checks": 40},
 }
 FIGURES = {"logic_bench": "failures", "logic_reset": "unknown_outputs"}

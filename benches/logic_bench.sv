@@ -4,6 +4,7 @@ module logic_bench;
 
     localparam real PERIOD = 10.0;         // ns
     localparam real CELL_CURRENT = 62.75e-6;   // A, nominal
+    localparam real HALF_SCALE = 31.4e-6;      // A, IBIAS of the second model
     localparam real RESISTANCE = 400.0;    // ohm, RL with the ladder
     localparam real LEVEL_TOLERANCE = 1e-6;    // V
     localparam real TPAD_TOLERANCE = 1e-9;     // A
@@ -23,6 +24,10 @@ module logic_bench;
     real         outn;
     real         vout;
     real         tpad;
+    real         half_outp;
+    real         half_outn;
+    real         half_vout;
+    real         half_tpad;
 
     int  vectors = 0;
     int  checks = 0;
@@ -51,6 +56,18 @@ module logic_bench;
         .OUTN(outn),
         .VOUT(vout),
         .TPAD(tpad)
+    );
+
+    bodsegdac_model #(.IBIAS(HALF_SCALE)) half (
+        .CLK(gated_clk),
+        .RST_N(rst_n),
+        .EN(en),
+        .DIN(din),
+        .TEST(test),
+        .OUTP(half_outp),
+        .OUTN(half_outn),
+        .VOUT(half_vout),
+        .TPAD(half_tpad)
     );
 
     always #(PERIOD / 2) clk = ~clk;
@@ -110,6 +127,18 @@ module logic_bench;
         return en !== 1'b1 || $realtime < rose + model.WAKE;
     endfunction
 
+    // The model at 31.4 uA reads 0 for its own, longer delay and then exactly what the other reads.
+    task automatic check_half(input string moment);
+        bit off = en !== 1'b1 || $realtime < rose + half.WAKE;
+        checks++;
+        if (off ? (half_outp != 0.0 || half_outn != 0.0 || half_vout != 0.0 || half_tpad != 0.0)
+                : (half_outp != outp || half_outn != outn || half_vout != vout || half_tpad != tpad)) begin
+            failures++;
+            $display("FAIL %.1f ns %s: half-scale model OUTP %.6f V OUTN %.6f V TPAD %.6e A, expected %s (en=%b)",
+                     $realtime, moment, half_outp, half_outn, half_tpad, off ? "0" : "the full-scale outputs", en);
+        end
+    endtask
+
     task automatic check_asleep(input string moment);
         checks++;
         if ({tmux_p, tmux_n, tpad_pull} !== 3'b001 || {model.mux_p, model.mux_n, model.pad_pull} !== 3'b001) begin
@@ -142,6 +171,7 @@ module logic_bench;
         real expected;
         bit  known = 1'b1;
 
+        check_half(moment);
         if (outputs_off()) begin
             checks++;
             if (outp != 0.0 || outn != 0.0 || vout != 0.0 || tpad != 0.0) begin
@@ -224,6 +254,15 @@ module logic_bench;
 
     initial begin
         real cancelled;                    // ns, rise of EN whose wake-up is cut short
+
+        // WAKE-UP DELAYS
+        // The law must pass through the wake bench's figures at both ends of the IBIAS range.
+        checks++;
+        if (!(difference(model.WAKE, model.WAKE_FULL) < 1e-6) || !(difference(half.WAKE, half.WAKE_HALF) < 1e-6)) begin
+            failures++;
+            $display("FAIL wake-up delays %.6f ns and %.6f ns, expected %.1f ns and %.1f ns",
+                     model.WAKE, half.WAKE, model.WAKE_FULL, half.WAKE_HALF);
+        end
 
         // POWER-UP RESET
         #1 rst_n = 1'b0;
@@ -320,6 +359,11 @@ module logic_bench;
         #(rose + model.WAKE - 1.0 - $realtime) check_outputs("wake-up delay ending");
         #2 check_outputs("woken, normal mode");
         check_level(8'hd7, "woken, normal mode");
+
+        // The same rise is followed until the model at 31.4 uA wakes as well.
+        #(rose + half.WAKE - 1.0 - $realtime) check_outputs("half-scale delay ending");
+        #2 check_outputs("woken at half scale");
+        check_level(8'hd7, "woken at half scale");
 
         // RESET WHILE ASLEEP, CLOCK STOPPED
         // EN and RST_N act without an edge, and EN high after the pulse leaves code 0 in normal mode.

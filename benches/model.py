@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 import os
+import re
 import sys
+from decimal import Decimal
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -22,17 +24,28 @@ TONES = {"sfdr_dbc": 13, "sfdr_24m_dbc": 31}
 LONG_RECORD = 4096
 LONG_TONE = 417            # 10.18 MHz, prime to 4096 so that no two samples share a phase
 
+SCALES = {"t": 12, "g": 9, "meg": 6, "k": 3, "m": -3, "u": -6, "n": -9, "p": -12, "f": -15}
+
 SPICE_OUTPUTS = ["model_codes.txt", "model_held_low.txt", "model_held_high.txt", "model_pole_p.txt", "model_pole_n.txt"]
+
+
+# IBIAS
+def spice_number(text):
+    """Value of a SPICE number such as 31.4u.
+
+    The digits are scaled in decimal, so that the model's range check, which is exact, reads 31.4u as 31.4e-6.
+    """
+    match = re.fullmatch(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?", text.strip().lower())
+    if not match:
+        raise SimulationError(f"cannot read {text!r} as a SPICE number")
+    return float(Decimal(match[1]).scaleb(SCALES.get(match[2], 0)))
 
 
 # TRANSISTORS
 # One deck, so the block measurements and the 256-code sweep see the same mismatch draws.
-def simulate_core(folder):
+def simulate_core(folder, ibias):
     template = (ROOT / "benches" / "model.sp").read_text().splitlines()
     includes = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], ROOT / "build" / "stimulus" / "model.sp"]
-    # IBIAS is a parameter that a row may set, and signoff hands a command bench its value in the
-    # environment only.
-    ibias = os.environ.get("SIGNOFF_IBIAS", "62.75u")
     deck = [template[0]] + [f".include {path}" for path in includes] + [f".param ibias = {ibias}"] + template[1:]
     (folder / "model.sp").write_text("\n".join(deck) + "\n")
     for name in SPICE_OUTPUTS:
@@ -49,9 +62,10 @@ def simulate_core(folder):
 
 
 # MODEL
-def compile_model(folder):
-    run(["iverilog", "-g2012", "-Wall", "-o", "model_bench.vvp", str(ROOT / "model" / "bodsegdac_model.sv"),
-         str(ROOT / "benches" / "model_bench.sv")], folder, "iverilog.log", minutes=2)
+def compile_model(folder, ibias="62.75u"):
+    run(["iverilog", "-g2012", "-Wall", f"-Pmodel_bench.IBIAS={spice_number(ibias)!r}", "-o", "model_bench.vvp",
+         str(ROOT / "model" / "bodsegdac_model.sv"), str(ROOT / "benches" / "model_bench.sv")],
+        folder, "iverilog.log", minutes=2)
 
 
 def simulate_model(folder, name, codes, parameters="model_parameters.txt"):
@@ -79,11 +93,14 @@ def model_sfdr(folder, name, cycles, count=128):
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
+    # IBIAS is a parameter that a row may set, and signoff hands a command bench its value in the
+    # environment only.
+    ibias = os.environ.get("SIGNOFF_IBIAS", "62.75u")
 
-    transistor_levels, parameters = simulate_core(folder)
+    transistor_levels, parameters = simulate_core(folder, ibias)
     write_model_file(folder / "model_parameters.txt", parameters)
 
-    compile_model(folder)
+    compile_model(folder, ibias)
     levels = model_levels(folder)
     np.savetxt(folder / "levels.txt", np.column_stack([transistor_levels, levels]), fmt="%.9e",
                header="transistors model", comments="")

@@ -1,7 +1,9 @@
 // Drives the model with a code file at 100 MS/s and writes its outputs at every update.
 `timescale 1ns / 1fs
 
-module model_bench;
+module model_bench #(
+    parameter real IBIAS = 62.75e-6        // A
+);
 
     localparam real PERIOD = 10.0;         // ns
     localparam real FIRST_EDGE = 10.0;     // ns
@@ -17,7 +19,7 @@ module model_bench;
     real        vout;
     real        tpad;
 
-    bodsegdac_model dut (
+    bodsegdac_model #(.IBIAS(IBIAS)) dut (
         .CLK(clk),
         .RST_N(rst_n),
         .EN(en),

@@ -2,10 +2,14 @@ bodsegdac sleep current
 .include ../circuits/core.sp
 .include ../circuits/bodsegdac.sp
 
-* The register is reset and three clock edges load the drivers with code 0, so every latch starts
-* from a defined state. CLK then stops low and EN falls at 60 ns. The reference is left on, which
-* is the harder case for the mirror's pull-down. Supply currents are read over the second half of
-* the record, after the bias lines have reached VDDA.
+* EN is held low from the start, so the operating point already puts the analog path in its sleep
+* state. If EN fell during the run, VBP would lift each cell's source node 0.16 V over VDDA through
+* the source's gate, and the node would leak back through the cascode so slowly that VDDA still drew
+* nearly twice its settled current 20 us later (doc/failures/sleep-charging-tail.md). The register is
+* still reset and three clock edges load the drivers with code 0, because an operating point leaves
+* the latches undefined. CLK then stops low. The reference is left on, which is the harder case for
+* the mirror's pull-down. Supply currents are read over the second half of the record, whose two
+* halves must agree within 10%.
 .param ibias = 62.75u   ; reference current into the pin
 
 * SUPPLIES
@@ -16,7 +20,7 @@ vddd VDDD_source VSS {vddd}
 rddd VDDD_source VDDD 0.5
 
 * ENABLE
-ven EN_source VSS pwl(0 {vddd} 59.95n {vddd} 60.05n 0)
+ven EN_source VSS 0
 ren EN_source EN 50
 
 * BIAS REFERENCE
@@ -43,11 +47,29 @@ rdata DATA_source DATA 50
 * DAC
 xdut VDDA VDDD VSS IBIAS CLK RST_N EN DATA DATA DATA DATA DATA DATA DATA DATA DATA OUTP OUTN TPAD bodsegdac
 
+* SWITCH GATES AT CODE 0
+* The operating point starts every switch gate at the level that code 0 loads. An output latch left
+* halfway holds both switches partly on and its X node at 0.14 V, and once the clock edges turn one
+* switch off, X leaks away through it for microseconds while VDDA draws a tail (seen at VDDD 1.62 V).
+.ic v(xdut.swp0)={vddd} v(xdut.swp1)={vddd} v(xdut.swp2)={vddd} v(xdut.swp3)={vddd} v(xdut.swp4)={vddd}
++ v(xdut.swp5)={vddd} v(xdut.swp6)={vddd} v(xdut.swp7)={vddd} v(xdut.swp8)={vddd} v(xdut.swp9)={vddd}
++ v(xdut.swp10)={vddd} v(xdut.swp11)={vddd} v(xdut.swp12)={vddd} v(xdut.swp13)={vddd} v(xdut.swp14)={vddd}
++ v(xdut.swp15)={vddd} v(xdut.swp16)={vddd} v(xdut.swp17)={vddd} v(xdut.swp18)={vddd}
+.ic v(xdut.swn0)=0 v(xdut.swn1)=0 v(xdut.swn2)=0 v(xdut.swn3)=0 v(xdut.swn4)=0
++ v(xdut.swn5)=0 v(xdut.swn6)=0 v(xdut.swn7)=0 v(xdut.swn8)=0 v(xdut.swn9)=0
++ v(xdut.swn10)=0 v(xdut.swn11)=0 v(xdut.swn12)=0 v(xdut.swn13)=0 v(xdut.swn14)=0
++ v(xdut.swn15)=0 v(xdut.swn16)=0 v(xdut.swn17)=0 v(xdut.swn18)=0
+
+* Gear integration, because the trapezoidal rule leaves the supply currents ringing from step to step
+* by microamperes, far above the nanoamperes being measured. The clock edges are breakpoints and
+* nothing switches after them, so a 10 ns largest step is enough.
+.option method=gear
+
 .control
-save i(vdda) i(vddd) v(EN) v(OUTP) v(OUTN)
-tran 1n 1u 0 1n
+save i(vdda) i(vddd)
+tran 10n 2u
 set wr_singlescale
 set wr_vecnames
-wrdata sleep.txt i(vdda) i(vddd) v(EN) v(OUTP) v(OUTN)
+wrdata sleep.txt i(vdda) i(vddd)
 .endc
 .end

@@ -3,7 +3,7 @@
 
 module bodsegdac_model #(
     parameter real STEP = 0.3125,          // output update, ns
-    parameter real WAKE = 320.0            // from EN rising to the outputs' return, ns
+    parameter real IBIAS = 62.75e-6        // bias pin current, A
 ) (
     input  logic       CLK,
     input  logic       RST_N,
@@ -21,6 +21,24 @@ module bodsegdac_model #(
     localparam int P = 0;
     localparam int N = 1;
     localparam int FIELDS = 7;             // parameter names in the file
+
+    // WAKE-UP DELAY
+    // Slowest wake-up of the wake bench (slow corner, code 255, CI run of d902ca6), rounded up:
+    // 311 ns at 62.75 uA and 85 C, 509 ns at 31.4 uA and -40 C.
+    localparam real IBIAS_FULL = 62.75e-6; // A
+    localparam real IBIAS_HALF = 31.4e-6;  // A
+    localparam real WAKE_FULL = 320.0;     // ns
+    localparam real WAKE_HALF = 520.0;     // ns
+
+    // The bias charges its lines with a current set by IBIAS, so the delay is a fixed settling time
+    // plus a charge drawn at IBIAS, fitted through the two figures.
+    localparam real CHARGE = (WAKE_HALF - WAKE_FULL) / (1.0 / IBIAS_HALF - 1.0 / IBIAS_FULL);   // ns A
+    localparam real SETTLE = WAKE_FULL - CHARGE / IBIAS_FULL;                                   // ns
+    localparam real WAKE = SETTLE + CHARGE / IBIAS;        // from EN rising to the outputs' return, ns
+
+    initial
+        if (!(IBIAS >= IBIAS_HALF && IBIAS <= IBIAS_FULL))
+            $fatal(1, "IBIAS %g A is outside %g to %g A", IBIAS, IBIAS_HALF, IBIAS_FULL);
 
     // PARAMETERS
     real current [CELLS];                  // A, output at 0 V

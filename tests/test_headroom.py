@@ -3,7 +3,7 @@ import math
 import pytest
 
 from analysis import MeasurementError
-from analysis.headroom import stack_margin
+from analysis.headroom import saturation_margin, stack_margin
 from analysis.traces import at_slots
 
 
@@ -62,3 +62,29 @@ def test_missing_slot_fails():
 def test_half_slot_fails():
     with pytest.raises(MeasurementError):
         at_slots([0, 0.5, 1, 2], [0, 1, 2, 3], [0, 1])
+
+
+# SATURATION MARGIN
+def test_saturation_margin_by_hand():
+    # 0.15 - 0.0 - 0.07 = 0.08 for the sink, 0.26 - 0.15 - 0.056 = 0.054 for its cascode
+    assert saturation_margin(0.15, 0.0, 0.07) == pytest.approx(0.08)
+    assert saturation_margin(0.26, 0.15, 0.056) == pytest.approx(0.054)
+
+
+def test_triode_gives_a_negative_margin():
+    assert saturation_margin(0.1, 0.05, 0.07) == pytest.approx(-0.02)
+
+
+def test_saturation_margin_vdsat_sign_does_not_matter():
+    assert saturation_margin(0.26, 0.15, -0.056) == pytest.approx(saturation_margin(0.26, 0.15, 0.056))
+
+
+def test_swapped_drain_and_source_fail():
+    with pytest.raises(MeasurementError, match="below the source"):
+        saturation_margin(0.15, 0.26, 0.056)
+
+
+@pytest.mark.parametrize("bad", [None, "x", float("nan")])
+def test_saturation_margin_garbled(bad):
+    with pytest.raises(MeasurementError):
+        saturation_margin(bad, 0.0, 0.07)

@@ -92,3 +92,32 @@ def test_damaged_parameter_file_fails(folder, name, damage):
 def test_missing_parameter_file_fails(folder):
     with pytest.raises(model.SimulationError):
         model.simulate_model(folder, "absent", [0, 255], parameters="absent.txt")
+
+
+# IBIAS
+@pytest.mark.parametrize("text, value", [
+    ("31.4u", 31.4e-6), ("62.75u", 62.75e-6), ("62.75U", 62.75e-6), (" 3.14e-5 ", 31.4e-6),
+    ("1meg", 1e6), ("2.2p", 2.2e-12), ("-1.5m", -1.5e-3), (".5k", 500.0), ("40", 40.0),
+])
+def test_spice_number(text, value):
+    assert model.spice_number(text) == value
+
+
+@pytest.mark.parametrize("text", ["", "u", "31.4 u", "31.4uA", "31,4u", "1e", "1..2"])
+def test_garbled_spice_number_fails(text):
+    with pytest.raises(model.SimulationError):
+        model.spice_number(text)
+
+
+def test_half_scale_ramp_matches_full_scale(tmp_path, folder):
+    # EN is high from time 0, so the longer wake-up at 31.4 uA must not delay the outputs.
+    model.compile_model(tmp_path, "31.4u")
+    half = model.model_levels(tmp_path, parameters=None)
+    assert np.array_equal(half, model.model_levels(folder, parameters=None))
+
+
+@pytest.mark.parametrize("ibias", ["31.3u", "62.8u", "0"])
+def test_ibias_out_of_range_fails(tmp_path, ibias):
+    model.compile_model(tmp_path, ibias)
+    with pytest.raises(model.SimulationError, match="IBIAS .* is outside"):
+        model.simulate_model(tmp_path, "range", [0, 255], parameters=None)

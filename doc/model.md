@@ -17,8 +17,10 @@ model/bodsegdac_model.sv is a real-number SystemVerilog model of the whole IP wi
 
 | Parameter | Unit | Description |
 |---|---|---|
-| STEP | ns | interval between output updates |
-| WAKE | ns | delay from EN rising to the return of the outputs |
+| STEP | ns | interval between output updates, 0.3125 by default |
+| IBIAS | A | current into the IBIAS pin, 31.4e-6 to 62.75e-6, 62.75e-6 by default |
+
+WAKE (ns), the delay from EN rising to the return of the outputs, is derived from IBIAS (see Sleep).
 
 ## Equations
 
@@ -36,13 +38,28 @@ While EN is low, OUTP, OUTN, VOUT and TPAD are 0. EN gates the registered mux en
 
 After EN rises, the outputs stay at 0 for WAKE ns and then take the level of the current code, which is the level that the same code gives when the model has been awake throughout. A fall of EN within the delay puts the model back to sleep, and the next rise starts a full delay. The outputs follow EN, and the end of the delay, at their next update. EN already high at time 0 counts as awake, so the model bench, which holds EN high, measures with no wake-up delay.
 
-WAKE stands for the transistors' wake-up. It is 320 ns, the longest wake-up of the wake bench rounded up: 311 ns at slow and 85 C in the CI run of commit d902ca6 (bias, extracted core and loads, code 255, IBIAS 62.75 uA). At 31.4 uA the same bench gives up to 509 ns, which a user of the model sets through WAKE.
+WAKE stands for the transistors' wake-up, which follows IBIAS because the bias charges its lines (about 17 pF on VBP) with a current set by IBIAS. We model it as a fixed time plus a charge drawn at IBIAS:
+
+    WAKE = SETTLE + CHARGE / IBIAS
+
+The two constants are fitted through the slowest wake-up of the wake bench (bias, extracted core and loads, code 255) at each end of the IBIAS range, from the CI run of commit d902ca6, each rounded up:
+
+| IBIAS | Wake bench, slow corner | WAKE |
+|---|---|---|
+| 62.75 uA | 311 ns at 85 C | 320 ns |
+| 31.4 uA | 509 ns at -40 C | 520 ns |
+
+This gives CHARGE = 12.57 pC and SETTLE = 119.7 ns. The two delays are the localparams WAKE_FULL and WAKE_HALF at the top of the model, and CHARGE and SETTLE are computed from them, so a new run of the wake bench after the bias rework only replaces those two figures. The law rests on its two points alone, so the model stops with $fatal when IBIAS is outside the range between them.
+
+IBIAS sets nothing but the delay. The cell currents, and with them full scale, come from the parameter file, which the model bench measures on the transistors at the same IBIAS, and without one they stay at their nominal 62.75 uA.
 
 The logic bench (benches/logic_bench.sv) runs the model beside the RTL and its gate netlist and checks sleep entry and exit, with the outputs read 1 ns before and 1 ns after the delay runs out. It also checks test mode while asleep, a wake-up cut short by a fall of EN, and a reset pulsed while asleep with CLK stopped, after which EN high leaves code 0 in normal mode.
 
+A second model at IBIAS = 31.4 uA runs on the same inputs. It must read 0 until its own delay has run out and then exactly what the model at 62.75 uA reads. The bench follows the wake-up in normal mode until this longer delay runs out and reads the outputs 1 ns either side of it as well. It also checks that the law passes through both points.
+
 ## Parameters from the transistors
 
-The model bench (benches/model.py, a command bench) writes one ngspice deck for each corner and sample. It contains the static bench's circuit (extracted core, bias and loads, each switch gate held at the driver's static level) with the instances in the same order, plus an output fixture, the 2 pF load capacitors and two AC probes. Because the kit draws mismatch instance by instance in netlist order, the measurements and the 256-code sweep must share this one netlist.
+The model bench (benches/model.py, a command bench) writes one ngspice deck for each corner and sample. It contains the static bench's circuit (extracted core, bias and loads, each switch gate held at the driver's static level) with the instances in the same order, plus an output fixture, the 2 pF load capacitors and two AC probes. Because the kit draws mismatch instance by instance in netlist order, the measurements and the 256-code sweep must share this one netlist. The bench takes IBIAS from the row's setting (SIGNOFF_IBIAS, 62.75u when none is given) for both the deck and the model.
 
 | Step in the deck | What is measured | Parameters |
 |---|---|---|
