@@ -248,3 +248,58 @@ own numbers (M for the macro plan, R for the release).
        scales with the square root of the current like its VDS(sat).
      - project row stack_margin_half (31.4 uA, slow, -40 and 85 C); rows stack_margin,
        inl_mismatch_half and dnl_mismatch_half
+
+Review of the power-down
+------------------------
+
+The reworked bias, the EN path and the supply, sleep and wake benches were reviewed on copies of
+the project at the corners where each is worst. The findings keep the review's numbers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 9 30 21
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - Full scale moves 9.95 LSB at slow, -40 C from VDDA 1.62 V to 1.98 V, because the sink
+       under the replica sits at VDS 0.26 V with 18%/V of output conductance. A cascode raised the
+       10 MHz ripple gain and stalled the DC sweeps.
+     - serious
+     - Three more cascoded mirrors with the cascode gate from a quarter of the VBC branch and
+       decoupled to VSS (doc/fullscale_supply.md, attempts 4 to 6). Attempt 6 meets full scale
+       within 0.48 LSB and the ripple within 53.5 mV/V with 16 pF of pfet gate on VBP, but its DC
+       sweeps step gmin at nearly every code at 85 C, which CI cannot pay for. The cause was
+       narrowed down on reduced decks (doc/failures/bias-cascode-dc-sweeps.md). The plain mirror
+       stays, and fullscale_supply stays open.
+     - project row fullscale_supply (open, signoff/pending); project row supply_ripple (60 mV/V,
+       every corner), met by the plain mirror; the headroom bench prints the sink's margin and
+       the bias current from VDDA
+   * - P2
+     - The sleep row averaged a charging tail, 0.128 uA from VDDA in one window and 0.051 uA in a
+       later one, against 1.6 nA settled.
+     - moderate
+     - EN is low from the start of the sleep bench, the switch gates start at code 0, and the
+       currents are read over a window whose two halves must agree within 10%
+       (doc/failures/sleep-charging-tail.md). The fast corner prints at VDDD 1.62 V and 1.98 V.
+     - row sleep_current; stretch row sleep_current_fast; tests of analysis/power.py
+       (settled_current_ua refuses a falling and a rising window, passes halves 8.6% apart)
+   * - P3
+     - The model woke in 320 ns at any IBIAS, while the transistors need up to 509 ns at
+       31.4 uA.
+     - moderate
+     - The model's wake-up delay is a settling time plus a charge drawn at IBIAS, through the wake
+       bench's slowest figures at 62.75 uA and 31.4 uA, and the model refuses an IBIAS outside that
+       range (doc/model.md).
+     - logic bench, which runs a second model at 31.4 uA beside the RTL and gate netlist and reads
+       its outputs 1 ns before and after its own delay; tests of the model's range check
+   * - P4
+     - The datasheet quoted the bias power as the pin's 0.115 mW, while VDDA carries the replica
+       and VBC branches.
+     - minor
+     - The datasheet gives the current and power that each bias branch draws from VDDA, printed
+       by the headroom bench.
+     - headroom bench (bias_replica_ua, bias_vbc_branch_ua, bias_vdda_uw)

@@ -1,6 +1,6 @@
 # bodsegdac
 
-bodsegdac is an 8-bit, 100 MS/s segmented current-steering DAC for SKY130, built as a hard macro for a microcontroller that drives a waveform-generator output. The 4 MSBs switch 15 unary unit cells and the 4 LSBs switch four equal cells into an R-2R ladder on each output, so all 19 cells carry the same 62.75 uA (16 LSB) and match as one device. Full scale is 1 mA into 393 ohm and 2 pF a side. A production test reads the 19 cell currents through an on-chip test mux, on both outputs, instead of measuring 256 codes. EN puts the IP to sleep (0.16 uA at typical) and wakes it within 311 ns, and IBIAS may be set anywhere from 31.4 uA to 62.75 uA for 0.5 mA to 1 mA of full scale.
+bodsegdac is an 8-bit, 100 MS/s segmented current-steering DAC for SKY130, built as a hard macro for a microcontroller that drives a waveform-generator output. The 4 MSBs switch 15 unary unit cells and the 4 LSBs switch four equal cells into an R-2R ladder on each output, so all 19 cells carry the same 62.75 uA (16 LSB) and match as one device. Full scale is 1 mA into 393 ohm and 2 pF a side. A production test reads the 19 cell currents through an on-chip test mux, on both outputs, instead of measuring 256 codes. EN puts the IP to sleep (0.027 uA at typical) and wakes it within 311 ns, and IBIAS may be set anywhere from 31.4 uA to 62.75 uA for 0.5 mA to 1 mA of full scale.
 
 ```
  DIN[7:0] TEST ──► logic ──CELL[18:0]──► driver x19 ──SWP/SWN──► core ──────────► OUTP/OUTN ──► loads ──► TPAD
@@ -14,7 +14,7 @@ Every block is transistors on the kit's devices: the unit cells, ladders, bias, 
 
 ## Results
 
-All figures come from the clean-clone run of `bash .ci/run` on 2026-12-20 (commit d902ca6, empty HOME, 16.1 minutes on 8 cores, SIGNOFF PASS for the core and SIGNOFF OPEN for the whole, exit 0). The core is simulated from its extraction (capacitance only), the other blocks from their schematics. Corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high resistors and capacitors) and fast (ff, 1.98 V, 85 C, low resistors and capacitors). Mismatch runs use 30 fixed seeds, and the model's rows 10 at each corner. IBIAS is 62.75 uA unless a row says 31.4 uA.
+All figures come from the clean-clone run of `bash .ci/run` on 2026-12-20 (commit cc0cf9a, empty HOME, 18.9 minutes on 8 cores, 387 tests passed, SIGNOFF PASS for the core and SIGNOFF OPEN for the whole, exit 0). The core is simulated from its extraction (capacitance only), the other blocks from their schematics. Corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high resistors and capacitors) and fast (ff, 1.98 V, 85 C, low resistors and capacitors). Mismatch runs use 30 fixed seeds, and the model's rows 10 at each corner. IBIAS is 62.75 uA unless a row says 31.4 uA.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -45,8 +45,9 @@ All figures come from the clean-clone run of `bash .ci/run` on 2026-12-20 (commi
 | inl_slow_hot (project row) | 0.9 LSB | 0.0029 LSB | slow, 85 C |
 | fullscale_supply (project row): change of full scale from VDDA 1.62 V to 1.98 V | 1 LSB | 9.95 LSB, missed; open item | slow (7.82 typical, 6.64 fast) |
 | stack_margin_half (project row): as stack_margin at 31.4 uA | 50 mV min | 106 mV | slow, -40 C |
-| sleep_current (project row): VDDA plus VDDD, EN low, CLK stopped | 1 uA | 0.155 uA | typical |
-| sleep_current_fast (stretch, no limit) | | 3.92 uA | fast |
+| supply_ripple (project row): 10 MHz ripple gain from VDDA to the differential output, code 255 | 60 mV/V | 57.7 mV/V | slow (34.9 typical, 30.0 fast) |
+| sleep_current (project row): VDDA plus VDDD, EN low, CLK stopped, settled window | 1 uA | 0.027 uA | typical |
+| sleep_current_fast (stretch, no limit) | | 3.86 uA | fast, VDDD 1.98 V (1.89 uA at 1.62 V) |
 | wake_up (project row): EN rising to the last exit from the 0.5 LSB band, code 255 | 1000 ns | 311 ns | slow, 85 C (305 ns at -40 C) |
 | wake_up_half (stretch, no limit): the same at 31.4 uA | | 509 ns | slow, -40 C |
 | inl_mismatch_half (project row): INL at 31.4 uA | 0.9 LSB | 0.43 LSB | typical, sample 19 of 30 |
@@ -66,30 +67,30 @@ Planted faults, each a patch in tests/faults/ applied to a copy:
 | fault_well_tie: the switch-pair n-well on VDDA instead of X (layout and schematic) | stack_margin | not caught, 96.1 mV; open item (doc/failures/well-tie-not-caught.md) |
 | fault_ladder_shunt_model: the slip of fault_ladder_shunt | sfdr_model | not caught, 53.0 dBc; open item (doc/failures/ladder-shunt-model-not-caught.md) |
 
-The two misses and the unmet row fullscale_supply stand in signoff/pending, which CI prints, with the rows of the blocks that are not drawn yet, so the verdict of signoff/bodsegdac.toml is SIGNOFF OPEN. The bias's pull-up is sized for sleep, so with fault_bias_enable at full current the VBC sink holds VBC down against it and INL only rises to 0.10 LSB (fast, design run on a patched copy, doc/failures/bias-enable-fault-on-inl.md). At 31.4 uA the sink is half as strong and the cascodes lose their margin, which is why that fault is aimed at stack_margin_half. Full scale follows VDDA through the output conductance of the mirror under the bias replica. A cascoded mirror met fullscale_supply but made ngspice step gmin at nearly every code of the DC sweeps under signoff, so the mirror stays plain (doc/fullscale_supply.md, doc/failures/bias-cascode-dc-sweeps.md). The stretch row settling_6ns is missed at the slow corner, where the loads alone need 6.5 ns.
+The two misses and the unmet row fullscale_supply stand in signoff/pending, which CI prints, with the rows of the blocks that are not drawn yet, so the verdict of signoff/bodsegdac.toml is SIGNOFF OPEN. The bias's pull-up is sized for sleep, so with fault_bias_enable at full current the VBC sink holds VBC down against it and INL only rises to 0.10 LSB (fast, design run on a patched copy, doc/failures/bias-enable-fault-on-inl.md). At 31.4 uA the sink is half as strong and the cascodes lose their margin, which is why that fault is aimed at stack_margin_half. Full scale follows VDDA through the output conductance of the mirror under the bias replica. Six cascoded mirrors have been tried. The last one holds full scale within 0.48 LSB and the 10 MHz ripple gain within 53.5 mV/V at every corner in design runs, but under the kit's ngbehavior=hsa its DC sweeps step gmin at nearly every code at 85 C, which would take CI well past 30 minutes, so the mirror stays plain and fullscale_supply stays open (doc/fullscale_supply.md, doc/failures/bias-cascode-dc-sweeps.md). The stretch row settling_6ns is missed at the slow corner, where the loads alone need 6.5 ns.
 
-The same run printed more figures that no row judges. The prediction from both sides' readings misses the 256-code INL by 0.0067 LSB at worst over the 30 samples. The switch gates cross at 10 mV (-40 C) and 19 mV (85 C) above VSS at the slow corner, and X rises by 7 mV at most. The bias current accounts for 0.115 mW of the power. One unary cell reads 41.7 to 43.5 uA at TPAD through the mux and the tester's 100 ohm, on either side, in the function bench. The ripple gain of the differential output at 10 MHz, at code 255, is 35 mV/V at typical, 58 mV/V at slow and 30 mV/V at fast. Asleep, the fast corner draws 0.06 uA from VDDA and 3.86 uA from VDDD, which is the logic's leakage. The model's parameters put the output pole at 0.70 to 1.06 ns and the full-scale current at 0.942 to 1.051 mA over the corners and samples.
+The same run printed more figures that no row judges. The prediction from both sides' readings misses the 256-code INL by 0.0067 LSB at worst over the 30 samples. The switch gates cross at 10 mV (-40 C) and 19 mV (85 C) above VSS at the slow corner, and X rises by 7 mV at most. The IBIAS pin carries 0.115 mW of the power, and the headroom bench puts the bias branches' own current from VDDA at 121.9 uA at slow, -40 C (replica 60.5 uA, VBC branch 61.4 uA), with the replica's sink 145 mV over its VDS(sat). One unary cell reads 41.7 to 43.5 uA at TPAD through the mux and the tester's 100 ohm, on either side, in the function bench. Asleep, VDDA draws 1.6 nA at typical and 3.2 nA at fast, and the rest is the logic's leakage on VDDD. Each supply's two half-window means agree within 0.3%. The model's parameters put the output pole at 0.70 to 1.06 ns and the full-scale current at 0.942 to 1.051 mA over the corners and samples.
 
 ### Bench times
 
-From the run folders of the same CI run, one thread a run, 8 runs at a time:
+From the file times in the run folders of the same CI run, one thread a run, 8 runs at a time:
 
 | Bench | Runs | Time a run |
 |---|---|---|
-| static (DC sweep of 256 codes) | 124 | 9 s median, 61 s at most |
-| testmode (DC sweep of 40 readings and 256 codes) | 30 | 5 s median |
-| headroom | 4 | 2 s |
-| supply (VDDA sweep at codes 0 and 255, one AC point) | 3 | 3 s median |
-| wake (3 us transient of bias, core and loads) | 4 | 23 s median |
-| sleep (1 us transient of the whole circuit) | 2 | 51 s |
-| model (block runs and 256-code sweep in ngspice, model in Icarus) | 30 | 16 s median, 27 s at most |
-| logic (RTL and gate netlist, bench and reset test) | 1 | 2 s |
-| flow (OpenROAD, 2 threads) | 1 | 2.5 min |
-| settle | 2 | 65 s |
-| function | 3 | 4.2 min median, 4.5 min at most |
-| dynamic | 1 | 8.8 min |
+| static (DC sweep of 256 codes) | 124 | 11 s median, 88 s at most |
+| testmode (DC sweep of 40 readings and 256 codes) | 30 | 7 s median |
+| headroom | 4 | 3 s |
+| supply (VDDA sweep at codes 0 and 255, one AC point) | 3 | 4 s median |
+| wake (3 us transient of bias, core and loads) | 4 | 38 s |
+| sleep (2 us transient of the whole circuit) | 3 | 34 s |
+| model (block runs and 256-code sweep in ngspice, model in Icarus) | 30 | 12 s median, 28 s at most |
+| logic (RTL and gate netlist, bench and reset test) | 1 | 7 s |
+| flow (OpenROAD, 2 threads) | 1 | 4.1 min |
+| settle | 2 | 55 s at most |
+| function | 3 | 4.1 min median, 4.3 min at most |
+| dynamic | 1 | 10.4 min |
 
-The spec rows took 10.3 minutes and the faults 4.9 minutes. The static runs that took longest are the few whose DC sweeps still stepped gmin (doc/failures/bias-cascode-dc-sweeps.md).
+The spec rows took 11.8 minutes and the faults 5.8 minutes. The static runs that took longest are the few whose DC sweeps still stepped gmin (doc/failures/bias-cascode-dc-sweeps.md).
 
 ### Records outside CI
 

@@ -51,14 +51,14 @@ EN low puts the IP to sleep without a clock. Inside the bias, two inverters on V
 
 | Parameter | Limit | Measured | Conditions and run |
 |---|---|---|---|
-| Sleep current, VDDA plus VDDD | 1 uA at typical | 0.155 uA (0.094 uA VDDA, 0.061 uA VDDD) | sleep bench, whole circuit (extracted core, schematic bias, drivers, loads and gate netlist), EN low and CLK stopped, reference left on, averaged over the second half of a 1 us record, CI run |
-| Sleep current at the fast corner | none | 3.92 uA (3.86 uA of it from VDDD, the logic's leakage) | same |
+| Sleep current, VDDA plus VDDD | 1 uA at typical | 0.027 uA (1.6 nA VDDA, 25 nA VDDD) | sleep bench, whole circuit (extracted core, schematic bias, drivers, loads and gate netlist), EN low and CLK stopped, reference left on, mean of the second microsecond of a 2 us record whose two halves must agree within 10%, CI run of commit cc0cf9a |
+| Sleep current at the fast corner | none | 1.89 uA at VDDD 1.62 V, 3.86 uA at 1.98 V (3.2 nA of it from VDDA, the rest the logic's leakage) | same |
 | Wake-up, EN rising to the last exit from the 0.5 LSB band at code 255 | 1 us at slow, -40 and 85 C | 311 ns (85 C), 305 ns (-40 C) | wake bench, extracted core with schematic bias and loads, reference switched on with EN, CI run |
 | Wake-up at IBIAS 31.4 uA | none | 509 ns (-40 C), 500 ns (85 C) | same |
 
-At typical the VDDA share still falls across the averaging window (0.13 uA in its first half, 0.06 uA in its second), as the bias lines finish charging to VDDA, so the sleep current above overstates the settled figure. An operating point of the static bench's circuit (bias, extracted core and loads, no latches) with EN low draws 1.6 nA from VDDA at typical and holds the mirror's gate at 53 to 72 mV over the three corners (ngspice run outside signoff on the CI run's static decks with EN at 0 V).
+The sleep bench holds EN low from the start, so its operating point is the analog path's sleep state, and the reset and three clock edges define every latch before CLK stops. The VDDA share, 1.6 nA at typical, agrees with an operating point of the static bench's circuit with EN low, and the halves of each supply's window agree within 0.3% in the CI run. A record that lets EN fall during the run is not used, because VBP then lifts each cell's source node above VDDA through the source's gate and the node leaks back for tens of microseconds (doc/failures/sleep-charging-tail.md).
 
-Waking is set by the replica's sink pulling VBP down from VDDA, against about 6.6 pF of source gates and decoupling while the sources are off (the slew of VBP in the wake bench at slow, 85 C), then by the replica loop's settling. The behavioural model holds its outputs at 0 for WAKE = 320 ns after EN rises, the slow corner's 311 ns at 85 C from the CI run rounded up.
+Waking is set by the replica's sink pulling VBP down from VDDA, against about 6.6 pF of source gates and decoupling while the sources are off (the slew of VBP in the wake bench at slow, 85 C), then by the replica loop's settling. The behavioural model holds its outputs at 0 for a wake-up delay that follows IBIAS, a settling time plus a charge drawn at IBIAS through 320 ns at 62.75 uA and 520 ns at 31.4 uA (the slow corner's 311 ns and 509 ns from the wake bench in the CI run of commit d902ca6, rounded up). The model refuses an IBIAS outside that range (doc/model.md).
 
 ## Full scale and supply
 
@@ -69,6 +69,17 @@ Full scale is nominally 255/16 times IBIAS, set through a 1:1 mirror into a repl
 | 62.75 uA | 0.963 mA | 0.991 mA |
 | 31.4 uA | 0.492 mA | 0.509 mA |
 
+The bias draws its own current from VDDA in two branches, the replica of the unit cell that sets VBP and the lvt diode that sets VBC, each carrying the mirror's copy of IBIAS. The pin current itself comes from the chip's reference and returns to VSS through the mirror's input diode. From `signoff sim signoff/bodsegdac.toml headroom --corner typical --samples 0 --at temp=27` on 2026-12-20 (commit cc0cf9a, extracted core, schematic bias and loads, code 255, VDDA 1.8 V):
+
+| Branch | Supply | 62.75 uA | 31.4 uA |
+|---|---|---|---|
+| replica (VBP) | VDDA | 63.0 uA | 32.4 uA |
+| lvt diode (VBC) | VDDA | 63.5 uA | 33.0 uA |
+| bias total from VDDA | VDDA | 126.5 uA, 0.228 mW | 65.4 uA, 0.118 mW |
+| IBIAS pin | reference | 62.75 uA, 0.113 mW at 1.8 V | 31.4 uA, 0.057 mW |
+
+The power row counts both supplies and the pin current, so the bias accounts for 0.228 mW of VDDA plus the pin's 0.113 mW at typical and full scale. The enable inverters draw only leakage in either mode.
+
 At 31.4 uA the source's VSD shrinks with the square root of the current, like its VDS(sat), because VBC comes from an lvt diode a ninth of the cascode's width. The stack margin at slow is 106 mV (-40 C) and 159 mV (85 C) at 31.4 uA, and 151 mV and 173 mV at 62.75 uA.
 
 | Figure at IBIAS 31.4 uA, typical | Limit | Measured | Run |
@@ -78,7 +89,7 @@ At 31.4 uA the source's VSD shrinks with the square root of the current, like it
 | SFDR, 10.16 MHz | none | 57.3 dBc | `make half-scale` on 2026-12-20, extracted core |
 | Power, both supplies and the bias current | none | 1.50 mW | same |
 
-Full scale follows VDDA, because the sink under the replica has VBP as its drain and VBP moves with VDDA. From 1.62 V to 1.98 V at a fixed IBIAS full scale moves 7.8 LSB at typical, 9.95 LSB at slow and 6.6 LSB at fast (supply bench, extracted core, schematic bias and loads, CI run), against the 1 LSB of the project row fullscale_supply, which is unmet and open (doc/fullscale_supply.md). A chip whose VDDA moves across its range sees this as a gain change of up to 10 LSB, about 4%. Ripple on VDDA at 10 MHz reaches the differential output at code 255 with a gain of 35 mV/V at typical, 58 mV/V at slow and 30 mV/V at fast.
+Full scale follows VDDA, because the sink under the replica has VBP as its drain and VBP moves with VDDA. From 1.62 V to 1.98 V at a fixed IBIAS full scale moves 7.8 LSB at typical, 9.95 LSB at slow and 6.6 LSB at fast (supply bench, extracted core, schematic bias and loads, CI run of commit cc0cf9a), against the 1 LSB of the project row fullscale_supply, which is unmet and open (doc/fullscale_supply.md). A chip whose VDDA moves across its range sees this as a gain change of up to 10 LSB, about 4%. Ripple on VDDA at 10 MHz reaches the differential output at code 255 with a gain of 34.9 mV/V at typical, 57.7 mV/V at slow and 30.0 mV/V at fast (supply bench, CI run of commit cc0cf9a), against the 60 mV/V of the project row supply_ripple. A cascoded mirror that holds full scale within 0.48 LSB and the ripple within 53.5 mV/V has been designed (doc/fullscale_supply.md, attempt 6), but its DC sweeps make CI too slow (doc/failures/bias-cascode-dc-sweeps.md).
 
 ## Production test
 
@@ -101,7 +112,7 @@ The mux resistance scales every reading of a side alike, which the endpoint fit 
 
 ## Results
 
-Every row of the specification and the project's rows from the clean-clone CI run of 2026-12-20 (commit d902ca6) that the README names, with the core extracted. A margin is the distance from the worst figure to the limit.
+Every row of the specification and the project's rows from the clean-clone CI run of 2026-12-20 (commit cc0cf9a) that the README names, with the core extracted. A margin is the distance from the worst figure to the limit.
 
 | Row | Limit | Worst | Margin | Where | Source |
 |---|---|---|---|---|---|
@@ -130,12 +141,13 @@ Every row of the specification and the project's rows from the clean-clone CI ru
 | inl_slow_hot (project row) | 0.9 LSB | 0.0029 LSB | 0.90 LSB | slow, 85 C | extracted core |
 | fullscale_supply (project row) | 1 LSB | 9.95 LSB | missed by 8.95 LSB, open | slow | extracted core |
 | stack_margin_half (project row) | 50 mV | 106 mV | 56 mV | slow, -40 C, IBIAS 31.4 uA | extracted core |
-| sleep_current (project row) | 1 uA | 0.155 uA | 0.845 uA | typical | extracted core, schematic blocks and gate netlist |
+| supply_ripple (project row) | 60 mV/V | 57.7 mV/V | 2.3 mV/V | slow | extracted core |
+| sleep_current (project row) | 1 uA | 0.027 uA | 0.973 uA | typical | extracted core, schematic blocks and gate netlist |
 | wake_up (project row) | 1000 ns | 311 ns | 689 ns | slow, 85 C | extracted core |
 | inl_mismatch_half (project row) | 0.9 LSB | 0.43 LSB | 0.47 LSB | typical, sample 19 of 30, IBIAS 31.4 uA | extracted core |
 | dnl_mismatch_half (project row) | 0.6 LSB | 0.40 LSB | 0.20 LSB | typical, sample 23 of 30, IBIAS 31.4 uA | extracted core |
 
-In every row above the bias, drivers, loads and logic are schematics. The power of 2.71 mW includes 0.115 mW of bias current.
+In every row above the bias, drivers, loads and logic are schematics. The power of 2.71 mW includes the 0.115 mW that the IBIAS pin carries and the 0.228 mW that the bias branches draw from VDDA (section Full scale and supply).
 
 The whole-circuit function bench converts at every corner, and its plot (doc/function.png, in the README) shows the steps and a test-mode read on each side.
 

@@ -14,6 +14,33 @@ All figures below come from design runs of the supply bench with `signoff sim si
 | 2 | attempt 1 with a plain VBC sink, 20/1 sinks, long-channel enable devices and hvt pull-ups, the variant whose DC sweeps stepped gmin least | 0.39 to 0.81 LSB over the nine corner and temperature pairs | meets the row; gmin stepping at 72 to 246 of 256 codes in six of the nine pairs, so a model run at slow or fast takes about 60 s and the two faults on sfdr_model would take about 40 minutes of CI |
 | 3 | plain mirror, longer channel | 40/1: 8.3 to 12.4 LSB; 40/2: 6.4 to 10.0 LSB; 80/2: 7.4 to 11.1 LSB | 40/2 is kept; its DC sweeps converge at every corner of the rows |
 
-A plain sink cannot reach 1 LSB. One LSB of full scale is 0.39%, and across the 0.36 V that VBP moves the sink would need an output conductance under 1.1%/V at 62.75 uA. The kit's nfet_01v8 at 0.26 V to 0.62 V of VDS gives about 13%/V at L 1 and 7%/V at L 4, and a device long enough would load the IBIAS pin with tens of picofarads of gate. A cascode or a feedback loop around the replica is needed, and the cascode is what stalls the simulator.
+## Cascoded mirrors with a separate cascode gate
 
-The CI figure of the kept mirror, and the ripple gain at 10 MHz, are in the datasheet.
+Attempts 4 to 6 cascode the input branch and the replica's sink, with the cascode gate VCN from its own branch: a pfet_01v8_lvt of W/L 0.875 on VBC takes a quarter of the VBC branch's current into an nfet diode, and a MIM holds VCN to VSS. VBC is decoupled to VDDA, so VCN does not move with VDDA. The VBC branch keeps a plain sink, which also keeps VCN out of a loop with no start-up. All figures come from design runs of the supply and headroom benches with `signoff sim signoff/bodsegdac.toml` on 2026-12-20 (extracted core, schematic bias and loads, IBIAS 62.75 uA unless stated), at the three corners at -40 and 85 C and at the corners' own temperatures.
+
+| # | Mirror | Full-scale change | 10 MHz ripple gain at slow, -40 C | Outcome |
+|---|---|---|---|---|
+| 4 | 160/2 sinks under 160/1 cascodes, 2/1 VCN diode, 0.2 pF on VCN | 0.26 to 0.41 LSB | 122 mV/V (typical 57, fast 48) | the row is met, the ripple is twice today's |
+| 5 | the same with 80/1, 60/1, 40/0.5 or 80/0.7 cascodes, 160/2 or 320/2 sinks and 7.2 pF more MIM on VBP | 0.44 to 1.8 LSB | 55 to 93 mV/V | no size meets both, because a cascode small enough for the ripple loses the gain and headroom that full scale needs |
+| 6 | 160/2 sinks under 120/0.7 cascodes, 1.8/1 VCN diode, 0.8 pF on VCN, 16 pF of pfet_01v8 gate from VBP to VDDA | 0.29 to 0.48 LSB (0.59 LSB at 31.4 uA, fast, -40 C) | 53.5 mV/V (typical 28.6, fast 23.6) | meets both rows; sink and cascode keep 81 and 50 mV over VDS(sat) at slow, -40 C, 1.62 V, and 64 and 158 mV at 31.4 uA; wake-up 608 ns at 62.75 uA and 971 ns at 31.4 uA (slow); not adopted, because its DC sweeps step gmin at nearly every code |
+
+Attempt 6 in full, beside the unchanged enable, pull-ups, replica and VBC diode:
+
+| Device | Type | W/L (um) | Note |
+|---|---|---|---|
+| input and replica sinks, VBC sink | nfet_01v8 | 160/2, nf 8 | gates on IBIAS, VDS(sat) 70 mV at slow, -40 C |
+| input and replica cascodes | nfet_01v8 | 120/0.7, nf 6 | gates on VCN, drains on IBIAS and VBP |
+| VCN source | pfet_01v8_lvt | 1.75/2 | gate on VBC, 13 uA at 62.75 uA |
+| VCN diode | nfet_01v8 | 1.8/1 | VCN 0.85 V at slow, -40 C |
+| VCN decoupling | cap_mim_m3_1 | 20 x 20 | to VSS |
+| VBP decoupling | pfet_01v8 | 40/10, nf 4, m 5 | gate on VBP, the rest on VDDA, beside the 30 x 30 MIM |
+
+The ripple grows with the cascode because VBP follows VDDA at 1 V/V against VSS, so the cascode's drain capacitance draws a current from VBP at 10 MHz that the replica turns into VSG error. The ripple gain is close to the ratio of that capacitance to VBP's capacitance to VDDA. A 160/1 cascode near the edge of saturation shows about 400 fF at 10 MHz, a 120/0.7 cascode about 260 fF, and 16 pF of pfet gate beside the 19 sources' own brings the ratio back under today's. The pfet decoupling doubles the charge that the sink must remove on wake-up, so wake-up roughly doubles.
+
+Attempt 6 meets fullscale_supply and supply_ripple in every design run, but every static run at 85 C steps gmin at 221 to 255 of the 256 codes. A static run at slow, 85 C takes 120 s against 9 s for the plain mirror, and a model run at fast 122 s against 16 s. CI runs the static bench 30 times at slow, 85 C and the model bench 20 times at slow and fast, and each of the two faults on sfdr_model reruns those 30 model runs, so CI would go well past its 30 minutes. The cause is in doc/failures/bias-cascode-dc-sweeps.md.
+
+## Why the plain mirror stays
+
+A plain sink cannot reach 1 LSB. One LSB of full scale is 0.39%, and across the 0.36 V that VBP moves the sink would need an output conductance under 1.1%/V at 62.75 uA. The kit's nfet_01v8 at 0.26 V to 0.62 V of VDS gives about 13%/V at L 1 and 7%/V at L 4, and a device long enough would load the IBIAS pin with tens of picofarads of gate. A cascode or a feedback loop around the replica is needed, and every cascode tried stalls the simulator's DC sweeps.
+
+The row stays unmet in signoff/pending with the plain mirror's figure. It is not out of reach: attempt 6 is a working circuit whose cost is simulation time. The CI figure of the kept mirror, and the ripple gain at 10 MHz, are in the datasheet.

@@ -38,7 +38,7 @@ While EN is low, OUTP, OUTN, VOUT and TPAD are 0. EN gates the registered mux en
 
 After EN rises, the outputs stay at 0 for WAKE ns and then take the level of the current code, which is the level that the same code gives when the model has been awake throughout. A fall of EN within the delay puts the model back to sleep, and the next rise starts a full delay. The outputs follow EN, and the end of the delay, at their next update. EN already high at time 0 counts as awake, so the model bench, which holds EN high, measures with no wake-up delay.
 
-WAKE stands for the transistors' wake-up, which follows IBIAS because the bias charges its lines (about 17 pF on VBP) with a current set by IBIAS. We model it as a fixed time plus a charge drawn at IBIAS:
+WAKE stands for the transistors' wake-up, which follows IBIAS because the bias charges its lines with a current set by IBIAS. We model it as a fixed time plus a charge drawn at IBIAS:
 
     WAKE = SETTLE + CHARGE / IBIAS
 
@@ -49,7 +49,7 @@ The two constants are fitted through the slowest wake-up of the wake bench (bias
 | 62.75 uA | 311 ns at 85 C | 320 ns |
 | 31.4 uA | 509 ns at -40 C | 520 ns |
 
-This gives CHARGE = 12.57 pC and SETTLE = 119.7 ns. The two delays are the localparams WAKE_FULL and WAKE_HALF at the top of the model, and CHARGE and SETTLE are computed from them, so a new run of the wake bench after the bias rework only replaces those two figures. The law rests on its two points alone, so the model stops with $fatal when IBIAS is outside the range between them.
+This gives CHARGE = 12.57 pC and SETTLE = 119.7 ns. The two delays are the localparams WAKE_FULL and WAKE_HALF at the top of the model, and CHARGE and SETTLE are computed from them, so a new run of the wake bench only replaces those two figures. The law rests on its two points alone, so the model stops with $fatal when IBIAS is outside the range between them.
 
 IBIAS sets nothing but the delay. The cell currents, and with them full scale, come from the parameter file, which the model bench measures on the transistors at the same IBIAS, and without one they stay at their nominal 62.75 uA.
 

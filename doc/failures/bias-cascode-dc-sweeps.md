@@ -1,9 +1,22 @@
 # Cascoded bias mirror stalling the DC sweeps
 
-The first reworked bias cascoded the NMOS mirror to hold full scale against VDDA. A 2 kohm res_high_po unit between the cascode gates (the IBIAS pin) and the mirror gate put every mirror drain at 0.17 V, with 160/1 cascodes over 40/1 (later 20/1) sinks, so the sink under the replica no longer saw VBP move with VDDA. Electrically it worked: full scale moved 0.39 to 0.81 LSB from 1.62 V to 1.98 V over the three corners at -40, 27 and 85 C (supply bench, design runs with `signoff sim`, extracted core).
+Every cascoded NMOS mirror tried under the replica holds full scale against VDDA, but under signoff, where ngspice runs with `ngbehavior=hsa` (the kit's own setting), Newton fails at nearly every point of a DC sweep and ngspice falls back to dynamic gmin stepping. The converged levels are right, but each stepped point costs about half a second. With the cascoded mirror of attempt 6 in doc/fullscale_supply.md, the static bench stepped at 221 to 255 of its 256 codes at 85 C, and one run took 120 s at slow, 85 C against 9 s for the plain mirror. A model run took 122 s at fast against 16 s. The mirror therefore stays plain, and fullscale_supply stays open.
 
-Under signoff, ngspice runs with `ngbehavior=hsa`. With the cascoded mirror, Newton failed at nearly every point of the DC sweeps away from 27 C and ngspice fell back to dynamic gmin stepping, 176 of 256 codes at ff and 85 C and up to 255 at other corners. In design runs with `signoff sim` on the extracted core, a static run at ff and 85 C took 43 s, against 6 s for the same deck run outside signoff with `ngbehavior=ps`, and a model run at slow or fast took about 60 s, against a 14 s median in the CI run before the rework. That deck run with `ngbehavior=ps` stepped gmin twice and gave the same levels within 1.2 uV. The failure came and went with small changes (a gate resistor on the cascode, other sink widths or lengths, plain or cascoded VBC sink, the enable devices' lengths), and no solver option tried (rshunt and gshunt from 1e-12 to 1e-6 S, itl2, the sparse solver, gminfactor) removed it. A conductance on VBP alone cut the failures to about 30 of 256, so the node where two cascoded current sources meet is part of it.
+## What was found
 
-CI reruns the rows of each planted fault one run at a time. The two faults aimed at sfdr_model rerun 30 model runs each, 20 of them at slow or fast, so the cascoded mirror would have taken CI far past its 30 minutes.
+We reduced the circuit on copies until the stepping stopped. All runs are design runs on 2026-12-20, either `signoff sim` on the static bench and on a bias-only deck (bias and one unit cell, VDDA swept from 1.62 V to 1.98 V in 5 mV steps), or ngspice on the decks that signoff wrote, with and without `ngbehavior=hsa` in a start-up file.
 
-Fix: the mirror went back to a plain 1:1 mirror, now 40/2 instead of 40/1. The DC sweeps step gmin a handful of times at every corner of the rows, and full scale moves 6.6 to 10 LSB across the supply range. The row fullscale_supply stands in signoff/pending with that figure and its attempts (doc/fullscale_supply.md). The rest of the rework stays: the wide-swing cascode bias, the enable level shift and the pull-ups, whose lengths and threshold were chosen in the same search.
+- It is not a device at the edge of saturation. The sink and cascode of attempt 6 keep 81 mV and 50 mV over VDS(sat) at slow, -40 C, 1.62 V, and 96 mV and 124 mV at slow, 85 C. The stepping is worst at 85 C, where the margins are largest, and the static bench stepped only 7 times at slow, -40 C.
+- It needs a cascode in the mirror. With both cascodes replaced by shorts, the bias-only deck converged at every point. Either cascode alone was enough to bring it back.
+- It needs a temperature away from the models' 27 C. A deck of the input branch, the replica over its cascoded sink and the VBC branch alone stepped at 52 of 73 points at fast, 85 C and 54 at -40 C, and at none at 27 C. The typical corner's mismatch runs, at 27 C, are not affected.
+- It needs the kit's setting. The bias-only deck at fast, 85 C stepped at 59 of 73 points with `ngbehavior=hsa`. Without it, the same deck converged at every point with gmin and source stepping turned off, and the mirror's nodes agreed with the hsa run within 70 uV.
+- It follows the inversion level of the cascodes and of the replica's devices. Between a pfet diode and a cascoded 160/2 sink, a 120/0.7 cascode stepped at 34 points and a 20/0.7 cascode at none. With the replica's lvt cascode and switch in place of the diode, even a 20/0.5 cascode stepped at 64 points. All of those devices run in moderate inversion at 62.75 uA.
+- It does not follow the sizes, lengths or finger counts of the sinks (80/2 to 320/4, nf 1 to 8, lvt or not), the length bins, the decoupling, the enable devices, the pull-ups, a 1 Mohm conductance on any mirror node, or the solver options (KLU or not, rshunt, gmin, reltol, abstol, vntol, itl2). An operating point at each code in place of the sweep stepped just as often.
+- With VCN from an ideal source, the count moved without a pattern between 0 and 71 of 73 points as VCN went from 0.6 V to 1.2 V, and no level was clean at both fast and typical, 85 C.
+- Under hsa the kit's nfet bin for L 2 to 4 um warns of a negative Eta0 at L 2, because the bin is chosen on the effective length. Moving the sinks to L 2.1 removed the warning and not the stepping.
+
+No circuit change short of removing the cascode removed the stepping, so the cause lies in how Newton meets a chain of moderate-inversion devices at temperatures away from 27 C under this setting. We did not look for it inside ngspice.
+
+## Fix
+
+The bias keeps the plain 40/2 mirror, whose DC sweeps step gmin a handful of times at every corner of the rows. The project row fullscale_supply stays in signoff/pending with the plain mirror's figure and the cost of attempt 6. The rest of the earlier rework stays: the wide-swing cascode bias, the enable level shift and the pull-ups.
