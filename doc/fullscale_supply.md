@@ -20,9 +20,9 @@ Attempts 4 to 6 cascode the input branch and the replica's sink, with the cascod
 
 | # | Mirror | Full-scale change | 10 MHz ripple gain at slow, -40 C | Outcome |
 |---|---|---|---|---|
-| 4 | 160/2 sinks under 160/1 cascodes, 2/1 VCN diode, 0.2 pF on VCN | 0.26 to 0.41 LSB | 122 mV/V (typical 57, fast 48) | the row is met, the ripple is twice today's |
-| 5 | the same with 80/1, 60/1, 40/0.5 or 80/0.7 cascodes, 160/2 or 320/2 sinks and 7.2 pF more MIM on VBP | 0.44 to 1.8 LSB | 55 to 93 mV/V | no size meets both, because a cascode small enough for the ripple loses the gain and headroom that full scale needs |
-| 6 | 160/2 sinks under 120/0.7 cascodes, 1.8/1 VCN diode, 0.8 pF on VCN, 16 pF of pfet_01v8 gate from VBP to VDDA | 0.29 to 0.48 LSB (0.59 LSB at 31.4 uA, fast, -40 C) | 53.5 mV/V (typical 28.6, fast 23.6) | meets both rows; sink and cascode keep 81 and 50 mV over VDS(sat) at slow, -40 C, 1.62 V, and 64 and 158 mV at 31.4 uA; wake-up 608 ns at 62.75 uA and 971 ns at 31.4 uA (slow); not adopted, because its DC sweeps step gmin at nearly every code |
+| 4 | 160/2 sinks under 160/1 cascodes, 2/1 VCN diode, 0.2 pF on VCN | 0.26 to 0.41 LSB | 122 mV/V (57 at typical and 48 at fast, both at -40 C) | the row is met, the ripple is twice today's |
+| 5 | the same with 80/1, 60/1, 40/0.5 or 80/0.7 cascodes, 160/2 or 320/2 sinks and up to 7.2 pF more MIM on VBP | 0.45 to 1.9 LSB | 54 to 93 mV/V | no size meets both, because a cascode small enough for the ripple loses the gain and headroom that full scale needs |
+| 6 | 160/2 sinks under 120/0.7 cascodes, 1.8/1 VCN diode, 0.8 pF on VCN, 16 pF of pfet_01v8 gate from VBP to VDDA | 0.29 to 0.48 LSB (0.45 LSB at 31.4 uA and slow, the only corner run at that current) | 53.5 mV/V (typical 28.6, fast 23.6) | meets both rows; sink and cascode keep 81 and 50 mV over VDS(sat) at slow, -40 C, 1.62 V, and 64 and 158 mV at 31.4 uA; wake-up 608 ns at 62.75 uA and 971 ns at 31.4 uA (slow); not adopted, because its DC sweeps step gmin at nearly every code |
 
 Attempt 6 in full, beside the unchanged enable, pull-ups, replica and VBC diode:
 

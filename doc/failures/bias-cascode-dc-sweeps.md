@@ -4,9 +4,9 @@ Every cascoded NMOS mirror tried under the replica holds full scale against VDDA
 
 ## What was found
 
-We reduced the circuit on copies until the stepping stopped. All runs are design runs on 2026-12-20, either `signoff sim` on the static bench and on a bias-only deck (bias and one unit cell, VDDA swept from 1.62 V to 1.98 V in 5 mV steps), or ngspice on the decks that signoff wrote, with and without `ngbehavior=hsa` in a start-up file.
+We reduced the circuit on copies until the stepping stopped, starting from attempt 6 with 19 pF of pfet gate on VBP in place of 16 pF. All runs are design runs on 2026-12-20, either `signoff sim` on the static bench and on a bias-only deck (bias and one unit cell, VDDA swept from 1.62 V to 1.98 V in 5 mV steps), or ngspice on the decks that signoff wrote, with and without `ngbehavior=hsa` in a start-up file.
 
-- It is not a device at the edge of saturation. The sink and cascode of attempt 6 keep 81 mV and 50 mV over VDS(sat) at slow, -40 C, 1.62 V, and 96 mV and 124 mV at slow, 85 C. The stepping is worst at 85 C, where the margins are largest, and the static bench stepped only 7 times at slow, -40 C.
+- It is not a device at the edge of saturation. The sink and cascode of attempt 6 keep 81 mV and 50 mV over VDS(sat) at slow, -40 C, 1.62 V, and 96 mV and 124 mV at slow, 85 C. The stepping is worst at 85 C, where the margins are largest, and the static bench stepped only 7 times at slow, -40 C with that variant.
 - It needs a cascode in the mirror. With both cascodes replaced by shorts, the bias-only deck converged at every point. Either cascode alone was enough to bring it back.
 - It needs a temperature away from the models' 27 C. A deck of the input branch, the replica over its cascoded sink and the VBC branch alone stepped at 52 of 73 points at fast, 85 C and 54 at -40 C, and at none at 27 C. The typical corner's mismatch runs, at 27 C, are not affected.
 - It needs the kit's setting. The bias-only deck at fast, 85 C stepped at 59 of 73 points with `ngbehavior=hsa`. Without it, the same deck converged at every point with gmin and source stepping turned off, and the mirror's nodes agreed with the hsa run within 70 uV.
