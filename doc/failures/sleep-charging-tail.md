@@ -40,4 +40,4 @@ The new deck gave the figures below (`signoff sim signoff/bodsegdac.toml sleep -
 
 One run takes 26 to 29 s of ngspice at typical and 24 to 26 s at fast, against 56 s for the old deck at typical on the same machine.
 
-The causes were found with trial decks made from the run folders at typical and not kept: the old bench with Gear integration and a 20 us record, and the new bench without `.ic` at VDDD 1.62 V, both with more nodes saved and run with ngspice and signoff's start-up file. The whole `signoff run` was not repeated.
+The causes were found with trial decks made from the run folders at typical and not kept: the old bench with Gear integration and a 20 us record, and the new bench without `.ic` at VDDD 1.62 V, both with more nodes saved and run with ngspice and signoff's start-up file. The clean-clone CI run of commit cc0cf9a gave the same sleep figures to the last digit shown (0.0268 uA at typical, 1.894 and 3.860 uA at fast), with each supply's halves within 0.3%.
