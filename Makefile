@@ -1,7 +1,7 @@
 PYTHON ?= python3
 STIMULUS = $(addprefix build/stimulus/,static.sp static_transient.sp model.sp testmode.sp function.sp settle.sp dynamic.sp)
 
-.PHONY: all logic stimulus layout layout-plot test signoff function clean records static-agreement crossed yield model-records half-scale plots
+.PHONY: all logic stimulus layout layout-plot test signoff function clean records static-agreement crossed yield model-records half-scale sfdr-agreement step-20ps plots
 
 all: logic stimulus layout
 
@@ -61,7 +61,7 @@ static-agreement: all records
 # The driver deck uses VDDD alone, and signoff sim refuses such a deck when the corners set two supplies,
 # so the driver runs once for each supply. The table is written even when a run fails, and the status is returned after it.
 CROSSED_LOW_SUPPLY = sf_cold,sf_hot,fs_cold,fs_hot,slow_low_rc_cold,slow_low_rc_hot,fast_low_supply
-CROSSED_HIGH_SUPPLY = fast_high_rc,slow_high_supply
+CROSSED_HIGH_SUPPLY = fast_high_rc,fast_high_rc_high_vddd,slow_high_supply
 
 crossed: all records
 	status=0; \
@@ -88,6 +88,23 @@ model-records: all records
 half-scale: all records
 	signoff sim signoff/bodsegdac.toml dynamic --corner typical --samples 0 --at ibias=31.4u --out build/records/half_scale
 	cat build/records/half_scale/spec/table.md
+
+# Transistor and model SFDR side by side at the four corners, without mismatch. The table is
+# written even when a row fails, and the status is returned after it.
+sfdr-agreement: all records
+	status=0; \
+	signoff sim signoff/bodsegdac.toml dynamic model --corner typical,slow,fast,fast_high_rc --samples 0 -j 8 --out build/records/sfdr_agreement || status=1; \
+	$(PYTHON) benches/sfdr_table.py build/records/sfdr_agreement/spec/values.csv > build/records/sfdr_agreement.md || exit 1; \
+	cat build/records/sfdr_agreement.md; \
+	exit $$status
+
+# The transient rows again on a 20 ps step, against the 50 ps of the benches. About 45 minutes on
+# 8 cores, because a whole-circuit function run alone takes 20 minutes on this step.
+step-20ps: all records
+	status=0; \
+	signoff sim signoff/bodsegdac.toml settle dynamic function --corner typical,slow,fast,fast_high_rc --at step=20p --samples 0 -j 8 --out build/records/step_20ps || status=1; \
+	cat build/records/step_20ps/spec/table.md; \
+	exit $$status
 
 # DATASHEET PLOTS
 # The static samples run at 27 C alone, because the rows that carry -40 and 85 C would add runs that

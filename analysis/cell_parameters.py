@@ -28,19 +28,70 @@ def _positive(values, name):
     return values
 
 
-def _capacitance(pole):
-    """Capacitance from the susceptance of an output, fitted through the origin over frequency."""
+def _capacitance(pole, column="susceptance"):
+    """Capacitance from a susceptance column of an AC run, fitted through the origin over frequency."""
     omega = 2 * np.pi * np.asarray(pole["frequency"], dtype=float)
-    susceptance = np.asarray(pole["susceptance"], dtype=float)
-    return float(_positive(np.sum(susceptance * omega) / np.sum(omega * omega), "output capacitance")[0])
+    susceptance = np.asarray(pole[column], dtype=float)
+    return float(_positive(np.sum(susceptance * omega) / np.sum(omega * omega), f"{column} capacitance")[0])
 
 
-def cell_parameters(low, high, pole_p, pole_n, hold):
+# OUTPUT CAPACITANCE
+# Quadratic, because the differential output cancels the linear term between its sides, so the
+# curvature is what the spectrum sees.
+CAPACITANCE_TERMS = 3
+
+
+def _level(pole):
+    level = np.asarray(pole["level"], dtype=float)
+    if level.size == 0 or not np.all(np.isfinite(level)):
+        raise MeasurementError(f"output level must be finite, got {level}")
+    if np.any(level != level[0]):
+        raise MeasurementError(f"output level changes within one AC run: {level}")
+    return float(level[0])
+
+
+def output_capacitance(poles):
+    """Level, capacitance and capacitance less the reference MIM of one output, for each of its AC runs."""
+    if len(poles) == 0:
+        raise MeasurementError("no AC run of the output")
+    levels = np.array([_level(pole) for pole in poles])
+    total = np.array([_capacitance(pole) for pole in poles])
+    own = total - np.array([_capacitance(pole, "reference") for pole in poles])
+    if np.any(own < 0):
+        raise MeasurementError(f"output capacitance is below the reference MIM's by {-np.min(own):.4g} F")
+    return levels, total, own
+
+
+def capacitance_fit(levels, capacitance):
+    """Coefficients of C(v) = c0 + c1 v + c2 v^2, least squares over levels that rise strictly."""
+    try:
+        levels = np.asarray(levels, dtype=float)
+        capacitance = np.asarray(capacitance, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasurementError("levels and capacitances must be numbers") from None
+    if levels.ndim != 1 or levels.shape != capacitance.shape:
+        raise MeasurementError(f"{levels.size} levels for {capacitance.size} capacitances")
+    if levels.size < CAPACITANCE_TERMS:
+        raise MeasurementError(f"{levels.size} levels, at least {CAPACITANCE_TERMS} are needed")
+    if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(capacitance))):
+        raise MeasurementError("levels and capacitances must be finite")
+    if np.any(np.diff(levels) <= 0):
+        raise MeasurementError(f"levels must rise strictly, got {levels}")
+    _positive(capacitance, "output capacitance")
+    return np.polynomial.polynomial.polyfit(levels, capacitance, CAPACITANCE_TERMS - 1)
+
+
+def capacitance_at(coefficients, level):
+    return np.polynomial.polynomial.polyval(level, coefficients)
+
+
+def cell_parameters(low, high, poles_p, poles_n, hold):
     """Model parameters from the held-output sweeps (at 0 V and at hold volts) and the output admittances.
 
     current[k] is cell k's current with its output at 0 V. The LSB cells' currents are their
     short-circuit contributions divided by the P ladder's weight. conductance[k] is the fall of
-    cell k's contribution per volt of the output it feeds, ladder included."""
+    cell k's contribution per volt of the output it feeds, ladder included. poles_p and poles_n
+    hold each side's AC runs in the order of rising code, so OUTP's level rises and OUTN's falls."""
     hold = float(_positive(hold, "hold voltage")[0])
 
     # SHORT-CIRCUIT CONTRIBUTIONS
@@ -82,6 +133,12 @@ def cell_parameters(low, high, pole_p, pole_n, hold):
     predicted_n[UNARY:] *= weight[1]
     side_error = float(np.max(np.abs(short_n_low / predicted_n - 1)))
 
+    # OUTPUT CAPACITANCE
+    if len(poles_p) != len(poles_n):
+        raise MeasurementError(f"{len(poles_p)} AC runs of OUTP and {len(poles_n)} of OUTN")
+    levels_p, total_p, own_p = output_capacitance(poles_p)
+    levels_n, total_n, own_n = output_capacitance(poles_n)
+
     return {
         "current": current,
         "conductance": conductance,
@@ -89,12 +146,16 @@ def cell_parameters(low, high, pole_p, pole_n, hold):
         "weight_n": weight[1],
         "load": load,
         "ladder": ladder,
-        "capacitance": np.array([_capacitance(pole_p), _capacitance(pole_n)]),
+        "capacitance_p": capacitance_fit(levels_p, total_p),
+        "capacitance_n": capacitance_fit(levels_n[::-1], total_n[::-1]),
+        "output_levels": np.array([levels_p, levels_n]),
+        "output_capacitance": np.array([total_p, total_n]),
+        "own_capacitance": np.array([own_p, own_n]),
         "side_error": side_error,
     }
 
 
-MODEL_FILE_KEYS = ("current", "conductance", "weight_p", "weight_n", "load", "ladder", "capacitance")
+MODEL_FILE_KEYS = ("current", "conductance", "weight_p", "weight_n", "load", "ladder", "capacitance_p", "capacitance_n")
 
 
 def write_model_file(path, parameters):

@@ -45,3 +45,17 @@ def saturation_margin(drain, source, vdsat):
     if drain < source:
         raise MeasurementError(f"drain at {drain:g} V is below the source at {source:g} V")
     return drain - source - abs(vdsat)
+
+
+def switch_headroom(commons, output):
+    """Least X less the output they feed, over the on switches, in volts."""
+    try:
+        commons = np.asarray(commons, dtype=float)
+        output = float(output)
+    except (TypeError, ValueError):
+        raise MeasurementError("node voltages are not numeric") from None
+    if commons.ndim != 1 or commons.size == 0:
+        raise MeasurementError(f"need one X voltage an on switch, got shape {commons.shape}")
+    if not (np.all(np.isfinite(commons)) and np.isfinite(output)):
+        raise MeasurementError("node voltages are not finite")
+    return float(np.min(commons - output))

@@ -33,8 +33,8 @@ xdriver d clk swp swn vddd vss driver
 .ic v(swp)={vddd} v(swn)=0
 
 * SWITCH LOADS
-xloadp drain swp node node sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.6 ps=17.2
-xloadn drain swn node node sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.6 ps=17.2
+xloadp drain swp node node sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xloadn drain swn node node sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 cwirep swp 0 5f
 cwiren swn 0 5f
 
@@ -46,7 +46,7 @@ iproben 0 swn pwl(0 0 310n 0 310.1n 1u)
 
 .control
 set num_threads=1
-tran 5p 340n
+tran 5p 340n 0 20p
 let vddd_value = v(vddd)[0]
 let half = vddd_value/2
 let split = v(swp)-v(swn)

@@ -1,48 +1,40 @@
 bodsegdac dynamic range and power
 .include ../circuits/core.sp
-.include ../circuits/bodsegdac.sp
+.include fixture.sp
+.include path.sp
 .include ../build/stimulus/dynamic.sp
 
-.param ibias = 62.75u   ; reference current into the pin
+* The bench sets the drivers' inputs as the code path would, 0.5 ns after each clock edge through
+* a gate's output resistance. The code path is judged by the function and logic benches, and with
+* its gates a run of 128 samples on a 20 ps step did not end within 30 minutes. power_mw
+* therefore leaves out the code path's own draw from VDDD, about 0.06 mW at typical.
+.param period = 10n
+.param record = 1400.71n
+.csparam record = {record}
 
-* SUPPLIES
-vss VSS 0 0
-vdda VDDA_source VSS {vdd}
-rdda VDDA_source VDDA 0.5
-vddd VDDD_source VSS {vddd}
-rddd VDDD_source VDDD 0.5
-
-* ENABLE
-* held high through a gate's output resistance
-ven EN_source VSS {vddd}
-ren EN_source EN 50
-
-* BIAS REFERENCE
-* ibias into the pin, with 1 Mohm of output resistance
-vref IBIAS_source VSS {vdd}
-ibias IBIAS_source IBIAS {ibias}
-rbias IBIAS_source IBIAS 1meg
-
-* TESTER
-* the pad is held at 0 V through the tester's 100 ohm
-rtester TPAD TESTER 100
-vtester TESTER VSS 0
+* Branch currents converge to 100 pA, far below a cell's 4 uA LSB. At the default 1 pA, Newton took
+* 12 iterations a time step in the whole circuit and 4.7 in the analog path, against 3.0 and 2.7.
+.options abstol=1e-10
 
 * OUTPUT LOADS
 * 2 pF a side as kit MIM capacitors, so they follow the capacitor corner
 xcloadp OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 xcloadn OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
+* ENABLE
+ven EN_source VSS {vddd}
+ren EN_source EN 50
+
 * CLOCK
-vclk CLK_source VSS pulse(0 {vddd} 9.95n 100p 100p 4.9n 10n)
+vclk CLK_source VSS pulse(0 {vddd} {period - 50p} 100p 100p {period / 2 - 100p} {period})
 rclk CLK_source CLK 50
 
 * DAC
-xdut VDDA VDDD VSS IBIAS CLK RST_N EN DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 TEST OUTP OUTN TPAD bodsegdac
+xdut VDDA VDDD VSS IBIAS CLK EN D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 D16 D17 D18 OUTP OUTN TPAD analog_path
 
 .control
 save v(OUTP) v(OUTN) v(CLK) i(vdda) i(vddd) i(vref) v(VDDA_source) v(VDDD_source) v(IBIAS_source)
-tran 5n 1400.7n
+tran 5n $&record 0 $&step
 set wr_singlescale
 set wr_vecnames
 wrdata dynamic.txt v(OUTP) v(OUTN) v(CLK) i(vdda) i(vddd) i(vref) v(VDDA_source) v(VDDD_source) v(IBIAS_source)

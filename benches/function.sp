@@ -1,32 +1,21 @@
 bodsegdac whole-circuit function
 .include ../circuits/core.sp
 .include ../circuits/bodsegdac.sp
+.include fixture.sp
 .include ../build/stimulus/function.sp
 
-.param ibias = 62.75u   ; reference current into the pin
+.param period = 10n
+.param record = 530.71n
+.csparam record = {record}
 
-* SUPPLIES
-vss VSS 0 0
-vdda VDDA_source VSS {vdd}
-rdda VDDA_source VDDA 0.5
-vddd VDDD_source VSS {vddd}
-rddd VDDD_source VDDD 0.5
+* Branch currents converge to 100 pA, far below a cell's 4 uA LSB. At the default 1 pA, Newton took
+* 12 iterations a time step in the whole circuit and 4.7 in the analog path, against 3.0 and 2.7.
+.options abstol=1e-10
 
 * ENABLE
 * held high through a gate's output resistance
 ven EN_source VSS {vddd}
 ren EN_source EN 50
-
-* BIAS REFERENCE
-* ibias into the pin, with 1 Mohm of output resistance
-vref IBIAS_source VSS {vdd}
-ibias IBIAS_source IBIAS {ibias}
-rbias IBIAS_source IBIAS 1meg
-
-* TESTER
-* the pad is held at 0 V through the tester's 100 ohm
-rtester TPAD TESTER 100
-vtester TESTER VSS 0
 
 * OUTPUT LOADS
 * 2 pF a side as kit MIM capacitors, so they follow the capacitor corner
@@ -34,7 +23,7 @@ xcloadp OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 xcloadn OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 * CLOCK
-vclk CLK_source VSS pulse(0 {vddd} 9.95n 100p 100p 4.9n 10n)
+vclk CLK_source VSS pulse(0 {vddd} {period - 50p} 100p 100p {period / 2 - 100p} {period})
 rclk CLK_source CLK 50
 
 * DAC
@@ -42,7 +31,7 @@ xdut VDDA VDDD VSS IBIAS CLK RST_N EN DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 TE
 
 .control
 save v(OUTP) v(OUTN) v(CLK) i(vtester)
-tran 5n 530.7n
+tran 5n $&record 0 $&step
 set wr_singlescale
 set wr_vecnames
 wrdata function.txt v(OUTP) v(OUTN) v(CLK) i(vtester)

@@ -2,34 +2,21 @@ bodsegdac headroom at full scale
 .include ../circuits/core.sp
 .include ../circuits/bias.sp
 .include ../circuits/loads.sp
+.include fixture.sp
 .include ../build/stimulus/static.sp
 
 * Switch gates sit at their drivers' static levels, as in the static bench.
 .param rdrive = 11.2k   ; driver output held high at typical (2.3k held low); no DC flows into a gate
 .param rgate = 50       ; a logic gate's output
-.param ibias = 62.75u   ; reference current into the pin
 
-* SUPPLIES
-vss VSS 0 0
-vdda VDDA_source VSS {vdd}
-rdda VDDA_source VDDA 0.5
+
+* CORE CURRENT
 vcells VDDA VDDA_CORE 0
 
 * ENABLE
 * held high through a gate's output resistance
 ven EN_source VSS {vddd}
 ren EN_source EN 50
-
-* BIAS REFERENCE
-* ibias into the pin, with 1 Mohm of output resistance
-vref IBIAS_source VSS {vdd}
-ibias IBIAS_source IBIAS {ibias}
-rbias IBIAS_source IBIAS 1meg
-
-* TESTER
-* the pad is held at 0 V through the tester's 100 ohm
-rtester TPAD TESTER 100
-vtester TESTER VSS 0
 
 * SLOT
 vslot SLOT VSS 0
@@ -40,7 +27,6 @@ xbias IBIAS EN VBP VBC VDDA VSS bias
 
 * MUX OFF, PAD PULLED DOWN
 * the logic's outputs at their static levels
-vlogic VDDD VSS {vddd}
 rmuxoff TMUX_OFF VSS {rgate}
 rpullon TPAD_ON VDDD {rgate}
 xloads OUTP OUTN TPAD TMUX_OFF TMUX_OFF TPAD_ON VSS loads
@@ -62,6 +48,6 @@ let sink_vdsat = @m.xbias.xsinkp.msky130_fd_pr__nfet_01v8[vdsat]
 let replica_ua = @m.xbias.xrsource.msky130_fd_pr__pfet_01v8[id] * 1e6
 let vbc_branch_ua = @m.xbias.xcdiode.msky130_fd_pr__pfet_01v8_lvt[id] * 1e6
 wrdata mirror.txt v(VDDA) v(VBP) sink_vdsat replica_ua vbc_branch_ua
-wrdata headroom.txt v(VDDA_CORE) cells_ma source_vdsat cascode_vdsat v(xcore.xcell0.s) v(xcore.xcell1.s) v(xcore.xcell2.s) v(xcore.xcell3.s) v(xcore.xcell4.s) v(xcore.xcell5.s) v(xcore.xcell6.s) v(xcore.xcell7.s) v(xcore.xcell8.s) v(xcore.xcell9.s) v(xcore.xcell10.s) v(xcore.xcell11.s) v(xcore.xcell12.s) v(xcore.xcell13.s) v(xcore.xcell14.s) v(xcore.xcell15.s) v(xcore.xcell16.s) v(xcore.xcell17.s) v(xcore.xcell18.s) v(xcore.xcell0.x) v(xcore.xcell1.x) v(xcore.xcell2.x) v(xcore.xcell3.x) v(xcore.xcell4.x) v(xcore.xcell5.x) v(xcore.xcell6.x) v(xcore.xcell7.x) v(xcore.xcell8.x) v(xcore.xcell9.x) v(xcore.xcell10.x) v(xcore.xcell11.x) v(xcore.xcell12.x) v(xcore.xcell13.x) v(xcore.xcell14.x) v(xcore.xcell15.x) v(xcore.xcell16.x) v(xcore.xcell17.x) v(xcore.xcell18.x)
+wrdata headroom.txt v(VDDA_CORE) v(OUTP) cells_ma source_vdsat cascode_vdsat v(xcore.xcell0.s) v(xcore.xcell1.s) v(xcore.xcell2.s) v(xcore.xcell3.s) v(xcore.xcell4.s) v(xcore.xcell5.s) v(xcore.xcell6.s) v(xcore.xcell7.s) v(xcore.xcell8.s) v(xcore.xcell9.s) v(xcore.xcell10.s) v(xcore.xcell11.s) v(xcore.xcell12.s) v(xcore.xcell13.s) v(xcore.xcell14.s) v(xcore.xcell15.s) v(xcore.xcell16.s) v(xcore.xcell17.s) v(xcore.xcell18.s) v(xcore.xcell0.x) v(xcore.xcell1.x) v(xcore.xcell2.x) v(xcore.xcell3.x) v(xcore.xcell4.x) v(xcore.xcell5.x) v(xcore.xcell6.x) v(xcore.xcell7.x) v(xcore.xcell8.x) v(xcore.xcell9.x) v(xcore.xcell10.x) v(xcore.xcell11.x) v(xcore.xcell12.x) v(xcore.xcell13.x) v(xcore.xcell14.x) v(xcore.xcell15.x) v(xcore.xcell16.x) v(xcore.xcell17.x) v(xcore.xcell18.x)
 .endc
 .end

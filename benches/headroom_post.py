@@ -6,10 +6,11 @@ from pathlib import Path
 sys.path[:0] = [str(Path(__file__).resolve().parents[1])]
 
 from analysis import MeasurementError
-from analysis.headroom import saturation_margin, stack_margin
+from analysis.headroom import saturation_margin, stack_margin, switch_headroom
 from analysis.traces import at_slots, read_wrdata
 
 CELLS = 19
+UNARY = 15
 FULL_SCALE_CELLS = 15 + 15 / 16   # unary cells plus the ladder's share of the four LSB cells
 
 
@@ -29,6 +30,9 @@ def main():
     margin = stack_margin(at("v(vdda_core)"), sources, commons, at("source_vdsat"), at("cascode_vdsat"))
     print(f"stack_margin_mv = {1000 * margin:.1f}")
     print(f"full_scale_ma = {at('cells_ma') / CELLS * FULL_SCALE_CELLS:.4f}")
+
+    # At code 255 every unary cell is on to OUTP.
+    print(f"switch_headroom_mv = {1000 * switch_headroom(commons[:UNARY], at('v(outp)')):.1f}")
 
     # SINK UNDER THE REPLICA
     mirror = read_wrdata(Path(os.environ["SIGNOFF_DIR"]) / "mirror.txt", min_rows=1)

@@ -23,10 +23,13 @@ HOLD_VOLTS = 0.4           # near full scale, where a cell's output conductance 
 TONES = {"sfdr_dbc": 13, "sfdr_24m_dbc": 31}
 LONG_RECORD = 4096
 LONG_TONE = 417            # 10.18 MHz, prime to 4096 so that no two samples share a phase
+POLE_CODES = (0, 64, 128, 192, 255)   # as in the foreach of model.sp
+MID_SCALE = 128
 
 SCALES = {"t": 12, "g": 9, "meg": 6, "k": 3, "m": -3, "u": -6, "n": -9, "p": -12, "f": -15}
 
-SPICE_OUTPUTS = ["model_codes.txt", "model_held_low.txt", "model_held_high.txt", "model_pole_p.txt", "model_pole_n.txt"]
+SPICE_OUTPUTS = ["model_codes.txt", "model_held_low.txt", "model_held_high.txt"] + [
+    f"model_pole_{side}{code}.txt" for side in "pn" for code in POLE_CODES]
 
 
 # IBIAS
@@ -55,10 +58,24 @@ def simulate_core(folder, ibias):
 
     codes = read_wrdata(folder / "model_codes.txt")
     levels = at_slots(codes["v-sweep"], codes["v(outp)"] - codes["v(outn)"], range(256))
+    poles = {side: [read_wrdata(folder / f"model_pole_{side}{code}.txt") for code in POLE_CODES] for side in "pn"}
     parameters = cell_parameters(
         read_wrdata(folder / "model_held_low.txt"), read_wrdata(folder / "model_held_high.txt"),
-        read_wrdata(folder / "model_pole_p.txt"), read_wrdata(folder / "model_pole_n.txt"), HOLD_VOLTS)
+        poles["p"], poles["n"], HOLD_VOLTS)
     return levels, parameters
+
+
+def pole_figures(parameters):
+    """Largest own capacitance of either output (fF) over the measured levels and at mid-scale, and the
+    slower output's measured time constant at mid-scale (ns)."""
+    mid = POLE_CODES.index(MID_SCALE)
+    own = parameters["own_capacitance"]
+    resistance = parameters["load"] * parameters["ladder"] / (parameters["load"] + parameters["ladder"])
+    return {
+        "own_capacitance_ff": 1e15 * np.max(own),
+        "own_capacitance_mid_ff": 1e15 * np.max(own[:, mid]),
+        "output_pole_ns": 1e9 * np.max(resistance * parameters["output_capacitance"][:, mid]),
+    }
 
 
 # MODEL
@@ -117,7 +134,10 @@ def main():
         print(f"sfdr_{LONG_RECORD}_dbc = {model_sfdr(folder, 'model_long', LONG_TONE, LONG_RECORD):.3f}")
 
     print(f"full_scale_ma = {1e3 * (np.sum(parameters['current'][:15]) + parameters['current'][15:] @ parameters['weight_p']):.4f}")
-    print(f"output_pole_ns = {1e9 * np.max(parameters['capacitance'] * parameters['load'] * parameters['ladder'] / (parameters['load'] + parameters['ladder'])):.4f}")
+    figures = pole_figures(parameters)
+    print(f"output_pole_ns = {figures['output_pole_ns']:.4f}")
+    print(f"own_capacitance_ff = {figures['own_capacitance_ff']:.2f}")
+    print(f"own_capacitance_mid_ff = {figures['own_capacitance_mid_ff']:.2f}")
     print(f"ladder_side_error_pct = {100 * parameters['side_error']:.4f}")
 
 

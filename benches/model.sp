@@ -52,6 +52,13 @@ xcloadn OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 iprobep VSS OUTP dc 0 ac 0
 iproben VSS OUTN dc 0 ac 0
 
+* REFERENCE MIM
+* A lone load capacitor, driven in every AC run, so that its admittance can be subtracted from each
+* output's. The shunt only gives the node a DC level.
+xcref REF VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+rref REF VSS 1g
+iprober VSS REF dc 0 ac 1
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -77,21 +84,31 @@ let load_n = @r.xloads.xrln0.rhead[i] + @r.xloads.xrln1.rhead[i] + @r.xloads.xrl
 wrdata model_held_high.txt i(vholdp) i(vholdn) v(xcore.lp0) v(xcore.lp1) v(xcore.lp2) v(xcore.lp3) v(xcore.ln0) v(xcore.ln1) v(xcore.ln2) v(xcore.ln3) load_p load_n
 
 * OUTPUT POLE
-* 1 A into each output in turn at mid-scale, fixture open
+* 1 A into each output in turn, fixture open, at codes that take each output from 0 V to full scale.
+* The operating point before each pair of AC runs gives the levels.
 alterparam rhold = 1e12
 alterparam vhold = 0
 reset
-alter vslot dc = 128
-alter iprobep acmag = 1
-ac lin 4 25meg 100meg
-let conductance = real(1 / v(OUTP))
-let susceptance = imag(1 / v(OUTP))
-wrdata model_pole_p.txt conductance susceptance
-alter iprobep acmag = 0
-alter iproben acmag = 1
-ac lin 4 25meg 100meg
-let conductance = real(1 / v(OUTN))
-let susceptance = imag(1 / v(OUTN))
-wrdata model_pole_n.txt conductance susceptance
+foreach code 0 64 128 192 255
+  alter vslot dc = $code
+  op
+  set held = $curplot
+  alter iproben acmag = 0
+  alter iprobep acmag = 1
+  ac lin 4 25meg 100meg
+  let conductance = real(1 / v(OUTP))
+  let susceptance = imag(1 / v(OUTP))
+  let reference = imag(1 / v(REF))
+  let level = real(frequency) * 0 + {$held}.v(OUTP)
+  wrdata model_pole_p{$code}.txt conductance susceptance reference level
+  alter iprobep acmag = 0
+  alter iproben acmag = 1
+  ac lin 4 25meg 100meg
+  let conductance = real(1 / v(OUTN))
+  let susceptance = imag(1 / v(OUTN))
+  let reference = imag(1 / v(REF))
+  let level = real(frequency) * 0 + {$held}.v(OUTN)
+  wrdata model_pole_n{$code}.txt conductance susceptance reference level
+end
 .endc
 .end

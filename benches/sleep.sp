@@ -1,6 +1,7 @@
 bodsegdac sleep current
 .include ../circuits/core.sp
 .include ../circuits/bodsegdac.sp
+.include fixture.sp
 
 * EN is held low from the start, so the operating point already puts the analog path in its sleep
 * state. If EN fell during the run, VBP would lift each cell's source node 0.16 V over VDDA through
@@ -10,27 +11,12 @@ bodsegdac sleep current
 * the latches undefined. CLK then stops low. The reference is left on, which is the harder case for
 * the mirror's pull-down. Supply currents are read over the second half of the record, whose two
 * halves must agree within 10%.
-.param ibias = 62.75u   ; reference current into the pin
-
-* SUPPLIES
-vss VSS 0 0
-vdda VDDA_source VSS {vdd}
-rdda VDDA_source VDDA 0.5
-vddd VDDD_source VSS {vddd}
-rddd VDDD_source VDDD 0.5
+.param record = 120.71n
+.csparam record = {record}
 
 * ENABLE
 ven EN_source VSS 0
 ren EN_source EN 50
-
-* BIAS REFERENCE
-vref IBIAS_source VSS {vdd}
-ibias IBIAS_source IBIAS {ibias}
-rbias IBIAS_source IBIAS 1meg
-
-* TESTER
-rtester TPAD TESTER 100
-vtester TESTER VSS 0
 
 * OUTPUT LOADS
 xcloadp OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
@@ -61,13 +47,12 @@ xdut VDDA VDDD VSS IBIAS CLK RST_N EN DATA DATA DATA DATA DATA DATA DATA DATA DA
 + v(xdut.swn15)=0 v(xdut.swn16)=0 v(xdut.swn17)=0 v(xdut.swn18)=0
 
 * Gear integration, because the trapezoidal rule leaves the supply currents ringing from step to step
-* by microamperes, far above the nanoamperes being measured. The clock edges are breakpoints and
-* nothing switches after them, so a 10 ns largest step is enough.
+* by microamperes, far above the nanoamperes being measured.
 .option method=gear
 
 .control
 save i(vdda) i(vddd)
-tran 10n 2u
+tran 10n $&record 0 $&step
 set wr_singlescale
 set wr_vecnames
 wrdata sleep.txt i(vdda) i(vddd)

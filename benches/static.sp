@@ -2,6 +2,7 @@ bodsegdac static linearity
 .include ../circuits/core.sp
 .include ../circuits/bias.sp
 .include ../circuits/loads.sp
+.include fixture.sp
 .include ../build/stimulus/static.sp
 
 * The drivers are left out. A master-slave driver has no DC state that passes its input, and a
@@ -10,28 +11,11 @@ bodsegdac static linearity
 * a code, and the drivers are judged by the function, settle and dynamic benches.
 .param rdrive = 11.2k   ; driver output held high at typical (2.3k held low); no DC flows into a gate
 .param rgate = 50       ; a logic gate's output
-.param ibias = 62.75u   ; reference current into the pin
-
-* SUPPLIES
-vss VSS 0 0
-vdda VDDA_source VSS {vdd}
-rdda VDDA_source VDDA 0.5
 
 * ENABLE
 * held high through a gate's output resistance
 ven EN_source VSS {vddd}
 ren EN_source EN 50
-
-* BIAS REFERENCE
-* ibias into the pin, with 1 Mohm of output resistance
-vref IBIAS_source VSS {vdd}
-ibias IBIAS_source IBIAS {ibias}
-rbias IBIAS_source IBIAS 1meg
-
-* TESTER
-* the pad is held at 0 V through the tester's 100 ohm
-rtester TPAD TESTER 100
-vtester TESTER VSS 0
 
 * SLOT
 vslot SLOT VSS 0
@@ -42,7 +26,6 @@ xbias IBIAS EN VBP VBC VDDA VSS bias
 
 * MUX OFF, PAD PULLED DOWN
 * the logic's outputs at their static levels
-vlogic VDDD VSS {vddd}
 rmuxoff TMUX_OFF VSS {rgate}
 rpullon TPAD_ON VDDD {rgate}
 xloads OUTP OUTN TPAD TMUX_OFF TMUX_OFF TPAD_ON VSS loads

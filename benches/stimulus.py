@@ -5,6 +5,8 @@ from pathlib import Path
 
 EDGE = 100e-12        # source edges, 10 to 90 percent taken as the full ramp
 SOURCE_OHMS = 50
+LOGIC_DELAY = 0.5e-9  # code path, clock edge to a cell's new enable, inside the high half of CLK
+LOGIC_OHMS = 2000     # output of a sky130_fd_sc_hd gate of strength 1
 
 # PATTERNS
 
@@ -30,7 +32,10 @@ SINE_WARM_UP = 8
 # BENCH TIMING
 # Slot j is set up half a period before clock edge j. With the logic in the path the
 # register takes it at edge j and the cells switch at edge j+1; without the logic the
-# drivers take it directly and switch at edge j.
+# drivers take it directly and switch at edge j. A bench that stands in for the code path
+# changes the drivers' inputs LOGIC_DELAY after edge j, so its cells also switch at edge j+1.
+# The code path takes up to 4.73 ns at the slow corner (doc/flow.md), and any time while CLK is high
+# gives the drivers the same data, because their master latches are closed then.
 
 BENCHES = {
     "static_transient": {"period": 10e-9, "first_edge": 10e-9, "latency": 0},
@@ -77,10 +82,11 @@ def cell_bits(code):
 
 # SOURCES
 
-def pwl_source(name, node, bench, levels, initial=None, advance=None):
+def pwl_source(name, node, bench, levels, initial=None, advance=None, ohms=SOURCE_OHMS):
     """One source through its series resistor; levels holds one value a slot, in volts or '{expr}'.
 
-    Each level is set up advance seconds before its clock edge, half a period unless given."""
+    Each level is set up advance seconds before its clock edge, half a period unless given. A
+    negative advance sets it up after the edge."""
     period = BENCHES[bench]["period"]
     advance = period / 2 if advance is None else advance
     start = levels[0] if initial is None else initial
@@ -95,7 +101,7 @@ def pwl_source(name, node, bench, levels, initial=None, advance=None):
         previous = level
     body = " ".join(f"{t * 1e9:.4f}n {v}" for t, v in points)
     return [f"v{name} {node}_source VSS pwl({body})",
-            f"r{name} {node}_source {node} {SOURCE_OHMS}"]
+            f"r{name} {node}_source {node} {ohms}"]
 
 
 def logic_level(bit):
@@ -130,6 +136,21 @@ def driver_inputs(bench, codes, prefix="D"):
     for cell in range(19):
         lines += pwl_source(f"d{cell}", f"{prefix}{cell}", bench,
                             [logic_level(row[cell]) for row in bits])
+    return lines
+
+
+def path_inputs(bench, codes, reset_slots=0, instance="xdut"):
+    """Driver inputs as the code path sets them, so that slot j's enables change just after edge j.
+
+    The drivers' output latches start in the first slot's state. An operating point can leave a
+    latch balanced, and it then resolves within the first step, which ngspice cannot follow."""
+    rows = [cell_bits(code) for code in [0] * reset_slots + list(codes)]
+    lines = []
+    for cell in range(19):
+        lines += pwl_source(f"d{cell}", f"D{cell}", bench, [logic_level(row[cell]) for row in rows],
+                            advance=-LOGIC_DELAY, ohms=LOGIC_OHMS)
+    for cell, bit in enumerate(rows[0]):
+        lines.append(f".ic v({instance}.swp{cell})={logic_level(1 - bit)} v({instance}.swn{cell})={logic_level(bit)}")
     return lines
 
 
@@ -208,11 +229,11 @@ def function_lines():
 
 
 def settle_lines():
-    return din_inputs("settle", SETTLE_CODES, None, BENCHES["settle"]["reset_slots"]) + reset_source("settle")
+    return path_inputs("settle", SETTLE_CODES, BENCHES["settle"]["reset_slots"])
 
 
 def dynamic_lines():
-    return din_inputs("dynamic", sine_codes(warm_up=SINE_WARM_UP), None, BENCHES["dynamic"]["reset_slots"]) + reset_source("dynamic")
+    return path_inputs("dynamic", sine_codes(warm_up=SINE_WARM_UP), BENCHES["dynamic"]["reset_slots"])
 
 
 WRITERS = {"static": static_lines, "static_transient": static_transient_lines, "model": model_lines,

@@ -2,32 +2,17 @@ bodsegdac full scale against VDDA
 .include ../circuits/core.sp
 .include ../circuits/bias.sp
 .include ../circuits/loads.sp
+.include fixture.sp
 .include ../build/stimulus/static.sp
 
 * Switch gates sit at their drivers' static levels, as in the static bench. VDDA is swept over its
 * whole range at codes 0 and 255, with IBIAS held by the reference.
 .param rdrive = 11.2k   ; driver output held high at typical (2.3k held low); no DC flows into a gate
 .param rgate = 50       ; a logic gate's output
-.param ibias = 62.75u   ; reference current into the pin
-
-* SUPPLIES
-vss VSS 0 0
-vdda VDDA_source VSS {vdd} ac 1
-rdda VDDA_source VDDA 0.5
-
-* BIAS REFERENCE
-* the reference has its own supply, so it does not move with VDDA
-vref IBIAS_source VSS {vdd}
-ibias IBIAS_source IBIAS {ibias}
-rbias IBIAS_source IBIAS 1meg
 
 * ENABLE
 ven EN_source VSS {vddd}
 ren EN_source EN 50
-
-* TESTER
-rtester TPAD TESTER 100
-vtester TESTER VSS 0
 
 * SLOT
 vslot SLOT VSS 0
@@ -37,7 +22,6 @@ xcore OUTP OUTN SWP0 SWP1 SWP2 SWP3 SWP4 SWP5 SWP6 SWP7 SWP8 SWP9 SWP10 SWP11 SW
 xbias IBIAS EN VBP VBC VDDA VSS bias
 
 * MUX OFF, PAD PULLED DOWN
-vlogic VDDD VSS {vddd}
 rmuxoff TMUX_OFF VSS {rgate}
 rpullon TPAD_ON VDDD {rgate}
 xloads OUTP OUTN TPAD TMUX_OFF TMUX_OFF TPAD_ON VSS loads
@@ -52,6 +36,7 @@ wrdata supply.txt v(VDDA_source) v(OUTP) v(OUTN)
 
 * RIPPLE AT 10 MHZ, CODE 255
 alter vslot dc = 255
+alter vdda acmag = 1
 ac lin 1 10meg 10meg
 let gain_real = real(v(OUTP) - v(OUTN))
 let gain_imag = imag(v(OUTP) - v(OUTN))

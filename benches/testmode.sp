@@ -2,33 +2,17 @@ bodsegdac test-mode readings
 .include ../circuits/core.sp
 .include ../circuits/bias.sp
 .include ../circuits/loads.sp
+.include fixture.sp
 .include ../build/stimulus/testmode.sp
 
 * Switch gates and mux enables sit at their drivers' static levels, as in the static bench.
 .param rdrive = 11.2k   ; driver output held high at typical (2.3k held low); no DC flows into a gate
 .param rgate = 50       ; a logic gate's output
-.param ibias = 62.75u   ; reference current into the pin
-
-* SUPPLIES
-vss VSS 0 0
-vdda VDDA_source VSS {vdd}
-rdda VDDA_source VDDA 0.5
 
 * ENABLE
 * held high through a gate's output resistance
 ven EN_source VSS {vddd}
 ren EN_source EN 50
-
-* BIAS REFERENCE
-* ibias into the pin, with 1 Mohm of output resistance
-vref IBIAS_source VSS {vdd}
-ibias IBIAS_source IBIAS {ibias}
-rbias IBIAS_source IBIAS 1meg
-
-* TESTER
-* the pad is held at 0 V through the tester's 100 ohm
-rtester TPAD TESTER 100
-vtester TESTER VSS 0
 
 * SLOT
 vslot SLOT VSS 0
@@ -39,7 +23,6 @@ xbias IBIAS EN VBP VBC VDDA VSS bias
 
 * TEST MUX
 * the enables and the pad pull-down follow the slot at the logic's static levels
-vlogic VDDD VSS {vddd}
 xloads OUTP OUTN TPAD TMUX_P TMUX_N TPAD_PULL VSS loads
 
 .control

@@ -2,6 +2,7 @@ bodsegdac wake-up from power-down
 .include ../circuits/core.sp
 .include ../circuits/bias.sp
 .include ../circuits/loads.sp
+.include fixture.sp
 .include ../build/stimulus/static.sp
 
 * The drivers take no part in waking, and each clock edge would kick the output by about 1 LSB
@@ -9,27 +10,19 @@ bodsegdac wake-up from power-down
 * as in the static bench. The reference is switched on with EN, as the chip does.
 .param rdrive = 11.2k   ; driver output held high at typical (2.3k held low); no DC flows into a gate
 .param rgate = 50       ; a logic gate's output
-.param ibias = 62.75u   ; reference current into the pin
 .param wake_edge = 100n
-
-* SUPPLIES
-vss VSS 0 0
-vdda VDDA_source VSS {vdd}
-rdda VDDA_source VDDA 0.5
+.param record = 1200.71n   ; the 1 us limit from the edge, then the 100 ns that the settled level is read over
+.csparam record = {record}
 
 * ENABLE
 * one 100 ps edge through a gate's output resistance
 ven EN_source VSS pwl(0 0 {wake_edge - 50p} 0 {wake_edge + 50p} {vddd})
 ren EN_source EN 50
 
-* BIAS REFERENCE
-vref IBIAS_source VSS {vdd}
-ibias IBIAS_source IBIAS pwl(0 0 {wake_edge - 50p} 0 {wake_edge + 50p} {ibias})
-rbias IBIAS_source IBIAS 1meg
-
-* TESTER
-rtester TPAD TESTER 100
-vtester TESTER VSS 0
+* REFERENCE
+* The chip switches its reference on with EN, so until the edge a second source returns the
+* reference's current to its supply.
+ihold IBIAS IBIAS_source pwl(0 {ibias} {wake_edge - 50p} {ibias} {wake_edge + 50p} 0)
 
 * CODE 255
 vslot SLOT VSS 255
@@ -39,7 +32,6 @@ xcore OUTP OUTN SWP0 SWP1 SWP2 SWP3 SWP4 SWP5 SWP6 SWP7 SWP8 SWP9 SWP10 SWP11 SW
 xbias IBIAS EN VBP VBC VDDA VSS bias
 
 * MUX OFF, PAD PULLED DOWN
-vlogic VDDD VSS {vddd}
 rmuxoff TMUX_OFF VSS {rgate}
 rpullon TPAD_ON VDDD {rgate}
 xloads OUTP OUTN TPAD TMUX_OFF TMUX_OFF TPAD_ON VSS loads
@@ -50,7 +42,7 @@ xcloadn OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 .control
 save v(OUTP) v(OUTN) v(EN) v(VBP) v(VBC)
-tran 1n 3u 0 0.5n
+tran 1n $&record 0 $&step
 set wr_singlescale
 set wr_vecnames
 wrdata wake.txt v(OUTP) v(OUTN) v(EN) v(VBP) v(VBC)

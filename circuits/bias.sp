@@ -33,12 +33,12 @@ xpullc VBC ENA VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=1 l=0.5 ad=0.29 as=0.29 p
 * same devices as the cell, switch on, drain on VBP
 xrsource RS VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=54 l=1.8 nf=6 ad=7.83 as=10.44 pd=57.5 ps=76.7
 xrcascode RX VBC RS VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=17.2 ps=34.3
-xrswitch VBP VSS RX RX sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.6 ps=17.2
+xrswitch VBP VSS RX RX sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * CASCODE BIAS
-* W/L 3.5 against the cascode's 32 gives the source 0.34 V of VSD at 62.75 uA and 0.25 V at
-* 31.4 uA (slow, -40 C), 0.15 V and 0.11 V over its VDS(sat)
-xcdiode VBC VBC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1.75 l=0.5 ad=0.508 as=0.508 pd=4.08 ps=4.08
+* W/L 4.4 against the cascode's 32 splits the slow corner's stack between source and cascode, so
+* that each keeps 90 mV over its VDS(sat) at -40 C and 85 C, and 65 mV at 31.4 uA
+xcdiode VBC VBC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2.2 l=0.5 ad=0.638 as=0.638 pd=4.98 ps=4.98
 
 * DECOUPLING
 * top plate on the bias line, bottom plate on VDDA

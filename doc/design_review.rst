@@ -244,8 +244,9 @@ own numbers (M for the macro plan, R for the release).
        falls by the square root of 2, so at 31.4 uA the source's margin was about 42 mV at slow
        and 85 C.
      - moderate
-     - VBC comes from an lvt diode of W/L 3.5 against the cascode's 32, so the source's VSD
-       scales with the square root of the current like its VDS(sat).
+     - VBC comes from an lvt diode (now W/L 4.4 against the cascode's 32, after the switch pair
+       was narrowed in R1), so the source's VSD scales with the square root of the current like
+       its VDS(sat).
      - project row stack_margin_half (31.4 uA, slow, -40 and 85 C); rows stack_margin,
        inl_mismatch_half and dnl_mismatch_half
 
@@ -303,3 +304,56 @@ the project at the corners where each is worst. The findings keep the review's n
      - The datasheet gives the current and power that each bias branch draws from VDDA, printed
        by the headroom bench.
      - headroom bench (bias_replica_ua, bias_vbc_branch_ua, bias_vdda_uw)
+
+Switch headroom, own load and time step
+---------------------------------------
+
+The remaining findings of the release review, R1 and R3, and the CPU budget of the macro plan, M3,
+were answered before the switches and the drivers are drawn. Figures name the run that gave them,
+with the core extracted unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 9 30 21
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At ff, VDDA 1.98 V, 85 C with high resistors and capacitors, the W 8 um switch held X only
+       0.17 V over the full-scale output, deep in triode, so its channel and X loaded the output
+       and the output's own capacitance rose from 0.18 pF at code 0 to 0.64 pF at code 255.
+       SFDR fell to 53.0 dBc there (schematic core, fine step) while the model gave 58.4 dBc.
+     - serious
+     - Switch pair W 4 um with the drain on the shared middle diffusion, VBC diode W 2.2 um to keep
+       the cascode in saturation (doc/failures/switch-headroom.md). X now sits 0.30 V over full
+       scale. The model's output capacitance is a quadratic in the output level, fitted at five
+       codes at each corner and sample (doc/model.md).
+     - project corner fast_high_rc; project row sfdr_corners (50 dBc at slow, fast and
+       fast_high_rc); rows stack_margin and stack_margin_half; stretch row switch_headroom;
+       ``make sfdr-agreement`` (model against transistors at four corners, doc/datasheet.md)
+   * - R3
+     - Settling and SFDR came from runs whose steps grew to about 1 ns where nothing switched, and
+       our own capacitance on each output was about 0.30 pF at the high capacitor corner against
+       the 0.15 pF budget.
+     - moderate
+     - Every transient deck limits its step to 50 ps, which gives the settling and SFDR of a
+       20 ps step within 0.01 ns and 0.01 dB (doc/failures/coarse-time-step.md). The
+       narrower switches, the shared drains and 0.4 um output rails take our own capacitance at
+       mid-scale to OWN_TYP fF at typical and OWN_FHRC fF at fast_high_rc.
+     - project row settling_fast_high_rc (8 ns); rows settling and sfdr on the 50 ps step; the
+       model bench prints own_capacitance_ff and own_capacitance_mid_ff
+   * - M3
+     - A fine step makes every transient run several times longer, and the dynamic bench now
+       runs at four corners. On a 20 ps step a whole-circuit dynamic run did not end within 30
+       minutes, a function run took 20 minutes, and the transients alone came to more than CI's
+       30 minutes on 8 cores.
+     - serious
+     - The dynamic and settle decks drive the drivers' inputs from the bench through a gate's
+       output resistance, branch currents converge to 100 pA in the dynamic, settle and function
+       decks, the step limit is 50 ps rather than the 20 ps asked for, the wake and sleep records
+       are cut to what their windows need, and the configurations and tests run side by side.
+     - CI time and each bench's time in the README
+

@@ -48,8 +48,8 @@ load unit_cell
 # The generator takes the width of one finger, not the total width of the schematic.
 device source 0 0 sky130_fd_pr__pfet_01v8 w 9 l 1.8 nf 6 viagl 100 viagr 100
 device cascode 0 $cascode_y sky130_fd_pr__pfet_01v8_lvt w 8 l 0.5 nf 2
-device switchp -1.21 $switch_y sky130_fd_pr__pfet_01v8_lvt w 4 l 0.35 nf 2 viagr 100
-device switchn 1.21 $switch_y sky130_fd_pr__pfet_01v8_lvt w 4 l 0.35 nf 2 viagl 100
+device switchp -1.21 $switch_y sky130_fd_pr__pfet_01v8_lvt w 2 l 0.35 nf 2 viagr 100
+device switchn 1.21 $switch_y sky130_fd_pr__pfet_01v8_lvt w 2 l 0.35 nf 2 viagl 100
 
 # Subcell rings may not partly overlap, so the cascode ring stands clear of the
 # source ring and the two wells are joined here.
@@ -80,30 +80,26 @@ foreach x {-0.79 0.79} {
     via via1 [expr {$x - 0.13}] [expr {$cascode_y + 1.7}] [expr {$x + 0.13}] [expr {$cascode_y + 2.3}]
 }
 rect m2 -0.15 [expr {$cascode_y + 1.6}] 0.15 [expr {$switch_y + 0.2}]
-rect m2 -1.34 [expr {$switch_y - 0.2}] 1.34 [expr {$switch_y + 0.2}]
-foreach x {-1.21 0 1.21} {
+rect m2 -2.04 [expr {$switch_y - 0.2}] 2.04 [expr {$switch_y + 0.2}]
+foreach x {-1.85 -0.57 0 0.57 1.85} {
     via via1 [expr {$x - 0.13}] [expr {$switch_y - 0.13}] [expr {$x + 0.13}] [expr {$switch_y + 0.13}]
 }
 
 # switch drains, with spurs for the LSB taps
-rect m2 -2.62 [expr {$switch_y + 1.0}] -0.44 [expr {$switch_y + 1.4}]
-rect m2 -2.62 [expr {$switch_y - 0.22}] -2.18 [expr {$switch_y + 1.4}]
-rect m2 0.44 [expr {$switch_y - 1.4}] 2.62 [expr {$switch_y - 1.0}]
-rect m2 2.18 [expr {$switch_y - 1.4}] 2.62 [expr {$switch_y + 0.22}]
-foreach x {-1.85 -0.57} {
-    via via1 [expr {$x - 0.13}] [expr {$switch_y + 1.07}] [expr {$x + 0.13}] [expr {$switch_y + 1.33}]
-}
-foreach x {0.57 1.85} {
-    via via1 [expr {$x - 0.13}] [expr {$switch_y - 1.33}] [expr {$x + 0.13}] [expr {$switch_y - 1.07}]
-}
+rect m2 -2.62 [expr {$switch_y + 0.49}] -0.44 [expr {$switch_y + 1.03}]
+rect m2 -2.62 [expr {$switch_y - 0.22}] -2.18 [expr {$switch_y + 1.03}]
+rect m2 0.44 [expr {$switch_y - 1.03}] 2.62 [expr {$switch_y - 0.49}]
+rect m2 2.18 [expr {$switch_y - 1.03}] 2.62 [expr {$switch_y + 0.22}]
+via via1 -1.34 [expr {$switch_y + 0.55}] -1.08 [expr {$switch_y + 0.81}]
+via via1 1.08 [expr {$switch_y - 0.81}] 1.34 [expr {$switch_y - 0.55}]
 
 # switch gates up to the top edge
 set top_edge [expr {$switch_y + 3.6}]
 foreach x {-1.21 1.21} {
-    rect m1 [expr {$x - 0.475}] [expr {$switch_y - 2.435}] [expr {$x + 0.475}] [expr {$switch_y - 2.205}]
-    rect m1 [expr {$x - 0.475}] [expr {$switch_y + 2.205}] [expr {$x + 0.475}] [expr {$switch_y + 2.435}]
-    via via1 [expr {$x - 0.13}] [expr {$switch_y + 2.25}] [expr {$x + 0.13}] [expr {$switch_y + 2.51}]
-    rect m2 [expr {$x - 0.19}] [expr {$switch_y + 2.19}] [expr {$x + 0.19}] $top_edge
+    rect m1 [expr {$x - 0.475}] [expr {$switch_y - 1.435}] [expr {$x + 0.475}] [expr {$switch_y - 1.205}]
+    rect m1 [expr {$x - 0.475}] [expr {$switch_y + 1.205}] [expr {$x + 0.475}] [expr {$switch_y + 1.435}]
+    via via1 [expr {$x - 0.13}] [expr {$switch_y + 1.25}] [expr {$x + 0.13}] [expr {$switch_y + 1.51}]
+    rect m2 [expr {$x - 0.19}] [expr {$switch_y + 1.19}] [expr {$x + 0.19}] $top_edge
 }
 
 # LADDERS
@@ -197,8 +193,8 @@ foreach x [list [expr {$ladder_x - $ring + 0.5}] [expr {$ladder_x + $ring - 0.5}
 set order {dummy 8 10 6 12 4 2 0 17 16 14 18 15 13 3 1 5 11 7 9 dummy}
 set left [expr {0.5 * $pitch}]
 set right [expr {19.5 * $pitch}]
-set outp_y [expr {$switch_y + 1.2}]
-set outn_y [expr {$switch_y - 1.2}]
+set outp_y [expr {$switch_y + 0.82}]
+set outn_y [expr {$switch_y - 0.82}]
 set vbp_y 4.85
 set vbc_y [expr {$cascode_y + 4.32}]
 set core_top [expr {$top_edge + 1.5}]
@@ -222,7 +218,7 @@ proc label_at {name layer x1 y1 x2 y2} {
 
 # rails and straps
 foreach y [list $outp_y $outn_y] {
-    rect m3 $left [expr {$y - 0.3}] $right [expr {$y + 0.3}]
+    rect m3 $left [expr {$y - 0.2}] $right [expr {$y + 0.2}]
 }
 foreach y [list $vbp_y $vbc_y] {
     rect m3 $left [expr {$y - 0.3}] $right [expr {$y + 0.3}]
@@ -328,8 +324,8 @@ for {set slot 0} {$slot <= 20} {incr slot} {
 
 # PINS
 foreach x [list $left [expr {$right - 1.0}]] {
-    label_at OUTP m3 $x [expr {$outp_y - 0.3}] [expr {$x + 1.0}] [expr {$outp_y + 0.3}]
-    label_at OUTN m3 $x [expr {$outn_y - 0.3}] [expr {$x + 1.0}] [expr {$outn_y + 0.3}]
+    label_at OUTP m3 $x [expr {$outp_y - 0.2}] [expr {$x + 1.0}] [expr {$outp_y + 0.2}]
+    label_at OUTN m3 $x [expr {$outn_y - 0.2}] [expr {$x + 1.0}] [expr {$outn_y + 0.2}]
     label_at VBP m3 $x [expr {$vbp_y - 0.3}] [expr {$x + 1.0}] [expr {$vbp_y + 0.3}]
     label_at VBC m3 $x [expr {$vbc_y - 0.3}] [expr {$x + 1.0}] [expr {$vbc_y + 0.3}]
 }

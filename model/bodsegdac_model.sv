@@ -20,7 +20,7 @@ module bodsegdac_model #(
     localparam int UNARY = 15;
     localparam int P = 0;
     localparam int N = 1;
-    localparam int FIELDS = 7;             // parameter names in the file
+    localparam int FIELDS = 8;             // parameter names in the file
 
     // WAKE-UP DELAY
     // Slowest wake-up of the wake bench (slow corner, code 255, CI run of d902ca6), rounded up:
@@ -47,7 +47,8 @@ module bodsegdac_model #(
     real weight_n [4];
     real load [2];                         // RL, ohm
     real ladder [2];                       // ladder output resistance, ohm
-    real capacitance [2];                  // F on each output
+    real capacitance_p [3];                // OUTP's C(v) = c0 + c1 v + c2 v^2, F, F/V, F/V^2
+    real capacitance_n [3];
 
     // Nominal values stand until a parameter file (+model_parameters=FILE) replaces every one of them.
     initial begin
@@ -68,9 +69,12 @@ module bodsegdac_model #(
             weight_n[bit_index] = 2.0 ** (bit_index - 4);
         end
         for (int side = P; side <= N; side++) begin
-            load[side]        = 500.0;
-            ladder[side]      = 2000.0;
-            capacitance[side] = 2.15e-12;
+            load[side]   = 500.0;
+            ladder[side] = 2000.0;
+        end
+        for (int term = 0; term < 3; term++) begin
+            capacitance_p[term] = (term == 0) ? 2.15e-12 : 0.0;
+            capacitance_n[term] = (term == 0) ? 2.15e-12 : 0.0;
         end
 
         if ($value$plusargs("model_parameters=%s", path)) begin
@@ -94,7 +98,8 @@ module bodsegdac_model #(
                     3: weight_n[index] = value;
                     4: load[index] = value;
                     5: ladder[index] = value;
-                    6: capacitance[index] = value;
+                    6: capacitance_p[index] = value;
+                    7: capacitance_n[index] = value;
                 endcase
             end
             if (!$feof(stream))
@@ -111,19 +116,20 @@ module bodsegdac_model #(
 
     function automatic int field_of(input logic [8*16-1:0] name);
         case (name)
-            "current":     return 0;
-            "conductance": return 1;
-            "weight_p":    return 2;
-            "weight_n":    return 3;
-            "load":        return 4;
-            "ladder":      return 5;
-            "capacitance": return 6;
-            default:       return -1;
+            "current":       return 0;
+            "conductance":   return 1;
+            "weight_p":      return 2;
+            "weight_n":      return 3;
+            "load":          return 4;
+            "ladder":        return 5;
+            "capacitance_p": return 6;
+            "capacitance_n": return 7;
+            default:         return -1;
         endcase
     endfunction
 
     function automatic int size_of(input int field);
-        return field < 2 ? CELLS : field < 4 ? 4 : 2;
+        return field < 2 ? CELLS : field < 4 ? 4 : field < 6 ? 2 : 3;
     endfunction
 
     // INPUT REGISTER
@@ -239,10 +245,20 @@ module bodsegdac_model #(
     real target [2];
     real start [2];
     real started [2];                      // ns
+    real tau [2];                          // ns
+
+    // Each transition uses the mean of C over its swing, which for a linear C is C at the midpoint.
+    // The settled area then equals that of dV/dt = (target - V) / (R C(V)) exactly, and the area is
+    // what the spectrum of the held waveform sees.
+    function automatic real swing_capacitance(input int side, input real from, input real to);
+        real c0 = (side == P) ? capacitance_p[0] : capacitance_n[0];
+        real c1 = (side == P) ? capacitance_p[1] : capacitance_n[1];
+        real c2 = (side == P) ? capacitance_p[2] : capacitance_n[2];
+        return c0 + c1 * (from + to) / 2.0 + c2 * (from * from + from * to + to * to) / 3.0;
+    endfunction
 
     function automatic real settled(input int side, input real now);
-        real tau = resistance(side) * capacitance[side] * 1e9;
-        return target[side] + (start[side] - target[side]) * $exp(-(now - started[side]) / tau);
+        return target[side] + (start[side] - target[side]) * $exp(-(now - started[side]) / tau[side]);
     endfunction
 
     initial
@@ -250,6 +266,7 @@ module bodsegdac_model #(
             target[side]  = 0.0;
             start[side]   = 0.0;
             started[side] = 0.0;
+            tau[side]     = 1.0;
         end
 
     always @(steer or mux_p or mux_n) begin
@@ -257,6 +274,9 @@ module bodsegdac_model #(
             start[side]   = settled(side, $realtime);
             started[side] = $realtime;
             target[side]  = ((side == P && mux_p === 1'b1) || (side == N && mux_n === 1'b1)) ? 0.0 : level(side);
+            tau[side]     = resistance(side) * swing_capacitance(side, start[side], target[side]) * 1e9;
+            if (!(tau[side] > 0.0))
+                $fatal(1, "output %0d has no positive capacitance between %g and %g V", side, start[side], target[side]);
         end
     end
 

@@ -3,7 +3,7 @@ import math
 import pytest
 
 from analysis import MeasurementError
-from analysis.headroom import saturation_margin, stack_margin
+from analysis.headroom import saturation_margin, stack_margin, switch_headroom
 from analysis.traces import at_slots
 
 
@@ -88,3 +88,23 @@ def test_swapped_drain_and_source_fail():
 def test_saturation_margin_garbled(bad):
     with pytest.raises(MeasurementError):
         saturation_margin(bad, 0.0, 0.07)
+
+
+# SWITCH HEADROOM
+def test_switch_headroom_by_hand():
+    assert switch_headroom([0.80, 0.79], 0.48) == pytest.approx(0.31)
+
+
+@pytest.mark.parametrize("commons", [[0.80, 0.65], [0.65, 0.80]])
+def test_switch_headroom_takes_the_least_in_either_order(commons):
+    assert switch_headroom(commons, 0.48) == pytest.approx(0.17)
+
+
+def test_switch_headroom_is_negative_above_x():
+    assert switch_headroom([0.4], 0.48) == pytest.approx(-0.08)
+
+
+@pytest.mark.parametrize("commons, output", [([], 0.48), ([0.8, float("nan")], 0.48), ([0.8], "high"), ([[0.8]], 0.48)])
+def test_switch_headroom_refuses_bad_input(commons, output):
+    with pytest.raises(MeasurementError):
+        switch_headroom(commons, output)

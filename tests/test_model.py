@@ -1,4 +1,5 @@
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -10,8 +11,9 @@ sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
 import model
 import stimulus
-from analysis.cell_parameters import static_levels, write_model_file
+from analysis.cell_parameters import capacitance_at, static_levels, write_model_file
 from analysis.linearity import inl_dnl
+from analysis.traces import read_wrdata
 
 NOMINAL_TAU = 400 * 2.15e-12
 STEP = 0.3125e-9
@@ -28,7 +30,7 @@ def parameters(**changes):
     values = {"current": np.full(19, 62.75e-6), "conductance": np.full(19, 3e-8),
               "weight_p": np.array([1, 2, 4, 8]) / 16, "weight_n": np.array([1, 2, 4, 8]) / 16,
               "load": np.array([500.0, 480.0]), "ladder": np.array([2000.0, 2050.0]),
-              "capacitance": np.array([2.0e-12, 2.2e-12])}
+              "capacitance_p": np.array([2.0e-12, 0.0, 0.0]), "capacitance_n": np.array([2.2e-12, 0.0, 0.0])}
     values.update(changes)
     return values
 
@@ -71,6 +73,34 @@ def test_step_follows_the_output_pole_one_edge_late(folder):
     assert fraction == pytest.approx(1 - math.exp(-3 * STEP / NOMINAL_TAU), abs=1e-6)
 
 
+# Synthetic C(v), ten times the load MIM so that the time constants are near 10 ns and the trace's
+# 0.3125 ns points integrate to 2e-4. OUTP rises 4 pF over the 0.4 V swing, OUTN falls 2 pF.
+STEP_CURVES = {"p": [20e-12, 10e-12], "n": [25e-12, -5e-12]}
+
+
+@pytest.mark.parametrize("curvature", [0.0, 100e-12])
+def test_step_settles_with_the_area_of_the_mean_capacitance(folder, curvature):
+    values = parameters(**{f"capacitance_{side}": np.array(curve + [curvature]) for side, curve in STEP_CURVES.items()})
+    write_model_file(folder / "curved.txt", values)
+    name = f"curved_step_{curvature:g}"
+    model.simulate_model(folder, name, [0] * 3 + [255] * 30, parameters="curved.txt")
+    trace = read_wrdata(folder / f"{name}.txt")
+    update = stimulus.update_edge("model", stimulus.BENCHES["model"]["reset_slots"] + 3)
+    inside = (trace["time"] >= update - 1e-15) & (trace["time"] <= update + 250e-9)
+    time = trace["time"][inside]
+    resistance = values["load"] * values["ladder"] / (values["load"] + values["ladder"])
+
+    for side, column in enumerate(("outp", "outn")):
+        level = trace[column][inside]
+        start, target = level[0], level[-1]
+        area = np.sum((target - (level[1:] + level[:-1]) / 2) * np.diff(time))
+        # The mean of C over the swing, which for a straight C(v) is its value at the midpoint.
+        span = np.linspace(start, target, 2001)
+        mean = np.mean(capacitance_at(values[f"capacitance_{'pn'[side]}"], (span[1:] + span[:-1]) / 2))
+        assert abs(target - start) > 0.35
+        assert area == pytest.approx(resistance[side] * mean * (target - start), rel=1e-3)
+
+
 def drop_last_line(text):
     return "".join(text.splitlines(keepends=True)[:-1])
 
@@ -80,6 +110,10 @@ def drop_last_line(text):
     ("garbled", lambda text: text.replace("weight_p 2", "weight_p x", 1)),
     ("unknown", lambda text: text.replace("ladder 1", "ladder 2", 1)),
     ("repeated", lambda text: text.replace("current 1 ", "current 0 ", 1)),
+    ("old capacitance", lambda text: text.replace("capacitance_p 0", "capacitance 0", 1)),
+    ("unknown term", lambda text: text.replace("capacitance_n 2", "capacitance_n 3", 1)),
+    ("garbled term", lambda text: text.replace("capacitance_n 1", "capacitance_n one", 1)),
+    ("non-finite", lambda text: re.sub(r"(capacitance_p 1) \S+", r"\1 nan", text)),
 ])
 def test_damaged_parameter_file_fails(folder, name, damage):
     path = folder / f"{name}.txt"
@@ -87,6 +121,13 @@ def test_damaged_parameter_file_fails(folder, name, damage):
     path.write_text(damage(path.read_text()))
     with pytest.raises(model.SimulationError):
         model.simulate_model(folder, name, [0, 255], parameters=path.name)
+
+
+def test_capacitance_below_zero_fails(folder):
+    # 2 pF falling 20 pF/V is negative above 0.1 V, and its mean over a full-scale step is -2 pF.
+    write_model_file(folder / "negative.txt", parameters(capacitance_p=np.array([2e-12, -20e-12, 0.0])))
+    with pytest.raises(model.SimulationError, match="positive capacitance"):
+        model.simulate_model(folder, "negative", [0, 255, 255], parameters="negative.txt")
 
 
 def test_missing_parameter_file_fails(folder):
@@ -121,3 +162,37 @@ def test_ibias_out_of_range_fails(tmp_path, ibias):
     model.compile_model(tmp_path, ibias)
     with pytest.raises(model.SimulationError, match="IBIAS .* is outside"):
         model.simulate_model(tmp_path, "range", [0, 255], parameters=None)
+
+
+# OUTPUT POLE FIGURES
+def measured(own, total=np.full((2, 5), 2.5e-12)):
+    return parameters(own_capacitance=np.array(own), output_capacitance=np.array(total))
+
+
+@pytest.mark.parametrize("first, second", [(600e-15, 640e-15), (640e-15, 600e-15)])
+def test_largest_own_capacitance_in_either_order(first, second):
+    figures = model.pole_figures(measured([[180e-15, 200e-15, 280e-15, 430e-15, first],
+                                           [second, 410e-15, 270e-15, 210e-15, 190e-15]]))
+    assert figures["own_capacitance_ff"] == pytest.approx(640.0)
+
+
+@pytest.mark.parametrize("first, second", [(275e-15, 285e-15), (285e-15, 275e-15)])
+def test_largest_own_capacitance_at_mid_scale_in_either_order(first, second):
+    figures = model.pole_figures(measured([[180e-15, 200e-15, first, 430e-15, 630e-15],
+                                           [640e-15, 410e-15, second, 210e-15, 190e-15]]))
+    assert figures["own_capacitance_mid_ff"] == pytest.approx(285.0)
+
+
+@pytest.mark.parametrize("first, second", [(2.5e-12, 2.6e-12), (2.6e-12, 2.5e-12)])
+def test_output_pole_is_the_slower_side_at_mid_scale(first, second):
+    total = np.array([[2.4e-12, 2.45e-12, first, 2.7e-12, 2.9e-12], [2.9e-12, 2.7e-12, second, 2.45e-12, 2.4e-12]])
+    values = measured(np.zeros((2, 5)), total)
+    values.update(load=np.array([500.0, 500.0]), ladder=np.array([2000.0, 2000.0]))
+    assert model.pole_figures(values)["output_pole_ns"] == pytest.approx(400 * 2.6e-12 * 1e9, rel=1e-9)
+
+
+def test_pole_codes_match_the_deck():
+    deck = (ROOT / "benches" / "model.sp").read_text()
+    loops = re.findall(r"^\s*foreach code ([\d ]+)$", deck, re.MULTILINE)
+    assert [tuple(int(code) for code in loop.split()) for loop in loops] == [model.POLE_CODES]
+    assert model.MID_SCALE in model.POLE_CODES

@@ -1,6 +1,6 @@
 # Behavioural model
 
-model/bodsegdac_model.sv is a real-number SystemVerilog model of the whole IP with the same inputs (CLK, RST_N, EN, DIN, TEST). It holds each of the 19 cell currents, each cell's output conductance, the weights of both ladders, RL and the ladder's output resistance on each side, and the capacitance on each output. The model bench measures all of them on the transistors at the corner and mismatch sample being judged, so the model stands for that one netlist.
+model/bodsegdac_model.sv is a real-number SystemVerilog model of the whole IP with the same inputs (CLK, RST_N, EN, DIN, TEST). It holds each of the 19 cell currents, each cell's output conductance, the weights of both ladders, RL and the ladder's output resistance on each side, and each output's capacitance as a function of its level. The model bench measures all of them on the transistors at the corner and mismatch sample being judged, so the model stands for that one netlist.
 
 ## Ports and parameters
 
@@ -28,7 +28,13 @@ A side s (P or N) is RL in parallel with its ladder, R_s = RL_s R_lad,s / (RL_s 
 
     V_s = R_s sum(c_k) / (1 + R_s sum(g_k))
 
-A unary cell gives c_k = I_k. An LSB cell of bit j gives c_k = w_s,j I_k, where w_s,j is the share of a current into ladder node j that reaches the output of side s. After each switching event an output moves from where it was towards its new level with tau_s = R_s C_s. The differential output is VOUT = V_P - V_N.
+A unary cell gives c_k = I_k. An LSB cell of bit j gives c_k = w_s,j I_k, where w_s,j is the share of a current into ladder node j that reaches the output of side s. The differential output is VOUT = V_P - V_N.
+
+An output's own capacitance grows with its level, because an on switch goes further into triode as the output rises towards X and puts more of its channel and of X on the output. Each side carries a quadratic fit, C_s(v) = c0 + c1 v + c2 v^2. After each switching event an output moves exponentially from its level V0 towards its new level V1 with
+
+    tau_s = R_s (1 / (V1 - V0)) integral from V0 to V1 of C_s(v) dv
+
+which is C_s at the midpoint for a linear C. The area that the exponential leaves behind the step is then R_s times the charge that C_s(v) takes over the swing, exactly as for dV/dt = (V1 - V)/(R_s C_s(V)), and that area is what the spectrum of the held waveform sees. A linear term alone cancels between OUTP and OUTN, which swing in opposite directions, so the curvature is what changes the model's SFDR.
 
 DIN taken at rising edge k is decoded as in the RTL and reaches the outputs at edge k+1, as the drivers do. In test mode the side whose mux is on is held at 0 V by the tester, and TPAD carries that side's short-circuit current. The outputs are updated every 0.3125 ns (32 points a clock period), and the bench writes them at each update, so the spectrum code resamples exactly at the model's own points.
 
@@ -66,7 +72,7 @@ The model bench (benches/model.py, a command bench) writes one ngspice deck for 
 | DC sweep of the 256 codes, fixture open | differential output of every code | the transistors' INL |
 | each cell alone on OUTP (and alone on OUTN), outputs held at 0 V | short-circuit current of each cell on each side | I_k, and the LSB cells' currents over the P ladder's weights |
 | the same with the outputs held at 0.4 V | fall of each cell's current, current in RL, ladder node voltages with no cell on that ladder | g_k, RL, R_lad, w_s,j |
-| AC admittance of each output at mid-scale, 25 to 100 MHz | susceptance over frequency | C_s |
+| AC admittance of each output at codes 0, 64, 128, 192 and 255, 25 to 100 MHz, with the output's DC level | susceptance over frequency at each level | c0, c1 and c2 of C_s(v) |
 
 The ladder weights follow from reciprocity. With the output driven and no cell injecting into a ladder, node j sits at w_j times the output voltage, which is the share of a current into node j that reaches a shorted output. The N side's own short-circuit readings are then predicted from the P-side currents and the N weights, and the bench prints the worst miss (ladder_side_error_pct). It stayed below 0.01% in the CI run of 2026-12-20 and in the 300 runs of `make model-records`.
 
@@ -81,7 +87,8 @@ The bench runs the model in Icarus on the 256 codes and on full-scale sines of 1
 | inl_error_lsb | worst difference, code by code, between the model's endpoint INL and the transistors' in the same run |
 | sfdr_dbc, sfdr_24m_dbc | SFDR of the model's output, from analysis/spectrum.py as on the transistor bench |
 | model_inl_lsb, model_dnl_lsb, transistor_inl_lsb | the model's and the transistors' own figures |
-| full_scale_ma, output_pole_ns | the sum of the cell currents with the ladder weights, and the larger tau_s |
+| full_scale_ma, output_pole_ns | the sum of the cell currents with the ladder weights, and the larger R_s C_s at code 128 |
+| own_capacitance_ff, own_capacitance_mid_ff | an output's capacitance less that of a lone load capacitor measured in the same AC run, the largest over both sides and the five levels, and the larger of the two sides at code 128 |
 
 With MODEL_LONG_RECORD=1 the bench also runs a 4096-sample record with 417 cycles (10.18 MHz) and prints sfdr_4096_dbc. `make model-records` runs the bench that way on 300 mismatch samples at typical.
 
