@@ -12,10 +12,6 @@ bodsegdac dynamic range and power
 .param record = 1400.71n
 .csparam record = {record}
 
-* Branch currents converge to 100 pA, far below a cell's 4 uA LSB. At the default 1 pA, Newton took
-* 12 iterations a time step in the whole circuit and 4.7 in the analog path, against 3.0 and 2.7.
-.options abstol=1e-10
-
 * OUTPUT LOADS
 * 2 pF a side as kit MIM capacitors, so they follow the capacitor corner
 xcloadp OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5

@@ -8,10 +8,6 @@ bodsegdac whole-circuit function
 .param record = 530.71n
 .csparam record = {record}
 
-* Branch currents converge to 100 pA, far below a cell's 4 uA LSB. At the default 1 pA, Newton took
-* 12 iterations a time step in the whole circuit and 4.7 in the analog path, against 3.0 and 2.7.
-.options abstol=1e-10
-
 * ENABLE
 * held high through a gate's output resistance
 ven EN_source VSS {vddd}

@@ -10,7 +10,7 @@ bodsegdac rail resistance
 * ladders tap the rails at slot 13. The codes are swept with the estimated resistances and
 * again with a small fraction of them, in one run and so on one sample.
 .param rstrap = 0.41   ; met5, 20 um wide and 287 um long
-.param rrail = 20      ; met3, 0.6 um wide and 260 um long
+.param rrail = 30      ; met3, 0.4 um wide and 260 um long
 .param rdrive = 11.2k
 .param rgate = 50
 .param ibias = 62.75u   ; reference current into the pin

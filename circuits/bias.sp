@@ -30,10 +30,13 @@ xpullp VBP ENA VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=1 l=0.5 ad=0.29 as=0.29 p
 xpullc VBC ENA VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * UNIT CELL REPLICA
-* same devices as the cell, switch on, drain on VBP
+* the cell's source and cascode, switch on, drain on VBP
+* The switch only sets RX, which the cascode holds away from the source, so it keeps the cell's
+* earlier 8 um. At 4 um ngspice's hsa mode stepped gmin at nearly every code of a DC sweep at
+* 31.4 uA, 2 to 5 minutes a run, while full scale moves by 0.04% between the two.
 xrsource RS VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=54 l=1.8 nf=6 ad=7.83 as=10.44 pd=57.5 ps=76.7
 xrcascode RX VBC RS VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=17.2 ps=34.3
-xrswitch VBP VSS RX RX sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xrswitch VBP VSS RX RX sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.6 ps=17.2
 
 * CASCODE BIAS
 * W/L 4.4 against the cascode's 32 splits the slow corner's stack between source and cascode, so

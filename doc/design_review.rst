@@ -153,7 +153,8 @@ was drawn and the corners were crossed follow them.
        slightly on its slot, because the ladders return part of it at slot 13.
      - minor
      - None. The cost is 0.05 to 0.06 LSB, inside the 0.25 LSB held for gradients and
-       extraction, and a wider rail would add about 15 fF to each output.
+       extraction, and a wider rail would add about 15 fF to each output. Since R3 the rails
+       are 0.4 um wide, about 30 ohm, and the cost is 0.071 to 0.085 LSB.
      - design bench rail at three corners, schematic cells without mismatch
        (doc/core_layout.md)
    * - 13
@@ -162,7 +163,8 @@ was drawn and the corners were crossed follow them.
        fault fault_well_tie passes the 50 mV floor (154 mV at slow and -40 C, extracted
        core).
      - minor
-     - None to the design, which keeps the separate well. The floor is not moved.
+     - None to the design, which keeps the separate well. The floor is not moved. Since the switch
+       pair was narrowed for R1, the slip takes the margin at slow and 85 C to 51.1 mV.
      - pending row of fault_well_tie (doc/failures/well-tie-not-caught.md)
    * - 14
      - The ladder-shunt slip (the N3 shunt of the P ladder drawn as R) was to fail the model's
@@ -339,11 +341,11 @@ with the core extracted unless a row says otherwise.
        our own capacitance on each output was about 0.30 pF at the high capacitor corner against
        the 0.15 pF budget.
      - moderate
-     - Every transient deck limits its step to 50 ps, which gives the settling and SFDR of a
-       20 ps step within 0.01 ns and 0.01 dB (doc/failures/coarse-time-step.md). The
+     - Every transient deck limits its step to 100 ps, which gives the settling of a 20 ps step
+       within 0.01 ns and its SFDR within 0.1 dB (doc/failures/coarse-time-step.md). The
        narrower switches, the shared drains and 0.4 um output rails take our own capacitance at
        mid-scale to OWN_TYP fF at typical and OWN_FHRC fF at fast_high_rc.
-     - project row settling_fast_high_rc (8 ns); rows settling and sfdr on the 50 ps step; the
+     - project row settling_fast_high_rc (8 ns); rows settling and sfdr on the 100 ps step; the
        model bench prints own_capacitance_ff and own_capacitance_mid_ff
    * - M3
      - A fine step makes every transient run several times longer, and the dynamic bench now
@@ -352,8 +354,9 @@ with the core extracted unless a row says otherwise.
        30 minutes on 8 cores.
      - serious
      - The dynamic and settle decks drive the drivers' inputs from the bench through a gate's
-       output resistance, branch currents converge to 100 pA in the dynamic, settle and function
-       decks, the step limit is 50 ps rather than the 20 ps asked for, the wake and sleep records
-       are cut to what their windows need, and the configurations and tests run side by side.
+       output resistance, the step limit is 100 ps rather than the 20 ps asked for, the wake and
+       sleep records are cut to what their windows need, the bias replica keeps an 8 um switch
+       (at 4 um every DC sweep at 31.4 uA stepped gmin under hsa), and the configurations and
+       tests run side by side.
      - CI time and each bench's time in the README
 

@@ -14,7 +14,7 @@ The core is the 19 unit cells with a dummy cell at each end, and both R-2R ladde
 | Ladder block | one row of 34 res_high_po units (w 2.85 um, l 16 um) under the centre of the row |
 | Substrate | p-tap ring on VSS around the core, met3 VSS strap along the bottom |
 
-Every cell is the same instance in the same orientation, and neighbouring cells share the sides of the source's guard ring. The source and cascode sit in an n-well on VDDA. The switch pair has its own n-well, 1.31 um from the VDDA well, tied to X through the switches' tap ring. The dummies are the same cell with all seven ports on VDDA.
+Every cell is the same instance in the same orientation, and neighbouring cells share the sides of the source's guard ring. The source and cascode sit in an n-well on VDDA. The switch pair has its own n-well, tied to X through the switches' tap ring. Each switch is two fingers of 2 um with its drain on the shared middle diffusion and X on the outer two, so the output sees half the drain junction that the outer pair would give it. The dummies are the same cell with all seven ports on VDDA.
 
 The two ladders alternate unit by unit along one row (P, N, P, N), with a dummy unit at each end on VSS, so that any gradient along the row reaches both alike. The LSB cells sit at the centre of the row, above the ladder block, and drop to their ladder nodes on met4. The drops carry the labels lp0 to lp3 and ln0 to ln3, which are not ports, so that the model bench can probe the ladder nodes in any extraction.
 
@@ -42,21 +42,23 @@ Each cell takes its current from the strap through a 2.8 um by 3.2 um stack of v
 
 ## Output rails
 
-OUTP and OUTN are met3 rails, 0.6 um wide and 260 um long, 1.2 um above and below the switch pair's centre line, drawn alike. Each is about 20 ohm from end to end, and both are labelled at both ends, where the level above joins them to the loads. The ladders' outputs tap the rails at slot 13.
+OUTP and OUTN are met3 rails, 0.4 um wide and 260 um long, 0.82 um above and below the switch pair's centre line, drawn alike. Each is about 30 ohm from end to end, and both are labelled at both ends, where the level above joins them to the loads. The ladders' outputs tap the rails at slot 13.
 
-The extraction holds 81.5 fF on OUTP and 82.8 fF on OUTN (core.spice of `signoff run signoff/core.toml`, 2026-12-20, capacitance only, device junctions excluded). About 37 fF of each is coupling to the cells' X nodes inside the switch devices, and 13 fF is between OUTP and OUTN.
+The extraction holds 69.6 fF of wiring on OUTP and 69.8 fF on OUTN (the extracted core of a static run at typical, `signoff sim signoff/bodsegdac.toml static --corner typical`, 2026-12-21, capacitance only, device junctions excluded). Of that, 18 to 20 fF is coupling to the cells' X nodes inside the switch devices, 20 to 25 fF is to VSS, and 15 fF is between OUTP and OUTN. With 0.6 um rails 1.2 um from the centre line and 8 um switches it was 81.5 and 82.8 fF, 37 fF of it to X.
 
 ## What extraction does not see
 
-The extraction is of capacitance only, so it holds neither the strap's resistance nor the rails'. The core's schematic cannot carry them either, because signoff's LVS refuses ideal elements in a drawn block's schematic. For the same reason circuits/core.sp, unit_cell.sp and ladder.sp now hold devices only, and the core's wire loads come from the extraction. The design bench rail (benches/rail.sp) places the cells on both in their drawn slots, with the estimates above, and sweeps the 256 codes with them and again with a small fraction of them in the same run. Its run of 2026-12-20 (`signoff sim signoff/bodsegdac.toml rail --corner typical,slow,fast`, schematic cells, no mismatch) gave:
+The extraction is of capacitance only, so it holds neither the strap's resistance nor the rails'. The core's schematic cannot carry them either, because signoff's LVS refuses ideal elements in a drawn block's schematic. For the same reason circuits/core.sp, unit_cell.sp and ladder.sp now hold devices only, and the core's wire loads come from the extraction. The design bench rail (benches/rail.sp) places the cells on both in their drawn slots, with the estimates above, and sweeps the 256 codes with them and again with a small fraction of them in the same run. Its run of 2026-12-21 with the 0.4 um rails (`signoff sim signoff/bodsegdac.toml rail --corner typical,slow,fast --schematic`, schematic cells, no mismatch) gave:
 
 | Corner | Strap drop (uV) | INL with rails (LSB) | INL without (LSB) | Cost (LSB) |
 |---|---|---|---|---|
-| typical | 65 | 0.055 | 0.002 | 0.053 |
-| slow | 62 | 0.051 | 0.001 | 0.050 |
-| fast | 67 | 0.063 | 0.004 | 0.059 |
+| typical | 65 | 0.079 | 0.002 | 0.077 |
+| slow | 62 | 0.073 | 0.002 | 0.071 |
+| fast | 66 | 0.087 | 0.002 | 0.085 |
 
-Most of the cost comes from the output rails. A cell's current reaches the load along the rail while part of it returns through the ladder's 2 kohm at slot 13, so the share that reaches the output depends slightly on the cell's slot. The cost is inside the 0.25 LSB that the INL budget holds for gradients and extraction. A rail three times as wide would cut the rails' part to about a third. Narrowing the rails from 0.8 um to 0.5 um while the core was drawn saved only about 4 fF an output, so that would add roughly 15 fF to each, and we kept the narrow rail for settling.
+With the 0.6 um rails of the first drawing the cost was 0.050 to 0.059 LSB.
+
+Most of the cost comes from the output rails. A cell's current reaches the load along the rail while part of it returns through the ladder's 2 kohm at slot 13, so the share that reaches the output depends slightly on the cell's slot. The cost is inside the 0.25 LSB that the INL budget holds for gradients and extraction. A rail three times as wide would cut the rails' part to about a third, at the price of output capacitance, which the settling at the fast corner with high resistors and capacitors cannot spare, so we keep the narrow rail.
 
 ## Checks
 

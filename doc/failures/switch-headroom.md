@@ -16,11 +16,12 @@ The switch cannot be held in saturation at this corner. A pfet saturates while i
 - Switch pair W 4 um in two fingers of 2 um, L 0.35 um. At fast_high_rc X now sits 0.30 V over the full-scale output (headroom bench, switch_headroom_mv = 296.7, extracted core).
 - Each switch's drain is the shared middle diffusion, so the output sees half the drain junction of the outer pair. The output rails are 0.4 um wide and run 0.82 um either side of the switch row, clear of the ladder taps.
 - The VBC diode goes from W 1.75 um to 2.2 um, so that the higher X does not take the cascode out of saturation at slow and 85 C.
+- The bias replica keeps a switch of W 8 um. Its width only sets the replica's X, which its cascode holds away from its source, and at 4 um ngspice's hsa mode stepped gmin at nearly every code of a DC sweep at 31.4 uA (2 to 5 minutes a run against 10 s). Full scale moves by 0.04% between the two.
 
 | Switch pair, cascode | SFDR at fast_high_rc, schematic core | Least stack margin at slow, -40 and 85 C |
 |---|---|---|
 | W 8 um, 16 um (before) | 53.03 dBc | 151 mV |
-| W 4 um, 16 um (adopted) | 56.27 dBc | 91 mV (65 mV at 31.4 uA) |
+| W 4 um, 16 um (adopted) | 56.27 dBc | 91.5 mV (65.5 mV at 31.4 uA) |
 | W 4 um, 32 um | 55.83 dBc | 114 mV (90 mV at 31.4 uA) |
 
 The SFDR comes from the dynamic bench on a 20 ps step with the drivers' inputs set by the bench (`signoff sim ... dynamic --corner fast_high_rc --schematic`), and the margins from the headroom bench (extracted core for the adopted sizes, schematic sweeps for the others). The wider cascode buys margin but adds drain capacitance on X, which the triode switch still passes to the output, so we kept the 16 um cascode.

@@ -15,3 +15,7 @@ We aimed the fault at three rows in turn, each in a patched copy on the extracte
 | 3 | inl_slow_hot and inl at slow, 0.9 LSB at most | 0.0032 LSB at 85 C | 0.0003 LSB (-40 C), 0.0018 LSB (85 C) |
 
 The fault slows the full-scale step by 0.74 ns at -40 C and doubles the rise of X during the step (13 to 28 mV), but no row reaches its limit. The entry stays aimed at stack_margin, the row the slip is about.
+
+## Since the switch pair was narrowed
+
+The switch pair went from W 8 um to W 4 um to hold X above the full-scale output at the fast corner with high resistors (doc/failures/switch-headroom.md). A narrower switch runs at more overdrive, so the body effect of the wrong well raises X further, and the VBC diode was widened, which took some of the cascode's margin. On the extracted core at the slow corner the stack margin with the fault is 87.7 mV at -40 C and 51.1 mV at 85 C, against 91.5 and 111.3 mV clean (`signoff sim signoff/bodsegdac.toml headroom --corner slow --at temp=-40,85` in a patched copy, 2026-12-21). The fault is still not caught, by 1.1 mV, and it stays in signoff/pending. The floor stays at 50 mV.
