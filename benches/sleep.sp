@@ -11,7 +11,7 @@ bodsegdac sleep current
 * the latches undefined. CLK then stops low. The reference is left on, which is the harder case for
 * the mirror's pull-down. Supply currents are read over the second half of the record, whose two
 * halves must agree within 10%.
-.param record = 120.71n
+.param record = 500.71n   ; at the fast corner VDDA still falls by a quarter from 60 ns to 120 ns
 .csparam record = {record}
 
 * ENABLE

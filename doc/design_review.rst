@@ -332,7 +332,9 @@ with the core extracted unless a row says otherwise.
      - Switch pair W 4 um with the drain on the shared middle diffusion, VBC diode W 2.2 um to keep
        the cascode in saturation (doc/failures/switch-headroom.md). X now sits 0.30 V over full
        scale. The model's output capacitance is a quadratic in the output level, fitted at five
-       codes at each corner and sample (doc/model.md).
+       codes at each corner and sample (doc/model.md). The model still gives 3.8 dB more SFDR
+       than the transistors at fast_high_rc, against 7.7 dB before, because the rest is in the
+       switching transients that it leaves out.
      - project corner fast_high_rc; project row sfdr_corners (50 dBc at slow, fast and
        fast_high_rc); rows stack_margin and stack_margin_half; stretch row switch_headroom;
        ``make sfdr-agreement`` (model against transistors at four corners, doc/datasheet.md)
@@ -344,7 +346,8 @@ with the core extracted unless a row says otherwise.
      - Every transient deck limits its step to 100 ps, which gives the settling of a 20 ps step
        within 0.01 ns and its SFDR within 0.1 dB (doc/failures/coarse-time-step.md). The
        narrower switches, the shared drains and 0.4 um output rails take our own capacitance at
-       mid-scale to OWN_TYP fF at typical and OWN_FHRC fF at fast_high_rc.
+       mid-scale to 141 fF at typical and 179 fF at fast_high_rc (make sfdr-agreement), so the
+       0.15 pF is met at typical and slow and missed by 14 fF at fast and 29 fF at fast_high_rc.
      - project row settling_fast_high_rc (8 ns); rows settling and sfdr on the 100 ps step; the
        model bench prints own_capacitance_ff and own_capacitance_mid_ff
    * - M3

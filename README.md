@@ -10,7 +10,9 @@ bodsegdac is an 8-bit, 100 MS/s segmented current-steering DAC for SKY130, built
  IBIAS EN ──► bias ──VBP/VBC───────────────────────────────────────►
 ```
 
-Every block is transistors on the kit's devices: the unit cells, ladders, bias, drivers and loads are hand-written SPICE in circuits/, and the code path is SystemVerilog synthesised by Yosys to sky130_fd_sc_hd and simulated on the kit's cell netlists. The core (the 19 cells with their dummies and both ladders) is drawn by a short Magic script in layout/, and every bench simulates its extraction. The bias, drivers, loads and logic are still schematics with estimated junction areas and wire loads. The bias holds VBP and VBC from a replica of the unit cell and an lvt diode, and with EN low it pulls the NMOS mirror off and both bias lines to VDDA. The code path is also placed and routed by the kit's stock OpenROAD flow (flow/). A real-number SystemVerilog model (model/) takes its cell, ladder and load values from ngspice runs of the extracted core at each corner and mismatch sample, and carries the long records.
+Every block is transistors on the kit's devices: the unit cells, ladders, bias, drivers and loads are hand-written SPICE in circuits/, and the code path is SystemVerilog synthesised by Yosys to sky130_fd_sc_hd and simulated on the kit's cell netlists. The core (the 19 cells with their dummies and both ladders) is drawn by a short Magic script in layout/, and every bench simulates its extraction. The bias, drivers, loads and logic are still schematics with estimated junction areas and wire loads. The bias holds VBP and VBC from a replica of the unit cell and an lvt diode, and with EN low it pulls the NMOS mirror off and both bias lines to VDDA. The code path is also placed and routed by the kit's stock OpenROAD flow (flow/). A real-number SystemVerilog model (model/) takes its cell, ladder and load values, and each output's capacitance as a function of its level, from ngspice runs of the extracted core at each corner and mismatch sample, and carries the long records.
+
+The benches share one include for the supplies, the bias reference, the tester and the time step (benches/fixture.sp). Every transient limits its step to 100 ps, not the 20 ps first asked for, because on 20 ps the transients alone took CI past 30 minutes on 8 cores. The 20 ps step gave the same settling within 0.01 ns and SFDR within 0.1 dB (doc/failures/coarse-time-step.md). The dynamic and settle benches drive the drivers' inputs from the bench through a gate's output resistance, with the code path's timing, because the code path is judged by the function and logic benches. The power row's figure therefore leaves out the code path's own draw from VDDD.
 
 ## Results
 
@@ -102,8 +104,10 @@ The spec rows took 11.8 minutes and the faults 5.8 minutes. The static runs that
 | `make model-records` | the model bench on 300 samples at typical, with a 4096-sample spectrum | model INL against the transistors 0.0026 LSB at worst; model SFDR 55.3 dBc (128 samples) and 56.4 dBc (4096 samples) at worst, extracted core (doc/datasheet.md) |
 | `make half-scale` | the dynamic bench at typical with IBIAS at 31.4 uA | SFDR 57.3 dBc, power 1.50 mW, extracted core (doc/datasheet.md) |
 | `make plots` | the function, static, settle, dynamic and model runs behind the datasheet's plots | doc/function.png, doc/linearity.png, doc/settling.png, doc/spectrum.png |
+| `make sfdr-agreement` | the dynamic and model benches at typical, slow, fast and fast_high_rc | transistors 54.56 to 58.27 dBc, the model 0.06 to 3.78 dB above them, run of 2026-12-21 at commit ac9bf12, extracted core (doc/datasheet.md) |
+| `make step-20ps` | the settle, dynamic and function benches on a 20 ps step at the four corners | not run as a whole; the 20 ps figures of doc/failures/coarse-time-step.md come from the same `signoff sim` calls, one bench and corner at a time, on 2026-12-21 |
 
-The crossed-corner, yield, agreement and model records and the plots were run before the mux enables were registered again, the 1 Tohm shunts were added and the bias was reworked with EN. The enables do not enter the DC sweeps, and the shunts moved the INL of the sample checked by 0.0002 LSB. The bias sets a common gain, so its rework moved the rows of mismatch by 0.01 LSB at most in the CI run (inl_mismatch_slow from 0.39 to 0.38 LSB). None of these records has been repeated since.
+The crossed-corner, yield, agreement and model records and the plots were run before the switch pair was narrowed and the time step limited, and `make crossed` has not been rerun on the 100 ps step. They were also run before the mux enables were registered again, the 1 Tohm shunts were added and the bias was reworked with EN. The enables do not enter the DC sweeps, and the shunts moved the INL of the sample checked by 0.0002 LSB. The bias sets a common gain, so its rework moved the rows of mismatch by 0.01 LSB at most in the CI run (inl_mismatch_slow from 0.39 to 0.38 LSB). None of these records has been repeated since.
 
 ## Running
 

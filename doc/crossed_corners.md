@@ -22,6 +22,8 @@ The headroom and settling benches also run at -40 C and 85 C at every corner, be
 
 ## Run
 
+The record below predates the narrower switch pair, the wider VBC diode and the benches' 100 ps step, and `make crossed` has not been rerun since. The project corner fast_high_rc of signoff/bodsegdac.toml now carries ff, VDDA 1.98 V, 85 C, high resistors and capacitors with VDDD at 1.62 V, so the crossing named fast_high_rc below, with VDDD at 1.98 V, is fast_high_rc_high_vddd in benches/crossed.toml.
+
 Every figure below comes from one run of `make crossed` on 2026-12-20, which took 10.5 minutes on 6 cores. It simulates the drawn core from its extraction (capacitance only) and the other blocks as schematics with estimated junction areas and wire loads, without mismatch (`--samples 0`). The target writes every printed figure, per bench, to build/records/crossed.md. The driver bench runs in two calls, one a supply, because `signoff sim` refuses a deck fed from VDDD alone when the chosen corners set two values of VDD.
 
 An earlier run of the same target, before the core was drawn, gave the same verdicts on the schematic core. Its worst settling was 6.89 ns and its least stack margin 76.6 mV, at the same corners as below.

@@ -176,6 +176,21 @@ The worst and mean are taken over the samples' worst codes. At 27 C the mean plu
 
 The plot is drawn by doc/plot_spectrum.py from the dynamic bench of `make plots` on 2026-12-20, after the bias rework with EN (extracted core, typical) and from the model bench at typical without mismatch in the same target. The largest spur on the transistors is the third harmonic. The model has no switching transients, so its spectrum is close to that of the quantised codes alone, which give 58.2 dBc on this record when the ideal codes are held for each period and passed through analysis/spectrum.py.
 
+### SFDR over corners
+
+`make sfdr-agreement` runs the dynamic bench and the model bench at the four corners, without mismatch, and writes the table below (run of 2026-12-21 at commit ac9bf12, extracted core, schematic blocks, 100 ps step, the drivers' inputs set by the bench, 15.6 minutes on 8 cores). The model's output capacitance follows the output level, fitted at five codes on each side.
+
+| Corner | Transistors (dBc) | Model (dBc) | Model less transistors (dB) | Own capacitance, mid-scale and largest (fF) |
+|---|---|---|---|---|
+| typical | 57.70 | 58.29 | +0.60 | 141, 213 |
+| slow | 58.27 | 58.33 | +0.06 | 136, 159 |
+| fast | 56.92 | 58.27 | +1.35 | 164, 291 |
+| fast_high_rc | 54.56 | 58.34 | +3.78 | 179, 354 |
+
+The own capacitance is each output's AC capacitance from 25 to 100 MHz less that of a lone 2 pF load capacitor, printed by the model bench, at code 128 and at the worst of codes 0, 64, 128, 192 and 255. It grows towards full scale, where the on switch is closest to triode. The architecture holds 0.15 pF a side at mid-scale, which is met at typical and slow and missed by 14 fF at fast and by 29 fF at fast_high_rc. Before the switch pair was narrowed, the same figure was 280 fF at mid-scale and 635 fF at full scale at fast_high_rc.
+
+The model still overstates the transistors' SFDR, by 3.8 dB at fast_high_rc against 7.7 dB before. The level-dependent pole takes the settled area of each step from the transistors' capacitance, and a linear part of that capacitance cancels between OUTP and OUTN. What remains is in the switching transients that the model leaves out (doc/model.md): the drivers' crossing, the dip of X while both switches conduct, which is 180 mV at fast_high_rc, and the charge that the switch gates couple onto the outputs.
+
 ### Behavioural model
 
 The model (doc/model.md) takes each cell's current and conductance, the ladder weights, RL, the ladder's resistance and the output capacitance from ngspice runs of the extracted core at the same corner and sample, in the same netlist as the 256-code sweep that it is compared with.
