@@ -19,9 +19,9 @@ vtester TESTER VSS 0
 
 * TIME STEP
 * Transients take steps of 100 ps at most, because a coarser step hides the tail of settling. Steps
-* of 20 ps gave the same settling within 0.01 ns and SFDR within 0.1 dB, at two to three times the
-* run time (doc/failures/coarse-time-step.md). Records end 10 ps off a whole number of steps: a
-* run that reaches its end by adding equal steps can leave ngspice a last step of rounding error,
-* which it refuses.
+* of 20 ps gave the same settling within 0.01 ns at two to three times the run time
+* (doc/failures/coarse-time-step.md). Records end 10 ps off a whole number of steps: a run that
+* reaches its end by adding equal steps can leave ngspice a last step of rounding error, which it
+* refuses.
 .param step = 100p
 .csparam step = {step}

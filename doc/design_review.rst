@@ -344,7 +344,8 @@ with the core extracted unless a row says otherwise.
        the 0.15 pF budget.
      - moderate
      - Every transient deck limits its step to 100 ps, which gives the settling of a 20 ps step
-       within 0.01 ns and its SFDR within 0.1 dB (doc/failures/coarse-time-step.md). The
+       within 0.01 ns, while SFDR moves by up to 0.28 dB between any two steps from 5 ns to 20 ps
+       (doc/failures/coarse-time-step.md). The
        narrower switches, the shared drains and 0.4 um output rails take our own capacitance at
        mid-scale to 141 fF at typical and 179 fF at fast_high_rc (make sfdr-agreement), so the
        0.15 pF is met at typical and slow and missed by 14 fF at fast and 29 fF at fast_high_rc.

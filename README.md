@@ -1,6 +1,6 @@
 # bodsegdac
 
-bodsegdac is an 8-bit, 100 MS/s segmented current-steering DAC for SKY130, built as a hard macro for a microcontroller that drives a waveform-generator output. The 4 MSBs switch 15 unary unit cells and the 4 LSBs switch four equal cells into an R-2R ladder on each output, so all 19 cells carry the same 62.75 uA (16 LSB) and match as one device. Full scale is 1 mA into 393 ohm and 2 pF a side. A production test reads the 19 cell currents through an on-chip test mux, on both outputs, instead of measuring 256 codes. EN puts the IP to sleep (0.027 uA at typical) and wakes it within 311 ns, and IBIAS may be set anywhere from 31.4 uA to 62.75 uA for 0.5 mA to 1 mA of full scale.
+bodsegdac is an 8-bit, 100 MS/s segmented current-steering DAC for SKY130, built as a hard macro for a microcontroller that drives a waveform-generator output. The 4 MSBs switch 15 unary unit cells and the 4 LSBs switch four equal cells into an R-2R ladder on each output, so all 19 cells carry the same 62.75 uA (16 LSB) and match as one device. Full scale is 1 mA into 393 ohm and 2 pF a side. A production test reads the 19 cell currents through an on-chip test mux, on both outputs, instead of measuring 256 codes. EN puts the IP to sleep (0.027 uA at typical) and wakes it within 313 ns, and IBIAS may be set anywhere from 31.4 uA to 62.75 uA for 0.5 mA to 1 mA of full scale.
 
 ```
  DIN[7:0] TEST ──► logic ──CELL[18:0]──► driver x19 ──SWP/SWN──► core ──────────► OUTP/OUTN ──► loads ──► TPAD
@@ -12,50 +12,55 @@ bodsegdac is an 8-bit, 100 MS/s segmented current-steering DAC for SKY130, built
 
 Every block is transistors on the kit's devices: the unit cells, ladders, bias, drivers and loads are hand-written SPICE in circuits/, and the code path is SystemVerilog synthesised by Yosys to sky130_fd_sc_hd and simulated on the kit's cell netlists. The core (the 19 cells with their dummies and both ladders) is drawn by a short Magic script in layout/, and every bench simulates its extraction. The bias, drivers, loads and logic are still schematics with estimated junction areas and wire loads. The bias holds VBP and VBC from a replica of the unit cell and an lvt diode, and with EN low it pulls the NMOS mirror off and both bias lines to VDDA. The code path is also placed and routed by the kit's stock OpenROAD flow (flow/). A real-number SystemVerilog model (model/) takes its cell, ladder and load values, and each output's capacitance as a function of its level, from ngspice runs of the extracted core at each corner and mismatch sample, and carries the long records.
 
-The benches share one include for the supplies, the bias reference, the tester and the time step (benches/fixture.sp). Every transient limits its step to 100 ps, not the 20 ps first asked for, because on 20 ps the transients alone took CI past 30 minutes on 8 cores. The 20 ps step gave the same settling within 0.01 ns and SFDR within 0.1 dB (doc/failures/coarse-time-step.md). The dynamic and settle benches drive the drivers' inputs from the bench through a gate's output resistance, with the code path's timing, because the code path is judged by the function and logic benches. The power row's figure therefore leaves out the code path's own draw from VDDD.
+The benches share one include for the supplies, the bias reference, the tester and the time step (benches/fixture.sp). Every transient limits its step to 100 ps, not the 20 ps first asked for, because on 20 ps the transients alone took CI past 30 minutes on 8 cores. The 20 ps step gave the same settling within 0.01 ns, and SFDR moves by up to 0.28 dB between any two steps from 5 ns to 20 ps (doc/failures/coarse-time-step.md). The dynamic and settle benches drive the drivers' inputs from the bench through a gate's output resistance, with the code path's timing, because the code path is judged by the function and logic benches. The power row's figure therefore leaves out the code path's own draw from VDDD.
 
 ## Results
 
-All figures come from the clean-clone run of `bash .ci/run` on 2026-12-20 (commit cc0cf9a, empty HOME, 18.9 minutes on 8 cores, 387 tests passed, SIGNOFF PASS for the core and SIGNOFF OPEN for the whole, exit 0). The core is simulated from its extraction (capacitance only), the other blocks from their schematics. Corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high resistors and capacitors) and fast (ff, 1.98 V, 85 C, low resistors and capacitors). Mismatch runs use 30 fixed seeds, and the model's rows 10 at each corner. IBIAS is 62.75 uA unless a row says 31.4 uA.
+All figures come from the clean-clone run of `bash .ci/run` on 2026-12-21 (commit be1ac00, empty HOME, 26.5 minutes on 8 cores, 446 tests passed, SIGNOFF PASS for the core and SIGNOFF OPEN for the whole, exit 0). The core is simulated from its extraction (capacitance only), the other blocks from their schematics. Corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high resistors and capacitors), fast (ff, 1.98 V, 85 C, low resistors and capacitors) and the project corner fast_high_rc (ff, VDDA 1.98 V, VDDD 1.62 V, 85 C, high resistors and capacitors). Rows without a corner of their own run at all four. Mismatch runs use 30 fixed seeds, and the model's rows 10 at each corner. IBIAS is 62.75 uA unless a row says 31.4 uA.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | function_typical: settled code error, whole circuit at 100 MS/s | 1 LSB | 0.014 LSB | typical |
-| function: the same at every corner | 1 LSB | 0.029 LSB | slow |
-| inl: differential endpoint INL | 0.9 LSB | 0.0015 LSB | fast |
-| inl_mismatch | 0.9 LSB | 0.33 LSB | typical, sample 19 of 30 |
-| dnl | 0.6 LSB | 0.0002 LSB | fast |
-| dnl_mismatch | 0.6 LSB | 0.32 LSB | typical, sample 23 of 30 |
-| settling: full-scale step to 0.5 LSB from the CLK edge | 8 ns | 7.17 ns | slow, 85 C (6.31 ns at -40 C) |
-| settling_6ns (stretch) | 6 ns | 7.17 ns, missed | slow, 85 C |
-| sfdr: 10.16 MHz full-scale sine | 45 dBc | 56.1 dBc | typical |
-| power: both supplies and the bias current, same sine | 5.5 mW | 2.71 mW | typical |
-| sfdr_model: the model, 10.16 MHz | 50 dBc | 57.2 dBc | slow, sample 6 of 10 |
-| sfdr_model_24m (stretch): the model, 24.22 MHz | 56 dBc | 56.1 dBc | slow, sample 6 of 10 |
-| model_agreement: model INL against the transistors, code by code | 0.1 LSB | 0.0022 LSB | fast, sample 3 of 10 |
-| test_prediction: INL from the 19 P-side readings against the 256-code INL | 0.15 LSB | 0.057 LSB | typical, sample 7 of 30 |
-| logic_bench: failures of the RTL and its gate netlist against the model | 0 | 0 | Icarus, 1104 vectors |
+| function: the same at every corner | 1 LSB | 0.082 LSB | fast_high_rc (0.041 slow, 0.014 fast) |
+| inl: differential endpoint INL | 0.9 LSB | 0.0033 LSB | fast_high_rc |
+| inl_mismatch | 0.9 LSB | 0.39 LSB | typical, sample 11 of 30 |
+| dnl | 0.6 LSB | 0.0005 LSB | fast_high_rc |
+| dnl_mismatch | 0.6 LSB | 0.24 LSB | typical, sample 2 of 30 |
+| settling: full-scale step to 0.5 LSB from the CLK edge | 8 ns | 7.29 ns | slow, 85 C (6.65 ns at -40 C) |
+| settling_6ns (stretch) | 6 ns | 7.29 ns, missed | slow, 85 C |
+| sfdr: 10.16 MHz full-scale sine | 45 dBc | 57.7 dBc | typical |
+| power: both supplies and the bias current, same sine, code path left out | 5.5 mW | 2.64 mW | typical |
+| sfdr_model: the model, 10.16 MHz | 50 dBc | 57.1 dBc | slow, sample 3 of 10 |
+| sfdr_model_24m (stretch): the model, 24.22 MHz | 56 dBc | 56.0 dBc | slow, sample 3 of 10 |
+| model_agreement: model INL against the transistors, code by code | 0.1 LSB | 0.0038 LSB | slow, sample 1 of 10 |
+| test_prediction: INL from the 19 P-side readings against the 256-code INL | 0.15 LSB | 0.056 LSB | typical, sample 12 of 30 |
+| logic_bench: failures of the RTL and its gate netlist against the model | 0 | 0 | Icarus |
 | logic_reset: unknown outputs after reset | 0 | 0 | Icarus, RTL and gate netlist |
 | flow_setup: worst setup slack, slow and fast, 5% derate | 0 ns | 0.478 ns | slow |
 | flow_hold: worst hold slack, same | 0 ns | 0.138 ns | fast |
 | flow_violations: routing, antenna, DRC, slew and capacitance | 0 | 0 | routed layout |
 | area_core (stretch, no limit) | | 18,394 um2 | drawn core |
 | area_logic (stretch, no limit) | | 2,734 um2 | placed core of the code path |
-| stack_margin (project row): VSD less VDS(sat) of every source and cascode | 50 mV min | 151 mV | slow, -40 C |
-| inl_mismatch_slow (project row) | 0.9 LSB | 0.38 LSB | slow, -40 C, sample 19 of 30 |
-| dnl_mismatch_slow (project row) | 0.6 LSB | 0.36 LSB | slow, -40 C, sample 23 of 30 |
-| inl_slow_hot (project row) | 0.9 LSB | 0.0029 LSB | slow, 85 C |
-| fullscale_supply (project row): change of full scale from VDDA 1.62 V to 1.98 V | 1 LSB | 9.95 LSB, missed; open item | slow (7.82 typical, 6.64 fast) |
-| stack_margin_half (project row): as stack_margin at 31.4 uA | 50 mV min | 106 mV | slow, -40 C |
-| supply_ripple (project row): 10 MHz ripple gain from VDDA to the differential output, code 255 | 60 mV/V | 57.7 mV/V | slow (34.9 typical, 30.0 fast) |
+| sfdr_corners (project row): transistor SFDR, 10.16 MHz | 50 dBc | 54.6 dBc | fast_high_rc (58.3 slow, 56.9 fast) |
+| switch_headroom (stretch, no limit): least X less OUTP of the on switches at code 255 | | 297 mV | fast_high_rc |
+| settling_fast_high_rc (project row) | 8 ns | 7.46 ns | fast_high_rc |
+| stack_margin (project row): VSD less VDS(sat) of every source and cascode | 50 mV min | 91.5 mV | slow, -40 C (111.3 mV at 85 C) |
+| inl_mismatch_slow (project row) | 0.9 LSB | 0.45 LSB | slow, -40 C, sample 11 of 30 |
+| dnl_mismatch_slow (project row) | 0.6 LSB | 0.27 LSB | slow, -40 C, sample 2 of 30 |
+| inl_slow_hot (project row) | 0.9 LSB | 0.0052 LSB | slow, 85 C |
+| fullscale_supply (project row): change of full scale from VDDA 1.62 V to 1.98 V | 1 LSB | 10.06 LSB, missed; open item | slow (7.92 typical, 6.72 fast, 6.74 fast_high_rc) |
+| supply_ripple (project row): 10 MHz ripple gain from VDDA to the differential output, code 255 | 60 mV/V | 59.9 mV/V | slow (36.1 typical, 30.5 fast, 39.8 fast_high_rc) |
+| stack_margin_half (project row): as stack_margin at 31.4 uA | 50 mV min | 65.5 mV | slow, -40 C |
 | sleep_current (project row): VDDA plus VDDD, EN low, CLK stopped, settled window | 1 uA | 0.027 uA | typical |
-| sleep_current_fast (stretch, no limit) | | 3.86 uA | fast, VDDD 1.98 V (1.89 uA at 1.62 V) |
-| wake_up (project row): EN rising to the last exit from the 0.5 LSB band, code 255 | 1000 ns | 311 ns | slow, 85 C (305 ns at -40 C) |
-| wake_up_half (stretch, no limit): the same at 31.4 uA | | 509 ns | slow, -40 C |
-| inl_mismatch_half (project row): INL at 31.4 uA | 0.9 LSB | 0.43 LSB | typical, sample 19 of 30 |
-| dnl_mismatch_half (project row): DNL at 31.4 uA | 0.6 LSB | 0.40 LSB | typical, sample 23 of 30 |
+| sleep_current_fast (stretch, no limit) | | 3.86 uA | fast, VDDD 1.98 V (1.90 uA at 1.62 V) |
+| wake_up (project row): EN rising to the last exit from the 0.5 LSB band, code 255 | 1000 ns | 313 ns | slow, 85 C (309 ns at -40 C) |
+| wake_up_half (stretch, no limit): the same at 31.4 uA | | 517 ns | slow, -40 C |
+| inl_mismatch_half (project row): INL at 31.4 uA | 0.9 LSB | 0.51 LSB | typical, sample 11 of 30 |
+| dnl_mismatch_half (project row): DNL at 31.4 uA | 0.6 LSB | 0.30 LSB | typical, sample 2 of 30 |
 
-signoff/core.toml judges the drawn core alone in the same run: zero DRC errors in the kit's KLayout deck and in Magic's rules, an LVS match, and the row inl on the extracted core at the three corners.
+signoff/core.toml judges the drawn core alone in the same run: zero DRC errors in the kit's KLayout deck and in Magic's rules, an LVS match of 118 devices and 44 ports, and the row inl on the extracted core at typical, slow and fast (0.0016, 0.0012 and 0.0016 LSB).
+
+The switch pair is 4 um wide since this release, which holds X 0.30 V over the full-scale output at fast_high_rc, where the 8 um pair left 0.17 V and lost SFDR to its triode channel (doc/failures/switch-headroom.md). That costs stack margin: 91.5 mV at slow, -40 C against 151 mV before, and 65.5 mV at 31.4 uA against 106 mV. The supply ripple gain rose from 57.7 to 59.9 mV/V at slow and meets its 60 mV/V by 0.1 mV/V.
 
 Planted faults, each a patch in tests/faults/ applied to a copy:
 
@@ -63,36 +68,34 @@ Planted faults, each a patch in tests/faults/ applied to a copy:
 |---|---|---|
 | fault_missing_via: a via left out between a cell's drain and its output rail (layout) | core LVS | caught |
 | fault_ladder_shunt: the N3 shunt of the P ladder drawn as R (layout) | inl | caught, 1.41 LSB |
-| fault_ladder_shunt_open: the same shunt left without its contacts (layout) | sfdr_model | caught, 47.5 dBc, 28 of 30 runs under 50 dBc |
-| fault_thermometer_compare: the thermometer decoded with > in place of >= (RTL) | logic_bench | caught, 1264 failures |
-| fault_bias_enable: the VBC pull-up's gate on ENB in place of EN at VDDA's level (schematic) | stack_margin_half | caught, -96.9 mV at slow, 85 C |
-| fault_well_tie: the switch-pair n-well on VDDA instead of X (layout and schematic) | stack_margin | not caught, 96.1 mV; open item (doc/failures/well-tie-not-caught.md) |
-| fault_ladder_shunt_model: the slip of fault_ladder_shunt | sfdr_model | not caught, 53.0 dBc; open item (doc/failures/ladder-shunt-model-not-caught.md) |
+| fault_ladder_shunt_open: the same shunt left without its contacts (layout) | sfdr_model | caught, 47.6 to 49.7 dBc, all 30 runs under 50 dBc |
+| fault_thermometer_compare: the thermometer decoded with > in place of >= (RTL) | logic_bench | caught, 1344 failures |
+| fault_bias_enable: the VBC pull-up's gate on ENB in place of EN at VDDA's level (schematic) | stack_margin_half | caught, -147.7 mV at slow, -40 C |
+| fault_well_tie: the switch-pair n-well on VDDA instead of X (layout and schematic) | stack_margin | not caught, 51.1 mV at slow, 85 C; open item (doc/failures/well-tie-not-caught.md) |
+| fault_ladder_shunt_model: the slip of fault_ladder_shunt | sfdr_model | not caught, 53.1 to 53.9 dBc; open item (doc/failures/ladder-shunt-model-not-caught.md) |
 
 The two misses and the unmet row fullscale_supply stand in signoff/pending, which CI prints, with the rows of the blocks that are not drawn yet, so the verdict of signoff/bodsegdac.toml is SIGNOFF OPEN. The bias's pull-up is sized for sleep, so with fault_bias_enable at full current the VBC sink holds VBC down against it and INL only rises to 0.10 LSB (fast, design run on a patched copy, doc/failures/bias-enable-fault-on-inl.md). At 31.4 uA the sink is half as strong and the cascodes lose their margin, which is why that fault is aimed at stack_margin_half. Full scale follows VDDA through the output conductance of the mirror under the bias replica. Six cascoded mirrors have been tried. The last one holds full scale within 0.48 LSB and the 10 MHz ripple gain within 53.5 mV/V at every corner in design runs, but under the kit's ngbehavior=hsa its DC sweeps step gmin at nearly every code at 85 C, which would take CI well past 30 minutes, so the mirror stays plain and fullscale_supply stays open (doc/fullscale_supply.md, doc/failures/bias-cascode-dc-sweeps.md). The stretch row settling_6ns is missed at the slow corner, where the loads alone need 6.5 ns.
 
-The same run printed more figures that no row judges. The prediction from both sides' readings misses the 256-code INL by 0.0067 LSB at worst over the 30 samples. The switch gates cross at 10 mV (-40 C) and 19 mV (85 C) above VSS at the slow corner, and X rises by 7 mV at most. The IBIAS pin carries 0.115 mW of the power, and the headroom bench puts the bias branches' own current from VDDA at 121.9 uA at slow, -40 C (replica 60.5 uA, VBC branch 61.4 uA), with the replica's sink 145 mV over its VDS(sat). One unary cell reads 41.7 to 43.5 uA at TPAD through the mux and the tester's 100 ohm, on either side, in the function bench. Asleep, VDDA draws 1.6 nA at typical and 3.2 nA at fast, and the rest is the logic's leakage on VDDD. Each supply's two half-window means agree within 0.3%. The model's parameters put the output pole at 0.70 to 1.06 ns and the full-scale current at 0.942 to 1.051 mA over the corners and samples.
+The same run printed more figures that no row judges. The prediction from both sides' readings misses the 256-code INL by 0.0069 LSB at worst over the 30 samples. The switch gates cross at 39 mV (-40 C) and 50 mV (85 C) above VSS at the slow corner and at 47 mV at fast_high_rc, X rises by 14 mV at most, and it dips by 143 to 181 mV while both switches conduct. The dynamic bench's power leaves out the code path's own draw from VDDD, about 0.06 mW at typical (the whole-circuit dynamic run of commit cc0cf9a against the bench-driven run of the same circuit), and the IBIAS pin carries 0.115 mW of it. One unary cell reads 41.7 to 44.9 uA at TPAD through the mux and the tester's 100 ohm, on either side, in the function bench. Asleep, VDDA draws 1.6 nA at typical and 3.2 nA at fast, and the rest is the logic's leakage on VDDD. The model bench puts our own capacitance on each output at 135 to 165 fF at mid-scale and 158 to 294 fF at worst over the five levels, over the three locked corners and their samples, the output pole at 0.67 to 1.04 ns and the full-scale current at 0.942 to 1.050 mA.
 
 ### Bench times
 
-From the file times in the run folders of the same CI run, one thread a run, 8 runs at a time:
+From the file times in the run folders of the same CI run, one thread a run, 8 runs at a time. The configurations and the tests run side by side. signoff/bodsegdac.toml took 20.3 minutes for its rows and 6.1 minutes for its faults.
 
 | Bench | Runs | Time a run |
 |---|---|---|
-| static (DC sweep of 256 codes) | 124 | 11 s median, 88 s at most |
-| testmode (DC sweep of 40 readings and 256 codes) | 30 | 7 s median |
-| headroom | 4 | 3 s |
-| supply (VDDA sweep at codes 0 and 255, one AC point) | 3 | 4 s median |
-| wake (3 us transient of bias, core and loads) | 4 | 38 s |
-| sleep (2 us transient of the whole circuit) | 3 | 34 s |
-| model (block runs and 256-code sweep in ngspice, model in Icarus) | 30 | 12 s median, 28 s at most |
-| logic (RTL and gate netlist, bench and reset test) | 1 | 7 s |
-| flow (OpenROAD, 2 threads) | 1 | 4.1 min |
-| settle | 2 | 55 s at most |
-| function | 3 | 4.1 min median, 4.3 min at most |
-| dynamic | 1 | 10.4 min |
-
-The spec rows took 11.8 minutes and the faults 5.8 minutes. The static runs that took longest are the few whose DC sweeps still stepped gmin (doc/failures/bias-cascode-dc-sweeps.md).
+| static (DC sweep of 256 codes) | 125 | 7 s median, 89 s at most |
+| testmode (DC sweep of 40 readings and 256 codes) | 30 | 6 s median |
+| headroom | 5 | 3 s at most |
+| supply (VDDA sweep at codes 0 and 255, one AC point) | 4 | 6 s at most |
+| wake (1.2 us transient of bias, core and loads) | 4 | 41 s at most |
+| sleep (500 ns transient of the whole circuit) | 3 | 2.6 min at most |
+| model (block runs and 256-code sweep in ngspice, model in Icarus) | 30 | 13 s median, 16 s at most |
+| logic (RTL and gate netlist, bench and reset test) | 1 | 4 s |
+| flow (OpenROAD, 2 threads) | 1 | 2.9 min |
+| settle (bench-driven drivers) | 3 | 57 s at most |
+| function (whole circuit) | 4 | 13.6 min median, 20.1 min at most (slow) |
+| dynamic (bench-driven drivers) | 4 | 8.1 min median, 8.5 min at most |
 
 ### Records outside CI
 
@@ -134,8 +137,8 @@ Sign-off is the `signoff` command that this machine provides, which the project 
 | rtl/ | the code path in SystemVerilog, its Yosys script and the generator of its SPICE gate netlist |
 | model/ | the real-number SystemVerilog model of the whole IP |
 | flow/ | the OpenROAD flow's configuration and constraints for the code path, and the script that runs it and reads its results |
-| benches/ | ngspice decks, their stimulus generator, the scripts that read each run, the model and logic command benches with their Icarus testbenches, and the crossed-corner configuration; driver, source, rail and static_transient are design benches that no row uses, run with `signoff sim` |
-| analysis/ | measurement and screening code (INL, DNL, SFDR, settling, power and supply current, crossing, stack margin, wake-up, full scale against VDDA, the model's parameters) |
+| benches/ | ngspice decks, the include that they share (fixture.sp: supplies, bias reference, tester, time step), the analog path without the code path that the dynamic, settle and static_transient decks drive (path.sp), their stimulus generator, the scripts that read each run, the model and logic command benches with their Icarus testbenches, the SFDR table of `make sfdr-agreement`, and the crossed-corner configuration; driver, source, rail and static_transient are design benches that no row uses, run with `signoff sim` |
+| analysis/ | measurement and screening code (INL, DNL, SFDR, settling, power and supply current, crossing, stack margin and switch headroom, wake-up, full scale against VDDA, the model's parameters and its level-dependent output capacitance) |
 | signoff/ | the locked limits, the two configurations (bodsegdac, core) and the open items |
 | tests/ | pytest tests, with their own inputs in tests/cases/ and the planted faults in tests/faults/ |
 | doc/ | datasheet, design review, model, flow, core layout, crossed corners, driver notes, the attempts at full scale against VDDA, notes on failures met during design, and the plots with the scripts that draw them |

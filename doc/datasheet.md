@@ -36,8 +36,9 @@ bodsegdac is an 8-bit, 100 MS/s current-steering DAC for SKY130 with a different
 | DIN and TEST setup to CLK rising | 2 ns | met with 0.478 ns of slack at the slow corner (flow bench of the CI run, doc/flow.md, routed layout, 5% derate) |
 | DIN and TEST hold after CLK rising | 0 ns | met with 0.138 ns of slack at the fast corner (same run) |
 | Latency | | DIN sampled at edge k reaches the outputs just after edge k+1 |
-| CLK rising to switch crossing, slow corner | 0.4 ns | 0.29 ns at 85 C (driver bench, schematic, `signoff sim signoff/bodsegdac.toml driver --corner slow --at temp=-40,85`) |
-| Full-scale settling to 0.5 LSB from the updating CLK edge, slow corner | 8 ns | 7.17 ns at 85 C, 6.31 ns at -40 C (settle bench, extracted core, in the CI run that the README names) |
+| CLK rising to switch crossing, slow corner | 0.4 ns | 0.29 ns at 85 C (driver bench, schematic, `signoff sim signoff/bodsegdac.toml driver --corner slow --at temp=-40,85`, with the earlier 8 um switch as load, not repeated with the 4 um switch) |
+| Full-scale settling to 0.5 LSB from the updating CLK edge, slow corner | 8 ns | 7.29 ns at 85 C, 6.65 ns at -40 C (settle bench, extracted core, 100 ps step, in the CI run that the README names) |
+| The same at fast_high_rc (ff, VDDA 1.98 V, VDDD 1.62 V, 85 C, high resistors and capacitors) | 8 ns | 7.46 ns (same run) |
 
 The test mux enables are registered once more than the cell code, so they change at the same edge as the cells.
 
@@ -51,10 +52,10 @@ EN low puts the IP to sleep without a clock. Inside the bias, two inverters on V
 
 | Parameter | Limit | Measured | Conditions and run |
 |---|---|---|---|
-| Sleep current, VDDA plus VDDD | 1 uA at typical | 0.027 uA (1.6 nA VDDA, 25 nA VDDD) | sleep bench, whole circuit (extracted core, schematic bias, drivers, loads and gate netlist), EN low and CLK stopped, reference left on, mean of the second microsecond of a 2 us record whose two halves must agree within 10%, CI run of commit cc0cf9a |
-| Sleep current at the fast corner | none | 1.89 uA at VDDD 1.62 V, 3.86 uA at 1.98 V (3.2 nA of it from VDDA, the rest the logic's leakage) | same |
-| Wake-up, EN rising to the last exit from the 0.5 LSB band at code 255 | 1 us at slow, -40 and 85 C | 311 ns (85 C), 305 ns (-40 C) | wake bench, extracted core with schematic bias and loads, reference switched on with EN, CI run |
-| Wake-up at IBIAS 31.4 uA | none | 509 ns (-40 C), 500 ns (85 C) | same |
+| Sleep current, VDDA plus VDDD | 1 uA at typical | 0.027 uA (1.6 nA VDDA, 25 nA VDDD) | sleep bench, whole circuit (extracted core, schematic bias, drivers, loads and gate netlist), EN low and CLK stopped, reference left on, mean of the second half of a 500 ns record whose two halves must agree within 10%, CI run of commit be1ac00 |
+| Sleep current at the fast corner | none | 1.90 uA at VDDD 1.62 V, 3.86 uA at 1.98 V (3.2 nA of it from VDDA, the rest the logic's leakage) | same |
+| Wake-up, EN rising to the last exit from the 0.5 LSB band at code 255 | 1 us at slow, -40 and 85 C | 313 ns (85 C), 309 ns (-40 C) | wake bench, extracted core with schematic bias and loads, reference switched on with EN, 1.2 us record, CI run |
+| Wake-up at IBIAS 31.4 uA | none | 517 ns (-40 C), 505 ns (85 C) | same |
 
 The sleep bench holds EN low from the start, so its operating point is the analog path's sleep state, and the reset and three clock edges define every latch before CLK stops. The VDDA share, 1.6 nA at typical, agrees with an operating point of the static bench's circuit with EN low, and the halves of each supply's window agree within 0.3% in the CI run. A record that lets EN fall during the run is not used, because VBP then lifts each cell's source node above VDDA through the source's gate and the node leaks back for tens of microseconds (doc/failures/sleep-charging-tail.md).
 
@@ -66,10 +67,10 @@ Full scale is nominally 255/16 times IBIAS, set through a 1:1 mirror into a repl
 
 | IBIAS | Slow, -40 C | Slow, 85 C |
 |---|---|---|
-| 62.75 uA | 0.963 mA | 0.991 mA |
+| 62.75 uA | 0.962 mA | 0.990 mA |
 | 31.4 uA | 0.492 mA | 0.509 mA |
 
-The bias draws its own current from VDDA in two branches, the replica of the unit cell that sets VBP and the lvt diode that sets VBC, each carrying the mirror's copy of IBIAS. The pin current itself comes from the chip's reference and returns to VSS through the mirror's input diode. From `signoff sim signoff/bodsegdac.toml headroom --corner typical --samples 0 --at temp=27` on 2026-12-20 (commit cc0cf9a, extracted core, schematic bias and loads, code 255, VDDA 1.8 V):
+The bias draws its own current from VDDA in two branches, the replica of the unit cell that sets VBP and the lvt diode that sets VBC, each carrying the mirror's copy of IBIAS. The pin current itself comes from the chip's reference and returns to VSS through the mirror's input diode. From `signoff sim signoff/bodsegdac.toml headroom --corner typical --samples 0 --at temp=27` on 2026-12-20 (commit cc0cf9a, extracted core, schematic bias and loads, code 255, VDDA 1.8 V). The VBC diode has since gone from W 1.75 um to 2.2 um and the run was not repeated, so the VBC branch may differ by about 1%, as it does at slow and -40 C (61.4 uA then, 61.8 uA in the CI run of commit be1ac00):
 
 | Branch | Supply | 62.75 uA | 31.4 uA |
 |---|---|---|---|
@@ -80,16 +81,16 @@ The bias draws its own current from VDDA in two branches, the replica of the uni
 
 The power row counts both supplies and the pin current, so the bias accounts for 0.228 mW of VDDA plus the pin's 0.113 mW at typical and full scale. The enable inverters draw only leakage in either mode.
 
-At 31.4 uA the source's VSD shrinks with the square root of the current, like its VDS(sat), because VBC comes from an lvt diode a ninth of the cascode's width. The stack margin at slow is 106 mV (-40 C) and 159 mV (85 C) at 31.4 uA, and 151 mV and 173 mV at 62.75 uA.
+At 31.4 uA the source's VSD shrinks with the square root of the current, like its VDS(sat), because VBC comes from an lvt diode of W/L 4.4 against the cascode's 32. The stack margin at slow is 65.5 mV (-40 C) and 104.1 mV (85 C) at 31.4 uA, and 91.5 mV and 111.3 mV at 62.75 uA (CI run of commit be1ac00). It was 106, 159, 151 and 173 mV before the switch pair was narrowed (doc/failures/switch-headroom.md).
 
 | Figure at IBIAS 31.4 uA, typical | Limit | Measured | Run |
 |---|---|---|---|
-| INL, 30 mismatch samples | 0.9 LSB | 0.43 LSB (sample 19) | static bench, extracted core, CI run |
-| DNL, 30 mismatch samples | 0.6 LSB | 0.40 LSB (sample 23) | same |
-| SFDR, 10.16 MHz | none | 57.3 dBc | `make half-scale` on 2026-12-20, extracted core |
+| INL, 30 mismatch samples | 0.9 LSB | 0.51 LSB (sample 11) | static bench, extracted core, CI run |
+| DNL, 30 mismatch samples | 0.6 LSB | 0.30 LSB (sample 2) | same |
+| SFDR, 10.16 MHz | none | 57.3 dBc | `make half-scale` on 2026-12-20, extracted core, before the switch pair was narrowed, not repeated |
 | Power, both supplies and the bias current | none | 1.50 mW | same |
 
-Full scale follows VDDA, because the sink under the replica has VBP as its drain and VBP moves with VDDA. From 1.62 V to 1.98 V at a fixed IBIAS full scale moves 7.8 LSB at typical, 9.95 LSB at slow and 6.6 LSB at fast (supply bench, extracted core, schematic bias and loads, CI run of commit cc0cf9a), against the 1 LSB of the project row fullscale_supply, which is unmet and open (doc/fullscale_supply.md). A chip whose VDDA moves across its range sees this as a gain change of up to 10 LSB, about 4%. Ripple on VDDA at 10 MHz reaches the differential output at code 255 with a gain of 34.9 mV/V at typical, 57.7 mV/V at slow and 30.0 mV/V at fast (supply bench, CI run of commit cc0cf9a), against the 60 mV/V of the project row supply_ripple. A cascoded mirror that holds full scale within 0.48 LSB and the ripple within 53.5 mV/V has been designed (doc/fullscale_supply.md, attempt 6), but its DC sweeps make CI too slow (doc/failures/bias-cascode-dc-sweeps.md).
+Full scale follows VDDA, because the sink under the replica has VBP as its drain and VBP moves with VDDA. From 1.62 V to 1.98 V at a fixed IBIAS full scale moves 7.9 LSB at typical, 10.06 LSB at slow, 6.7 LSB at fast and 6.7 LSB at fast_high_rc (supply bench, extracted core, schematic bias and loads, CI run of commit be1ac00), against the 1 LSB of the project row fullscale_supply, which is unmet and open (doc/fullscale_supply.md). A chip whose VDDA moves across its range sees this as a gain change of up to 10 LSB, about 4%. Ripple on VDDA at 10 MHz reaches the differential output at code 255 with a gain of 36.1 mV/V at typical, 59.9 mV/V at slow, 30.5 mV/V at fast and 39.8 mV/V at fast_high_rc (supply bench, same run), against the 60 mV/V of the project row supply_ripple, which the slow corner meets by 0.1 mV/V. It was 57.7 mV/V at slow before the switch pair was narrowed. A cascoded mirror that holds full scale within 0.48 LSB and the ripple within 53.5 mV/V has been designed (doc/fullscale_supply.md, attempt 6), but its DC sweeps make CI too slow (doc/failures/bias-cascode-dc-sweeps.md).
 
 ## Production test
 
@@ -112,42 +113,47 @@ The mux resistance scales every reading of a side alike, which the endpoint fit 
 
 ## Results
 
-Every row of the specification and the project's rows from the clean-clone CI run of 2026-12-20 (commit cc0cf9a) that the README names, with the core extracted. A margin is the distance from the worst figure to the limit.
+Every row of the specification and the project's rows from the clean-clone CI run of 2026-12-21 (commit be1ac00) that the README names, with the core extracted and every transient on a 100 ps step. A margin is the distance from the worst figure to the limit.
 
 | Row | Limit | Worst | Margin | Where | Source |
 |---|---|---|---|---|---|
 | function_typical | 1 LSB | 0.014 LSB | 0.99 LSB | typical | extracted core, schematic blocks and gate netlist |
-| function | 1 LSB | 0.029 LSB | 0.97 LSB | slow | same |
-| inl | 0.9 LSB | 0.0015 LSB | 0.90 LSB | fast | extracted core |
-| inl_mismatch | 0.9 LSB | 0.33 LSB | 0.57 LSB | typical, sample 19 of 30 | extracted core |
-| dnl | 0.6 LSB | 0.0002 LSB | 0.60 LSB | fast | extracted core |
-| dnl_mismatch | 0.6 LSB | 0.32 LSB | 0.28 LSB | typical, sample 23 of 30 | extracted core |
-| settling | 8 ns | 7.17 ns | 0.83 ns | slow, 85 C | extracted core |
-| settling_6ns (stretch) | 6 ns | 7.17 ns | missed by 1.17 ns | slow, 85 C | extracted core |
-| sfdr | 45 dBc | 56.1 dBc | 11.1 dB | typical | extracted core |
-| power | 5.5 mW | 2.71 mW | 2.79 mW | typical | extracted core |
-| sfdr_model | 50 dBc | 57.2 dBc | 7.2 dB | slow, sample 6 of 10 | model, parameters from the extracted core |
-| sfdr_model_24m (stretch) | 56 dBc | 56.1 dBc | 0.1 dB | slow, sample 6 of 10 | model |
-| model_agreement | 0.1 LSB | 0.0022 LSB | 0.098 LSB | fast, sample 3 of 10 | model against the extracted core |
-| test_prediction | 0.15 LSB | 0.057 LSB | 0.093 LSB | typical, sample 7 of 30 | extracted core |
+| function | 1 LSB | 0.082 LSB | 0.92 LSB | fast_high_rc | same |
+| inl | 0.9 LSB | 0.0033 LSB | 0.90 LSB | fast_high_rc | extracted core |
+| inl_mismatch | 0.9 LSB | 0.39 LSB | 0.51 LSB | typical, sample 11 of 30 | extracted core |
+| dnl | 0.6 LSB | 0.0005 LSB | 0.60 LSB | fast_high_rc | extracted core |
+| dnl_mismatch | 0.6 LSB | 0.24 LSB | 0.36 LSB | typical, sample 2 of 30 | extracted core |
+| settling | 8 ns | 7.29 ns | 0.71 ns | slow, 85 C | extracted core, schematic drivers driven by the bench |
+| settling_6ns (stretch) | 6 ns | 7.29 ns | missed by 1.29 ns | slow, 85 C | same |
+| sfdr | 45 dBc | 57.7 dBc | 12.7 dB | typical | same |
+| power | 5.5 mW | 2.64 mW | 2.86 mW | typical | same, code path left out |
+| sfdr_model | 50 dBc | 57.1 dBc | 7.1 dB | slow, sample 3 of 10 | model, parameters from the extracted core |
+| sfdr_model_24m (stretch) | 56 dBc | 56.0 dBc | 0.0 dB | slow, sample 3 of 10 | model |
+| model_agreement | 0.1 LSB | 0.0038 LSB | 0.096 LSB | slow, sample 1 of 10 | model against the extracted core |
+| test_prediction | 0.15 LSB | 0.056 LSB | 0.094 LSB | typical, sample 12 of 30 | extracted core |
 | logic_bench | 0 | 0 | | Icarus | RTL and gate netlist |
 | logic_reset | 0 | 0 | | Icarus | RTL and gate netlist |
 | flow_setup | 0 ns | 0.478 ns | 0.478 ns | slow | routed layout |
 | flow_hold | 0 ns | 0.138 ns | 0.138 ns | fast | routed layout |
 | flow_violations | 0 | 0 | | | routed layout |
-| stack_margin (project row) | 50 mV | 151 mV | 101 mV | slow, -40 C | extracted core |
-| inl_mismatch_slow (project row) | 0.9 LSB | 0.38 LSB | 0.52 LSB | slow, -40 C, sample 19 of 30 | extracted core |
-| dnl_mismatch_slow (project row) | 0.6 LSB | 0.36 LSB | 0.24 LSB | slow, -40 C, sample 23 of 30 | extracted core |
-| inl_slow_hot (project row) | 0.9 LSB | 0.0029 LSB | 0.90 LSB | slow, 85 C | extracted core |
-| fullscale_supply (project row) | 1 LSB | 9.95 LSB | missed by 8.95 LSB, open | slow | extracted core |
-| stack_margin_half (project row) | 50 mV | 106 mV | 56 mV | slow, -40 C, IBIAS 31.4 uA | extracted core |
-| supply_ripple (project row) | 60 mV/V | 57.7 mV/V | 2.3 mV/V | slow | extracted core |
+| sfdr_corners (project row) | 50 dBc | 54.6 dBc | 4.6 dB | fast_high_rc | extracted core, schematic drivers driven by the bench |
+| switch_headroom (stretch) | none | 297 mV | | fast_high_rc | extracted core |
+| settling_fast_high_rc (project row) | 8 ns | 7.46 ns | 0.54 ns | fast_high_rc | extracted core, schematic drivers driven by the bench |
+| stack_margin (project row) | 50 mV | 91.5 mV | 41.5 mV | slow, -40 C | extracted core |
+| inl_mismatch_slow (project row) | 0.9 LSB | 0.45 LSB | 0.45 LSB | slow, -40 C, sample 11 of 30 | extracted core |
+| dnl_mismatch_slow (project row) | 0.6 LSB | 0.27 LSB | 0.33 LSB | slow, -40 C, sample 2 of 30 | extracted core |
+| inl_slow_hot (project row) | 0.9 LSB | 0.0052 LSB | 0.89 LSB | slow, 85 C | extracted core |
+| fullscale_supply (project row) | 1 LSB | 10.06 LSB | missed by 9.06 LSB, open | slow | extracted core |
+| stack_margin_half (project row) | 50 mV | 65.5 mV | 15.5 mV | slow, -40 C, IBIAS 31.4 uA | extracted core |
+| supply_ripple (project row) | 60 mV/V | 59.9 mV/V | 0.1 mV/V | slow | extracted core |
 | sleep_current (project row) | 1 uA | 0.027 uA | 0.973 uA | typical | extracted core, schematic blocks and gate netlist |
-| wake_up (project row) | 1000 ns | 311 ns | 689 ns | slow, 85 C | extracted core |
-| inl_mismatch_half (project row) | 0.9 LSB | 0.43 LSB | 0.47 LSB | typical, sample 19 of 30, IBIAS 31.4 uA | extracted core |
-| dnl_mismatch_half (project row) | 0.6 LSB | 0.40 LSB | 0.20 LSB | typical, sample 23 of 30, IBIAS 31.4 uA | extracted core |
+| wake_up (project row) | 1000 ns | 313 ns | 687 ns | slow, 85 C | extracted core |
+| inl_mismatch_half (project row) | 0.9 LSB | 0.51 LSB | 0.39 LSB | typical, sample 11 of 30, IBIAS 31.4 uA | extracted core |
+| dnl_mismatch_half (project row) | 0.6 LSB | 0.30 LSB | 0.30 LSB | typical, sample 2 of 30, IBIAS 31.4 uA | extracted core |
 
-In every row above the bias, drivers, loads and logic are schematics. The power of 2.71 mW includes the 0.115 mW that the IBIAS pin carries and the 0.228 mW that the bias branches draw from VDDA (section Full scale and supply).
+In every row above the bias, drivers, loads and logic are schematics. The settle and dynamic benches drive the drivers' inputs from the bench with the code path's timing, so the power of 2.64 mW leaves out the code path's own draw from VDDD, about 0.06 mW at typical. It includes the 0.115 mW that the IBIAS pin carries and the bias branches' draw from VDDA (section Full scale and supply).
+
+The plots in this datasheet and the records of `make yield`, `make model-records` and `make half-scale` were run before the switch pair was narrowed and the transient step limited, and have not been repeated. `make sfdr-agreement` was run on this release.
 
 The whole-circuit function bench converts at every corner, and its plot (doc/function.png, in the README) shows the steps and a test-mode read on each side.
 
@@ -193,15 +199,15 @@ The model still overstates the transistors' SFDR, by 3.8 dB at fast_high_rc agai
 
 ### Behavioural model
 
-The model (doc/model.md) takes each cell's current and conductance, the ladder weights, RL, the ladder's resistance and the output capacitance from ngspice runs of the extracted core at the same corner and sample, in the same netlist as the 256-code sweep that it is compared with.
+The model (doc/model.md) takes each cell's current and conductance, the ladder weights, RL, the ladder's resistance and each output's capacitance as a function of its level from ngspice runs of the extracted core at the same corner and sample, in the same netlist as the 256-code sweep that it is compared with.
 
-| Corner, 10 samples each | Model INL against transistors | Model SFDR, 10.16 MHz | Model SFDR, 24.22 MHz | Output pole | Full-scale current |
-|---|---|---|---|---|---|
-| typical | 0.0013 to 0.0019 LSB | 57.6 to 58.8 dBc | 56.5 to 60.0 dBc | 0.86 to 0.87 ns | 0.985 to 1.026 mA |
-| slow | 0.0007 to 0.0015 LSB | 57.2 to 58.9 dBc | 56.1 to 60.1 dBc | 1.05 to 1.06 ns | 0.942 to 0.986 mA |
-| fast | 0.0018 to 0.0022 LSB | 57.8 to 58.8 dBc | 56.8 to 60.0 dBc | 0.70 to 0.71 ns | 1.014 to 1.051 mA |
+| Corner, 10 samples each | Model INL against transistors | Model SFDR, 10.16 MHz | Model SFDR, 24.22 MHz | Output pole, mid-scale | Own capacitance, mid-scale | Full-scale current |
+|---|---|---|---|---|---|---|
+| typical | 0.0018 to 0.0029 LSB | 57.5 to 58.6 dBc | 56.5 to 60.3 dBc | 0.84 ns | 141 to 142 fF | 0.985 to 1.025 mA |
+| slow | 0.0019 to 0.0038 LSB | 57.1 to 58.6 dBc | 56.0 to 60.2 dBc | 1.03 to 1.04 ns | 135 to 137 fF | 0.942 to 0.985 mA |
+| fast | 0.0020 to 0.0027 LSB | 57.6 to 58.5 dBc | 56.8 to 60.3 dBc | 0.67 ns | 163 to 165 fF | 1.014 to 1.050 mA |
 
-These come from the model bench in the CI run. The model agrees with the transistors 40 times more closely than the 0.1 LSB that the specification asks, because every effect that sets the static levels (cell currents, output conductance, ladder weights and loads) is measured on the same netlist. The pole and the full-scale current are the model's own parameters.
+These come from the model bench in the CI run of commit be1ac00. The model agrees with the transistors 25 times more closely than the 0.1 LSB that the specification asks, because every effect that sets the static levels (cell currents, output conductance, ladder weights and loads) is measured on the same netlist. The pole and the full-scale current are the model's own parameters.
 
 `make model-records` runs the model bench on 300 mismatch samples at typical, each with the 128-sample spectra and a 4096-sample record of 417 cycles (10.18 MHz). Its run of 2026-12-20 (extracted core, `MODEL_LONG_RECORD=1 signoff sim signoff/bodsegdac.toml model --corner typical --samples 300`, 17.7 minutes on 6 workers) gave:
 

@@ -25,7 +25,7 @@ We chose the ratio of pull-down to pull-up strength for the crossing voltage and
 
 ## Results
 
-The testbench is `benches/driver.sp`, run as `signoff sim signoff/bodsegdac.toml driver --corner CORNER` on 2026-12-19 (schematic). It loads each output with the cell's switch, a pfet_01v8_lvt of W 8 um in two fingers and L 0.35 um with its source and body at 0.55 V and its drain at 0.2 V, plus 5 fF of wire, and drives CLK and D through 50 ohm with 100 ps edges. The crossing figures are the worst of five updates in alternating directions. The idle current is the VDDD average from 200 ns to 300 ns with the clock stopped.
+The testbench is `benches/driver.sp`, run as `signoff sim signoff/bodsegdac.toml driver --corner CORNER` on 2026-12-19 (schematic). It loaded each output with the cell's switch as it then was, a pfet_01v8_lvt of W 8 um in two fingers and L 0.35 um with its source and body at 0.55 V and its drain at 0.2 V, plus 5 fF of wire, and drives CLK and D through 50 ohm with 100 ps edges. The crossing figures are the worst of five updates in alternating directions. The idle current is the VDDD average from 200 ns to 300 ns with the clock stopped. The switch is now W 4 um, and the bench loads each output with it, so the load on the driver is about half. The figures below are from the 8 um load and have not been repeated, and the settle bench, which runs the drivers with the 4 um switches, prints the crossing in the CI run.
 
 | Corner | crossing_v (V) | clk_to_cross_ns | early_capture | Idle current (nA) | CLK load (fF) |
 | --- | --- | --- | --- | --- | --- |
