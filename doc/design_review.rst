@@ -146,7 +146,9 @@ was drawn and the corners were crossed follow them.
        closest were settling at 7.64 ns (ff, 1.98 V, high resistors and capacitors, 85 C) and
        the stack margin at 76.2 mV (ss, 1.62 V, low resistors, 85 C). The source bench's deck
        was mended on the way.
-     - ``make crossed`` on the extracted core (doc/crossed_corners.md); not in CI
+     - ``make crossed`` on the extracted core (doc/crossed_corners.md); not in CI. Rerun on the
+       100 ps step after R1: nothing fails, settling 7.455 ns at fast_high_rc, stack margin
+       81.8 mV at sf, 1.62 V, -40 C
    * - 12
      - The output rails are met3, 0.6 um wide and about 20 ohm long, which a capacitance-only
        extraction does not see. A cell's share of current that reaches the load then depends

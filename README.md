@@ -102,7 +102,7 @@ From the file times in the run folders of the same CI run, one thread a run, 8 r
 | Target | What it runs | Result, 2026-12-20 |
 |---|---|---|
 | `make static-agreement` | the 256-code transient through the drivers against the DC sweep, typical and slow | INL agrees within 0.014 LSB (typical) and 0.042 LSB (slow) at every code, extracted core (doc/failures/static-dc-sweep.md) |
-| `make crossed` | each block's shortest bench at nine crossed corners | nothing fails; settling 7.64 ns at ff, 1.98 V, high resistors and capacitors, 85 C; stack margin 76.2 mV at ss, 1.62 V, low resistors, 85 C, extracted core (doc/crossed_corners.md) |
+| `make crossed` | each block's shortest bench at nine crossed corners and fast_high_rc | nothing fails; settling 7.455 ns at fast_high_rc; stack margin 81.8 mV (56.0 mV at 31.4 uA) at sf, 1.62 V, -40 C; run of 2026-12-21 on the 100 ps step, extracted core (doc/crossed_corners.md) |
 | `make yield` | 300 static samples at typical | INL worst 0.50, mean 0.24, sigma 0.072 LSB; DNL worst 0.32, mean 0.18, sigma 0.044 LSB, extracted core (doc/datasheet.md) |
 | `make model-records` | the model bench on 300 samples at typical, with a 4096-sample spectrum | model INL against the transistors 0.0026 LSB at worst; model SFDR 55.3 dBc (128 samples) and 56.4 dBc (4096 samples) at worst, extracted core (doc/datasheet.md) |
 | `make half-scale` | the dynamic bench at typical with IBIAS at 31.4 uA | SFDR 57.3 dBc, power 1.50 mW, extracted core (doc/datasheet.md) |
@@ -110,7 +110,7 @@ From the file times in the run folders of the same CI run, one thread a run, 8 r
 | `make sfdr-agreement` | the dynamic and model benches at typical, slow, fast and fast_high_rc | transistors 54.56 to 58.27 dBc, the model 0.06 to 3.78 dB above them, run of 2026-12-21 at commit ac9bf12, extracted core (doc/datasheet.md) |
 | `make step-20ps` | the settle, dynamic and function benches on a 20 ps step at the four corners | not run as a whole; the 20 ps figures of doc/failures/coarse-time-step.md come from the same `signoff sim` calls, one bench and corner at a time, on 2026-12-21 |
 
-The crossed-corner, yield, agreement and model records and the plots were run before the switch pair was narrowed and the time step limited, and `make crossed` has not been rerun on the 100 ps step. They were also run before the mux enables were registered again, the 1 Tohm shunts were added and the bias was reworked with EN. The enables do not enter the DC sweeps, and the shunts moved the INL of the sample checked by 0.0002 LSB. The bias sets a common gain, so its rework moved the rows of mismatch by 0.01 LSB at most in the CI run (inl_mismatch_slow from 0.39 to 0.38 LSB). None of these records has been repeated since.
+The yield, agreement and model records and the plots were run before the switch pair was narrowed and the time step limited. They were also run before the mux enables were registered again, the 1 Tohm shunts were added and the bias was reworked with EN. The enables do not enter the DC sweeps, and the shunts moved the INL of the sample checked by 0.0002 LSB. The bias sets a common gain, so its rework moved the rows of mismatch by 0.01 LSB at most in the CI run (inl_mismatch_slow from 0.39 to 0.38 LSB). None of these records has been repeated since.
 
 ## Running
 

@@ -22,11 +22,47 @@ The headroom and settling benches also run at -40 C and 85 C at every corner, be
 
 ## Run
 
-The record below predates the narrower switch pair, the wider VBC diode and the benches' 100 ps step, and `make crossed` has not been rerun since. The project corner fast_high_rc of signoff/bodsegdac.toml now carries ff, VDDA 1.98 V, 85 C, high resistors and capacitors with VDDD at 1.62 V, so the crossing named fast_high_rc below, with VDDD at 1.98 V, is fast_high_rc_high_vddd in benches/crossed.toml.
+The project corner fast_high_rc of signoff/bodsegdac.toml now carries ff, VDDA 1.98 V, 85 C, high resistors and capacitors with VDDD at 1.62 V, so the crossing named fast_high_rc below, with VDDD at 1.98 V, is fast_high_rc_high_vddd in benches/crossed.toml.
 
 Every figure below comes from one run of `make crossed` on 2026-12-20, which took 10.5 minutes on 6 cores. It simulates the drawn core from its extraction (capacitance only) and the other blocks as schematics with estimated junction areas and wire loads, without mismatch (`--samples 0`). The target writes every printed figure, per bench, to build/records/crossed.md. The driver bench runs in two calls, one a supply, because `signoff sim` refuses a deck fed from VDDD alone when the chosen corners set two values of VDD.
 
 An earlier run of the same target, before the core was drawn, gave the same verdicts on the schematic core. Its worst settling was 6.89 ns and its least stack margin 76.6 mV, at the same corners as below.
+
+## Rerun on the 100 ps step
+
+`make crossed` was run again on 2026-12-21 after the switch pair was narrowed, the VBC diode widened and every transient limited to 100 ps (commit 9a84dc5, which has the benches and circuits of the CI run of be1ac00; 27.2 minutes on 6 workers, extracted core, schematic blocks, no mismatch). The nine crossings and the project corner fast_high_rc each ran the rows below, with the temperatures that the rows carry. Nothing failed.
+
+- The worst settling is 7.455 ns at fast_high_rc and 85 C, and 7.374 ns with VDDD at 1.98 V, against 7.64 ns in the first record and the 8 ns limit.
+- The worst code error of the function bench is 0.082 LSB at fast_high_rc.
+- The least stack margin is 81.8 mV at sf, 1.62 V, -40 C, and 56.0 mV at 31.4 uA at the same corner, against the 50 mV floor. The project rows judge the margin at slow alone, so this case is recorded here and not in CI.
+- The least switch headroom is 297 mV, at fast_high_rc.
+- The driver's crossing reaches 0.125 V at fast_high_rc with VDDD at 1.98 V, against 0.15 V, and the settle bench's in-circuit crossing 0.073 V. The driver bench reported no early capture, setup failure or missing event at any corner.
+- The settle bench's X dip reaches 248 mV at fast_high_rc with VDDD at 1.98 V and -40 C.
+
+| Corner | Temperature (C) | dnl (LSB) | function (LSB) | function_typical (LSB) | inl (LSB) | inl_slow_hot (LSB) | settling (ns) | settling_6ns (ns) | settling_fast_high_rc (ns) | stack_margin (mV) | stack_margin_half (mV) | switch_headroom (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| fast_high_rc | -40 |  |  |  |  |  | 6.7941 | 6.7941 |  | 124.2 | 100.4 |  |
+| fast_high_rc | 85 | 0.0005 | 0.0815 | 0.0815 | 0.0033 | 0.0033 | 7.455 | 7.455 | 7.455 | 171.5 | 143.4 | 296.7 |
+| fast_high_rc_high_vddd | -40 |  |  |  |  |  | 6.6238 | 6.6238 |  | 124.2 | 100.4 |  |
+| fast_high_rc_high_vddd | 85 | 0.0005 | 0.0797 | 0.0797 | 0.0033 | 0.0033 | 7.3737 | 7.3737 | 7.3737 | 171.5 | 143.4 | 296.7 |
+| fast_low_supply | -40 |  |  |  |  |  | 5.4761 | 5.4761 |  | 111.8 | 88.3 |  |
+| fast_low_supply | 85 | 0.0003 | 0.0181 | 0.0181 | 0.0025 | 0.0025 | 5.4707 | 5.4707 | 5.4707 | 158.1 | 130.9 | 364.1 |
+| fs_cold | -40 | 0.0002 | 0.0153 | 0.0153 | 0.0019 |  | 5.652 | 5.652 | 5.652 | 128 | 102.9 | 381.8 |
+| fs_cold | 85 |  |  |  |  | 0.004 | 5.924 | 5.924 |  | 169.6 | 147.7 |  |
+| fs_hot | -40 |  |  |  |  |  | 5.652 | 5.652 |  | 128 | 102.9 |  |
+| fs_hot | 85 | 0.0006 | 0.0292 | 0.0292 | 0.004 | 0.004 | 5.924 | 5.924 | 5.924 | 169.6 | 147.7 | 321.3 |
+| sf_cold | -40 | 0.0001 | 0.02 | 0.02 | 0.0008 |  | 5.7198 | 5.7198 | 5.7198 | 81.8 | 56 | 601.2 |
+| sf_cold | 85 |  |  |  |  | 0.0028 | 5.8473 | 5.8473 |  | 119 | 92 |  |
+| sf_hot | -40 |  |  |  |  |  | 5.7198 | 5.7198 |  | 81.8 | 56 |  |
+| sf_hot | 85 | 0.0003 | 0.0196 | 0.0196 | 0.0028 | 0.0028 | 5.8473 | 5.8473 | 5.8473 | 119 | 92 | 472.8 |
+| slow_high_supply | -40 |  |  |  |  |  | 6.4143 | 6.4143 |  | 106.4 | 78.3 |  |
+| slow_high_supply | 85 | 0.0003 | 0.0619 | 0.0619 | 0.0022 | 0.0022 | 7.0902 | 7.0902 | 7.0902 | 150.1 | 117.3 | 407.4 |
+| slow_low_rc_cold | -40 | 0.0001 | 0.0133 | 0.0133 | 0.0005 |  | 5.6206 | 5.6206 | 5.6206 | 92 | 65.7 | 617.2 |
+| slow_low_rc_cold | 85 |  |  |  |  | 0.0018 | 5.6334 | 5.6334 |  | 133.5 | 104.4 |  |
+| slow_low_rc_hot | -40 |  |  |  |  |  | 5.6206 | 5.6206 |  | 92 | 65.7 |  |
+| slow_low_rc_hot | 85 | 0.0002 | 0.0157 | 0.0157 | 0.0018 | 0.0018 | 5.6334 | 5.6334 | 5.6334 | 133.5 | 104.4 | 498.7 |
+
+The run's full output, with every figure of every bench, is build/records/crossed.md. The tables of the first record follow.
 
 ## Results
 

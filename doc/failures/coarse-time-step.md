@@ -2,7 +2,7 @@
 
 The transient decks set no largest step, so ngspice's step was bounded only by the print step of 5 ns. Where nothing switched it took steps of up to about 1 ns, and the tail of a settling step, which the settling time is read from, had a handful of points. Every transient deck now takes its largest step from benches/fixture.sp.
 
-We asked for 20 ps, and on that step the transients alone no longer fit in CI's 30 minutes on 8 cores. A dynamic run of the whole circuit with its gates did not end within 30 minutes at typical. With the code path replaced by bench sources, a dynamic run took 21 to 27 minutes under load, and one at slow did not end within 30 minutes. A function run took 20 to 24 minutes, and the one at slow stopped at 140 ns with a time step too small at a DIN edge. On 50 ps a dynamic run took 11 to 17 minutes and a function run 10 to 15 minutes in CI, which still left CI over budget. The decks therefore limit the step to 100 ps, which reaches the settling of the 20 ps step within 0.01 ns.
+We asked for 20 ps, and on that step the transients alone no longer fit in CI's 30 minutes on 8 cores. A dynamic run of the whole circuit with its gates did not end within 30 minutes at typical. With the code path replaced by bench sources, a dynamic run took 21 to 27 minutes under load, and one at slow did not end within 30 minutes. A function run took 20 to 24 minutes, and the one at slow stopped at 140 ns with a time step too small at a DIN edge. On 50 ps a dynamic run took 11 to 17 minutes and a function run 10 to 15 minutes in a CI run whose rows took 32 minutes, partly because of DC sweeps that stepped gmin and were mended later (doc/failures/switch-headroom.md). The decks therefore limit the step to 100 ps. CI then took 26.5 minutes, and the settling times came within 0.01 ns of those on the 20 ps step.
 
 Records end 10 ps off a whole number of steps, because a run that reached its end by adding equal steps stopped on a last step of rounding error.
 
