@@ -30,7 +30,7 @@ An earlier run of the same target, before the core was drawn, gave the same verd
 
 ## Rerun on the 100 ps step
 
-`make crossed` was run again on 2026-12-21 after the switch pair was narrowed, the VBC diode widened and every transient limited to 100 ps (commit 9a84dc5, which has the benches and circuits of the CI run of be1ac00; 27.2 minutes on 6 workers, extracted core, schematic blocks, no mismatch). The nine crossings and the project corner fast_high_rc each ran the rows below, with the temperatures that the rows carry. Nothing failed.
+`make crossed` was run again on 2026-12-21 after the switch pair was narrowed, the VBC diode widened and every transient limited to 100 ps (the circuits and benches of commit be1ac00, the CI run that the README names; 27.2 minutes on 6 workers, extracted core, schematic blocks, no mismatch). The nine crossings and the project corner fast_high_rc each ran the rows below, with the temperatures that the rows carry. Nothing failed.
 
 - The worst settling is 7.455 ns at fast_high_rc and 85 C, and 7.374 ns with VDDD at 1.98 V, against 7.64 ns in the first record and the 8 ns limit.
 - The worst code error of the function bench is 0.082 LSB at fast_high_rc.
