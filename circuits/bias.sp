@@ -40,7 +40,7 @@ xrswitch VBP VSS RX RX sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.
 
 * CASCODE BIAS
 * W/L 4.4 against the cascode's 32 splits the slow corner's stack between source and cascode, so
-* that each keeps 90 mV over its VDS(sat) at -40 C and 85 C, and 65 mV at 31.4 uA
+* that each keeps at least 90 mV over its VDS(sat) at -40 C and 85 C, and 65 mV at 31.4 uA
 xcdiode VBC VBC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2.2 l=0.5 ad=0.638 as=0.638 pd=4.98 ps=4.98
 
 * DECOUPLING

@@ -364,5 +364,5 @@ with the core extracted unless a row says otherwise.
        sleep records are cut to what their windows need, the bias replica keeps an 8 um switch
        (at 4 um every DC sweep at 31.4 uA stepped gmin under hsa), and the configurations and
        tests run side by side.
-     - CI time and each bench's time in the README
+     - CI time and each bench's time in the README (doc/failures/fine-step-benches.md)
 

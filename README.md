@@ -76,7 +76,7 @@ Planted faults, each a patch in tests/faults/ applied to a copy:
 
 The two misses and the unmet row fullscale_supply stand in signoff/pending, which CI prints, with the rows of the blocks that are not drawn yet, so the verdict of signoff/bodsegdac.toml is SIGNOFF OPEN. The bias's pull-up is sized for sleep, so with fault_bias_enable at full current the VBC sink holds VBC down against it and INL only rises to 0.10 LSB (fast, design run on a patched copy, doc/failures/bias-enable-fault-on-inl.md). At 31.4 uA the sink is half as strong and the cascodes lose their margin, which is why that fault is aimed at stack_margin_half. Full scale follows VDDA through the output conductance of the mirror under the bias replica. Six cascoded mirrors have been tried. The last one holds full scale within 0.48 LSB and the 10 MHz ripple gain within 53.5 mV/V at every corner in design runs, but under the kit's ngbehavior=hsa its DC sweeps step gmin at nearly every code at 85 C, which would take CI well past 30 minutes, so the mirror stays plain and fullscale_supply stays open (doc/fullscale_supply.md, doc/failures/bias-cascode-dc-sweeps.md). The stretch row settling_6ns is missed at the slow corner, where the loads alone need 6.5 ns.
 
-The same run printed more figures that no row judges. The prediction from both sides' readings misses the 256-code INL by 0.0069 LSB at worst over the 30 samples. The switch gates cross at 39 mV (-40 C) and 50 mV (85 C) above VSS at the slow corner and at 47 mV at fast_high_rc, X rises by 14 mV at most, and it dips by 143 to 181 mV while both switches conduct. The dynamic bench's power leaves out the code path's own draw from VDDD, about 0.06 mW at typical (the whole-circuit dynamic run of commit cc0cf9a against the bench-driven run of the same circuit), and the IBIAS pin carries 0.115 mW of it. One unary cell reads 41.7 to 44.9 uA at TPAD through the mux and the tester's 100 ohm, on either side, in the function bench. Asleep, VDDA draws 1.6 nA at typical and 3.2 nA at fast, and the rest is the logic's leakage on VDDD. The model bench puts our own capacitance on each output at 135 to 165 fF at mid-scale and 158 to 294 fF at worst over the five levels, over the three locked corners and their samples, the output pole at 0.67 to 1.04 ns and the full-scale current at 0.942 to 1.050 mA.
+The same run printed more figures that no row judges. The prediction from both sides' readings misses the 256-code INL by 0.0069 LSB at worst over the 30 samples. The switch gates cross at 39 mV (-40 C) and 50 mV (85 C) above VSS at the slow corner and at 47 mV at fast_high_rc, X rises by 14 mV at most, and it dips by 143 to 181 mV while both switches conduct. The dynamic bench's power leaves out the code path's own draw from VDDD, about 0.06 mW at typical (2.712 mW in the whole-circuit dynamic run of the CI run of commit cc0cf9a against 2.653 mW in a bench-driven design run of the same circuit on 2026-12-20, both with the core extracted), and the IBIAS pin carries 0.115 mW of it. One unary cell reads 41.7 to 44.9 uA at TPAD through the mux and the tester's 100 ohm, on either side, in the function bench. Asleep, VDDA draws 1.6 nA at typical and 3.2 nA at fast, and the rest is the logic's leakage on VDDD. The model bench puts our own capacitance on each output at 135 to 165 fF at mid-scale and 158 to 294 fF at worst over the five levels, over the three locked corners and their samples, the output pole at 0.67 to 1.04 ns and the full-scale current at 0.942 to 1.050 mA.
 
 ### Bench times
 

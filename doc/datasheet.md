@@ -57,7 +57,7 @@ EN low puts the IP to sleep without a clock. Inside the bias, two inverters on V
 | Wake-up, EN rising to the last exit from the 0.5 LSB band at code 255 | 1 us at slow, -40 and 85 C | 313 ns (85 C), 309 ns (-40 C) | wake bench, extracted core with schematic bias and loads, reference switched on with EN, 1.2 us record, CI run |
 | Wake-up at IBIAS 31.4 uA | none | 517 ns (-40 C), 505 ns (85 C) | same |
 
-The sleep bench holds EN low from the start, so its operating point is the analog path's sleep state, and the reset and three clock edges define every latch before CLK stops. The VDDA share, 1.6 nA at typical, agrees with an operating point of the static bench's circuit with EN low, and the halves of each supply's window agree within 0.3% in the CI run. A record that lets EN fall during the run is not used, because VBP then lifts each cell's source node above VDDA through the source's gate and the node leaks back for tens of microseconds (doc/failures/sleep-charging-tail.md).
+The sleep bench holds EN low from the start, so its operating point is the analog path's sleep state, and the reset and three clock edges define every latch before CLK stops. The VDDA share, 1.6 nA at typical, agrees with an operating point of the static bench's circuit with EN low, and the halves of each supply's window agree within 0.5% in the CI run. A record that lets EN fall during the run is not used, because VBP then lifts each cell's source node above VDDA through the source's gate and the node leaks back for tens of microseconds (doc/failures/sleep-charging-tail.md).
 
 Waking is set by the replica's sink pulling VBP down from VDDA, against about 6.6 pF of source gates and decoupling while the sources are off (the slew of VBP in the wake bench at slow, 85 C), then by the replica loop's settling. The behavioural model holds its outputs at 0 for a wake-up delay that follows IBIAS, a settling time plus a charge drawn at IBIAS through 320 ns at 62.75 uA and 520 ns at 31.4 uA (the slow corner's 311 ns and 509 ns from the wake bench in the CI run of commit d902ca6, rounded up). The model refuses an IBIAS outside that range (doc/model.md).
 
@@ -151,7 +151,7 @@ Every row of the specification and the project's rows from the clean-clone CI ru
 | inl_mismatch_half (project row) | 0.9 LSB | 0.51 LSB | 0.39 LSB | typical, sample 11 of 30, IBIAS 31.4 uA | extracted core |
 | dnl_mismatch_half (project row) | 0.6 LSB | 0.30 LSB | 0.30 LSB | typical, sample 2 of 30, IBIAS 31.4 uA | extracted core |
 
-In every row above the bias, drivers, loads and logic are schematics. The settle and dynamic benches drive the drivers' inputs from the bench with the code path's timing, so the power of 2.64 mW leaves out the code path's own draw from VDDD, about 0.06 mW at typical. It includes the 0.115 mW that the IBIAS pin carries and the bias branches' draw from VDDA (section Full scale and supply).
+In every row above the bias, drivers, loads and logic are schematics. The settle and dynamic benches drive the drivers' inputs from the bench with the code path's timing, so the power of 2.64 mW leaves out the code path's own draw from VDDD, about 0.06 mW at typical (2.712 mW with the code path in the CI run of commit cc0cf9a against 2.653 mW without it in a design run of the same circuit, extracted core). It includes the 0.115 mW that the IBIAS pin carries and the bias branches' draw from VDDA (section Full scale and supply).
 
 The plots in this datasheet and the records of `make yield`, `make model-records` and `make half-scale` were run before the switch pair was narrowed and the transient step limited, and have not been repeated. `make sfdr-agreement` was run on this release.
 
@@ -193,7 +193,7 @@ The plot is drawn by doc/plot_spectrum.py from the dynamic bench of `make plots`
 | fast | 56.92 | 58.27 | +1.35 | 164, 291 |
 | fast_high_rc | 54.56 | 58.34 | +3.78 | 179, 354 |
 
-The own capacitance is each output's AC capacitance from 25 to 100 MHz less that of a lone 2 pF load capacitor, printed by the model bench, at code 128 and at the worst of codes 0, 64, 128, 192 and 255. It grows towards full scale, where the on switch is closest to triode. The architecture holds 0.15 pF a side at mid-scale, which is met at typical and slow and missed by 14 fF at fast and by 29 fF at fast_high_rc. Before the switch pair was narrowed, the same figure was 280 fF at mid-scale and 635 fF at full scale at fast_high_rc.
+The own capacitance is each output's AC capacitance from 25 to 100 MHz less that of a lone 2 pF load capacitor, printed by the model bench, at code 128 and at the worst of codes 0, 64, 128, 192 and 255. It grows towards full scale, where the on switch is closest to triode. The architecture holds 0.15 pF a side at mid-scale, which is met at typical and slow and missed by 14 fF at fast and by 29 fF at fast_high_rc. Before the switch pair was narrowed, the same figure was 280 fF at mid-scale and 635 fF at full scale at fast_high_rc (AC design runs of 2026-12-20 on the extracted core, doc/failures/switch-headroom.md).
 
 The model still overstates the transistors' SFDR, by 3.8 dB at fast_high_rc against 7.7 dB before. The level-dependent pole takes the settled area of each step from the transistors' capacitance, and a linear part of that capacitance cancels between OUTP and OUTN. What remains is in the switching transients that the model leaves out (doc/model.md): the drivers' crossing, the dip of X while both switches conduct, which is 180 mV at fast_high_rc, and the charge that the switch gates couple onto the outputs.
 
