@@ -24,15 +24,17 @@ $(STIMULUS) &: benches/stimulus.py
 # LAYOUT
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/core.gds
+BLOCKS = core
 
-build/layout/core.gds: layout/core.tcl
+layout: $(BLOCKS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/layout/magic.log 2>&1
-	@test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
+	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
 
-layout-plot: build/layout/core.gds
+layout-plot: layout
 	$(PYTHON) doc/plot_layout.py
 
 # CHECKS

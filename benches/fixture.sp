@@ -1,3 +1,6 @@
+* ESTIMATED WIRE LOADS
+.include wire_loads.sp
+
 * SUPPLIES
 vss VSS 0 0
 vdda VDDA_source VSS {vdd}

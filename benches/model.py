@@ -48,7 +48,8 @@ def spice_number(text):
 # One deck, so the block measurements and the 256-code sweep see the same mismatch draws.
 def simulate_core(folder, ibias):
     template = (ROOT / "benches" / "model.sp").read_text().splitlines()
-    includes = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], ROOT / "build" / "stimulus" / "model.sp"]
+    includes = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], ROOT / "benches" / "wire_loads.sp",
+                ROOT / "build" / "stimulus" / "model.sp"]
     deck = [template[0]] + [f".include {path}" for path in includes] + [f".param ibias = {ibias}"] + template[1:]
     (folder / "model.sp").write_text("\n".join(deck) + "\n")
     for name in SPICE_OUTPUTS:

@@ -35,66 +35,11 @@ rmuxoff TMUX_OFF VSS 50
 rpullon TPAD_ON VDDD 50
 
 * WIRE LOADS
-* as in the top level
-cwclk CLK VSS 45f
-cwcell0 D0 VSS 8f
-cwcell1 D1 VSS 8f
-cwcell2 D2 VSS 8f
-cwcell3 D3 VSS 8f
-cwcell4 D4 VSS 8f
-cwcell5 D5 VSS 8f
-cwcell6 D6 VSS 8f
-cwcell7 D7 VSS 8f
-cwcell8 D8 VSS 8f
-cwcell9 D9 VSS 8f
-cwcell10 D10 VSS 8f
-cwcell11 D11 VSS 8f
-cwcell12 D12 VSS 8f
-cwcell13 D13 VSS 8f
-cwcell14 D14 VSS 8f
-cwcell15 D15 VSS 8f
-cwcell16 D16 VSS 8f
-cwcell17 D17 VSS 8f
-cwcell18 D18 VSS 8f
-cwsp0 SWP0 VSS 5f
-cwsn0 SWN0 VSS 5f
-cwsp1 SWP1 VSS 5f
-cwsn1 SWN1 VSS 5f
-cwsp2 SWP2 VSS 5f
-cwsn2 SWN2 VSS 5f
-cwsp3 SWP3 VSS 5f
-cwsn3 SWN3 VSS 5f
-cwsp4 SWP4 VSS 5f
-cwsn4 SWN4 VSS 5f
-cwsp5 SWP5 VSS 5f
-cwsn5 SWN5 VSS 5f
-cwsp6 SWP6 VSS 5f
-cwsn6 SWN6 VSS 5f
-cwsp7 SWP7 VSS 5f
-cwsn7 SWN7 VSS 5f
-cwsp8 SWP8 VSS 5f
-cwsn8 SWN8 VSS 5f
-cwsp9 SWP9 VSS 5f
-cwsn9 SWN9 VSS 5f
-cwsp10 SWP10 VSS 5f
-cwsn10 SWN10 VSS 5f
-cwsp11 SWP11 VSS 5f
-cwsn11 SWN11 VSS 5f
-cwsp12 SWP12 VSS 5f
-cwsn12 SWN12 VSS 5f
-cwsp13 SWP13 VSS 5f
-cwsn13 SWN13 VSS 5f
-cwsp14 SWP14 VSS 5f
-cwsn14 SWN14 VSS 5f
-cwsp15 SWP15 VSS 5f
-cwsn15 SWN15 VSS 5f
-cwsp16 SWP16 VSS 5f
-cwsn16 SWN16 VSS 5f
-cwsp17 SWP17 VSS 5f
-cwsn17 SWN17 VSS 5f
-cwsp18 SWP18 VSS 5f
-cwsn18 SWN18 VSS 5f
-cwen EN VSS 20f
-cwtp TMUX_OFF VSS 20f
-cwtl TPAD_ON VSS 10f
+* as in the top level, from wire_loads.sp, with both mux enables on the one held-off line
+xwires CLK D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 D16 D17 D18
++ SWP0 SWP1 SWP2 SWP3 SWP4 SWP5 SWP6 SWP7 SWP8 SWP9 SWP10 SWP11 SWP12 SWP13 SWP14 SWP15 SWP16 SWP17 SWP18
++ SWN0 SWN1 SWN2 SWN3 SWN4 SWN5 SWN6 SWN7 SWN8 SWN9 SWN10 SWN11 SWN12 SWN13 SWN14 SWN15 SWN16 SWN17 SWN18
++ EN TMUX_OFF TMUX_OFF TPAD_ON VSS top_wires
+xbias_wires VBP VBC IBIAS VSS bias_wires
+xloads_wires OUTP OUTN TPAD VSS loads_wires
 .ends analog_path

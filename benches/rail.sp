@@ -3,6 +3,7 @@ bodsegdac rail resistance
 .include ../circuits/ladder.sp
 .include ../circuits/bias.sp
 .include ../circuits/loads.sp
+.include wire_loads.sp
 .include ../build/stimulus/static.sp
 
 * The core's cells in their drawn slots, on the VDDA strap and the two output rails, which
@@ -130,10 +131,12 @@ rrailn19 RAILN19 RAILN20 {rrail / 20}
 
 * BIAS AND LOADS
 xbias IBIAS EN VBP VBC VDDA VSS bias
+xbias_wires VBP VBC IBIAS VSS bias_wires
 rtester TPAD VSS 100
 rmuxoff TMUX_OFF VSS {rgate}
 rpullon TPAD_ON VDDD {rgate}
 xloads OUTP OUTN TPAD TMUX_OFF TMUX_OFF TPAD_ON VSS loads
+xloads_wires OUTP OUTN TPAD VSS loads_wires
 
 .control
 save v(SLOT) v(OUTP) v(OUTN) v(STRAP10) v(STRAP0)

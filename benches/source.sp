@@ -1,5 +1,6 @@
 bodsegdac unit cell operating point
 .include ../circuits/unit_cell.sp
+.include wire_loads.sp
 
 .param ibias = 62.75u   ; reference current into the pin
 
@@ -19,6 +20,7 @@ vref IBIAS_source VSS {vdd}
 ibias IBIAS_source IBIAS {ibias}
 rbias IBIAS_source IBIAS 1meg
 xbias IBIAS EN VBP VBC VDDA VSS bias
+xbias_wires VBP VBC IBIAS VSS bias_wires
 
 * CELLS AT FULL SCALE
 * switch to OUTP on, both outputs held at the full-scale level of 0.39 V. The second cell

@@ -20,10 +20,12 @@ vslot SLOT VSS 0
 * CORE, BIAS AND LOADS
 xcore OUTP OUTN SWP0 SWP1 SWP2 SWP3 SWP4 SWP5 SWP6 SWP7 SWP8 SWP9 SWP10 SWP11 SWP12 SWP13 SWP14 SWP15 SWP16 SWP17 SWP18 SWN0 SWN1 SWN2 SWN3 SWN4 SWN5 SWN6 SWN7 SWN8 SWN9 SWN10 SWN11 SWN12 SWN13 SWN14 SWN15 SWN16 SWN17 SWN18 VBP VBC VDDA VSS core
 xbias IBIAS EN VBP VBC VDDA VSS bias
+xbias_wires VBP VBC IBIAS VSS bias_wires
 
 * TEST MUX
 * the enables and the pad pull-down follow the slot at the logic's static levels
 xloads OUTP OUTN TPAD TMUX_P TMUX_N TPAD_PULL VSS loads
+xloads_wires OUTP OUTN TPAD VSS loads_wires
 
 .control
 dc vslot 0 295 1

@@ -48,9 +48,4 @@ xcdiode VBC VBC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2.2 l=0.5 ad=0.638 as=0.
 xcbp VBP VDDA sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcbc VBC VDDA sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* WIRE LOADS
-* VBP and VBC run along the 19-cell row, about 300 um each
-cwbp VBP VSS 40f
-cwbc VBC VSS 40f
-cwin IBIAS VSS 20f
 .ends bias

@@ -19,9 +19,4 @@ xmuxn TPAD TMUX_N OUTN VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2
 * pad held at VSS in normal mode, so no charge builds on the mux drains
 xpull TPAD TPAD_PULL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
 
-* WIRE LOADS
-* RL straps and the route to the pad cell
-cwp OUTP VSS 8f
-cwn OUTN VSS 8f
-cwt TPAD VSS 25f
 .ends loads
