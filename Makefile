@@ -24,7 +24,7 @@ $(STIMULUS) &: benches/stimulus.py
 # LAYOUT
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-BLOCKS = core
+BLOCKS = core bias driver loads
 
 layout: $(BLOCKS:%=build/layout/%.gds)
 

@@ -37,8 +37,13 @@ xbias_wires VBP VBC IBIAS VSS bias_wires
 vlogic VDDD VSS {vddd}
 rmuxoff TMUX_OFF VSS {rgate}
 rpullon TPAD_ON VDDD {rgate}
-xloads OUTP OUTN TPAD TMUX_OFF TMUX_OFF TPAD_ON VSS loads
+xloads LOADP LOADN TPAD TMUX_OFF TMUX_OFF TPAD_ON VSS loads
 xloads_wires OUTP OUTN TPAD VSS loads_wires
+
+* LOAD CURRENT
+* RL's current, with the mux off, because the drawn loads keep no resistor's name
+vloadp OUTP LOADP 0
+vloadn OUTN LOADN 0
 
 * OUTPUT FIXTURE
 * Holds both outputs at vhold once rhold is made small. Each source's current is then the
@@ -79,10 +84,10 @@ wrdata model_held_low.txt i(vholdp) i(vholdn)
 * The ladder node voltages with no cell on that side give the weights by reciprocity.
 alterparam vhold = 0.4
 reset
-save i(vholdp) i(vholdn) v(xcore.lp0) v(xcore.lp1) v(xcore.lp2) v(xcore.lp3) v(xcore.ln0) v(xcore.ln1) v(xcore.ln2) v(xcore.ln3) @r.xloads.xrlp0.rhead[i] @r.xloads.xrlp1.rhead[i] @r.xloads.xrlp2.rhead[i] @r.xloads.xrlp3.rhead[i] @r.xloads.xrln0.rhead[i] @r.xloads.xrln1.rhead[i] @r.xloads.xrln2.rhead[i] @r.xloads.xrln3.rhead[i]
+save i(vholdp) i(vholdn) v(xcore.lp0) v(xcore.lp1) v(xcore.lp2) v(xcore.lp3) v(xcore.ln0) v(xcore.ln1) v(xcore.ln2) v(xcore.ln3) i(vloadp) i(vloadn)
 dc vslot 256 295 1
-let load_p = @r.xloads.xrlp0.rhead[i] + @r.xloads.xrlp1.rhead[i] + @r.xloads.xrlp2.rhead[i] + @r.xloads.xrlp3.rhead[i]
-let load_n = @r.xloads.xrln0.rhead[i] + @r.xloads.xrln1.rhead[i] + @r.xloads.xrln2.rhead[i] + @r.xloads.xrln3.rhead[i]
+let load_p = i(vloadp)
+let load_n = i(vloadn)
 wrdata model_held_high.txt i(vholdp) i(vholdn) v(xcore.lp0) v(xcore.lp1) v(xcore.lp2) v(xcore.lp3) v(xcore.ln0) v(xcore.ln1) v(xcore.ln2) v(xcore.ln3) load_p load_n
 
 * OUTPUT POLE

@@ -4,18 +4,20 @@
 * under LVS does, because LVS refuses ideal elements. The macro's extraction holds the real wires.
 
 * BIAS
-* VBP and VBC run along the 19-cell row, about 300 um each
+* The rails along the row are in the core's extraction. What is left is the join from the bias at
+* the row's end, and IBIAS from its pin.
 .subckt bias_wires VBP VBC IBIAS VSS
-cwbp VBP VSS 40f
-cwbc VBC VSS 40f
+cwbp VBP VSS 5f
+cwbc VBC VSS 5f
 cwin IBIAS VSS 20f
 .ends bias_wires
 
 * LOADS
-* RL straps and the route to the pad cell
+* The loads' own straps are in their extraction. What is left is the top level's join from the
+* core's rails to the loads and the pins, about 20 um of met3 a side, and TPAD's route to its pad.
 .subckt loads_wires OUTP OUTN TPAD VSS
-cwp OUTP VSS 8f
-cwn OUTN VSS 8f
+cwp OUTP VSS 3f
+cwn OUTN VSS 3f
 cwt TPAD VSS 25f
 .ends loads_wires
 

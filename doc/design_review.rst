@@ -351,8 +351,10 @@ with the core extracted unless a row says otherwise.
        narrower switches, the shared drains and 0.4 um output rails take our own capacitance at
        mid-scale to 141 fF at typical and 179 fF at fast_high_rc (make sfdr-agreement), so the
        0.15 pF is met at typical and slow and missed by 14 fF at fast and 29 fF at fast_high_rc.
-     - project row settling_fast_high_rc (8 ns); rows settling and sfdr on the 100 ps step; the
-       model bench prints own_capacitance_ff and own_capacitance_mid_ff
+       The core's wiring carries 85 fF of it, and a narrower switch pair takes the stack margin
+       under 50 mV at slow, 85 C (three attempts, doc/failures/own-capacitance.md).
+     - project row settling_fast_high_rc (8 ns); rows settling and sfdr on the 100 ps step;
+       project row own_capacitance (150 fF at mid-scale at every corner), open in signoff/pending
    * - M3
      - A fine step makes every transient run several times longer, and the dynamic bench now
        runs at four corners. On a 20 ps step a whole-circuit dynamic run did not end within 30
@@ -366,3 +368,35 @@ with the core extracted unless a row says otherwise.
        tests run side by side.
      - CI time and each bench's time in the README (doc/failures/fine-step-benches.md)
 
+
+Drawn blocks
+------------
+
+The bias, the switch driver and the loads were drawn after the switch repairs, so that none is
+drawn twice. Each is signed off alone from its extraction, and every row of the models
+configuration is judged with all four drawn blocks extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 9 30 21
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M4
+     - LVS refuses ideal elements in a drawn block's schematic. bias.sp and loads.sp held three
+       wire capacitors each and bodsegdac.sp 61, so the blocks could not be matched as drawn,
+       and stripping the capacitors would have lost the top-level wiring from every bench.
+     - moderate
+     - The estimates moved to benches/wire_loads.sp, one subcircuit each for the bias lines, the
+       output routes and the top level. The benches read it through benches/fixture.sp (the
+       model bench by its own include), and bodsegdac.sp and benches/path.sp instance it. No
+       schematic under LVS includes it. The macro's LVS must take the top level without these
+       instances, because its extraction holds the real wires. The headroom and model
+       benches no longer probe devices of the bias and loads by name, because an extraction
+       keeps none: the replica's saturation voltages come from a schematic copy at its own
+       terminal voltages, and RL's current from a 0 V source in series with the loads.
+     - LVS of signoff/bias.toml, driver.toml and loads.toml; every row of signoff/bodsegdac.toml
+       with core, bias, driver and loads extracted (CI run named in the README)

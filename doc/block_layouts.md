@@ -1,0 +1,61 @@
+# Bias, driver and loads layout
+
+The bias, the switch driver and the loads are drawn in Magic from the PDK's device generators, one short script each (layout/bias.tcl, driver.tcl and loads.tcl), with the small drawing procedures that the core also uses in layout/common.tcl. `make layout` writes build/layout/NAME.gds for every drawn block. Each block has a configuration of kind analog of its own (signoff/bias.toml, driver.toml and loads.toml): DRC in the PDK's KLayout deck and Magic's full rules, LVS with Magic and netgen, capacitance extraction, one row of the specification on the extracted block, and a planted layout fault that its LVS must catch. signoff/bodsegdac.toml lists all four drawn blocks with their layouts, so every row there is judged with them extracted.
+
+| Block | Size | Area | Devices | Extracted wiring |
+|---|---|---|---|---|
+| bias | 69.25 um by 35.25 um | 2,441 um2 | 16 | 430 fF |
+| driver | 13.68 um by 9.64 um | 132 um2 | 26 | 40 fF |
+| loads | 38.1 um by 36.9 um | 1,407 um2 | 11 | 38 fF |
+
+Sizes are the bounding boxes of the GDS, device counts are those that netgen matched, and the wiring is the extraction's total capacitance, all from the block configurations' runs in the CI run that the README names.
+
+## Bias
+
+![Drawn bias](bias_layout.png)
+
+The NMOS mirror is 14 fingers of w 10 um, l 2 um in one row, in the order D in sinkp sinkc sinkc sinkp in in sinkp sinkc sinkc sinkp in D, so that the diode and both sinks share one centroid in the middle of the row. The dummies have gate, drain and source on VSS. The replica of the unit cell (source, cascode and switch) stands beside the mirror with the cell's own offsets and wiring, so that it matches the cells it biases, and the VBC diode and the two pull-ups sit next to it. The two 30 um by 30 um MIM capacitors cover the devices, 1.5 um apart, each with its bottom plate on VDDA through the met3 rail along the top.
+
+| Port | Layer | Place |
+|---|---|---|
+| VBP, VBC | met3 | left edge, VBP above VBC as in the core |
+| IBIAS | met2 | top edge |
+| VDDA | met3 | rail along the top |
+| EN | met1 | bottom edge |
+| VSS | substrate ring | bottom side |
+
+## Driver
+
+![Drawn driver](driver_layout.png)
+
+The driver is exactly one cell pitch wide (13.68 um), so 21 of them abut in a row under the core. It has one NMOS row and one PMOS row of 13 columns with the four clock and latch tracks on met3 in the channel between them. The output latch takes the columns either side of the centre, and its SWP and SWN halves are mirror images about the centre line, so both switch gates see the same drive. Three copies placed side by side at the pitch gave no DRC error in Magic (a design run outside the project).
+
+| Port | Layer | Place |
+|---|---|---|
+| SWP, SWN | met2, 0.38 um | top edge at x -1.21 and +1.21 from the centre, under the core's gate wires |
+| D | met2, 0.3 um | bottom edge at x -5.0, for a straight drop from the code path |
+| CLK | met3 | strip across the full width at y 2.0 to 2.4, which joins into the row's spine |
+| VSS | met1 | rail at the bottom edge, p-tap under it |
+| VDDD | met1 | rail at the top edge, n-tap under it, n-well across the full width |
+
+## Loads
+
+![Drawn loads](loads_layout.png)
+
+The eight RL units are one row of res_high_po units at the ladder's pitch (w 2.85 um, l 16 um), with a dummy at each end and the P and N units alternating, so that a gradient along the row reaches both sides alike. Their top ends join OUTP and OUTN on met3 tracks with the core's rail order and 1.64 um spacing, so that the top cell joins them with straight wires, and their bottom ends and the dummies go to the row's guard ring. The two mux switches are drawn alike, each above the units of its own side, with TPAD between them, and the pad pull-down beside them. The extraction puts 15.4 fF of wiring on OUTP and 14.5 fF on OUTN, 4.3 fF of it between the two, most of which is the interleaved units' contacts.
+
+| Port | Layer | Place |
+|---|---|---|
+| OUTP, OUTN | met3 | right edge, OUTP above OUTN |
+| TPAD | met2 | top edge |
+| TMUX_P, TMUX_N, TPAD_PULL | met2 | bottom edge |
+| VSS | met3 | strap over the bottom of the ring |
+
+## Planted faults
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| fault_bias_mim_plates | the VBP capacitor's plates swapped | LVS of signoff/bias.toml |
+| fault_driver_clock_via | the via from the CLK strip to the clock buffer's input left out | LVS of signoff/driver.toml |
+| fault_loads_mux_gate | the OUTP mux switch's gate on TMUX_N | LVS of signoff/loads.toml |
+| fault_bias_enable | the VBC pull-up's gate on ENB, drawn and in the schematic alike | rows stack_margin_half of signoff/bodsegdac.toml, through the extracted bias |
