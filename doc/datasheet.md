@@ -238,6 +238,15 @@ Full-scale current is the mean cell current, from the VDDA current of the 19 cel
 | Block | Area | Source |
 |---|---|---|
 | Core: 19 cells, 2 dummy cells, both ladders and the substrate ring | 290.35 um by 63.35 um, 18,394 um2 | drawn (doc/core_layout.md) |
+| Bias: mirror, replica, enable and power-down devices, two 1.8 pF MIM capacitors over them | 69.25 um by 35.25 um, 2,441 um2 | drawn (doc/block_layouts.md) |
+| Driver: one switch driver at the cell pitch | 13.68 um by 9.64 um, 132 um2; 2,770 um2 for a row of 21 | drawn (doc/block_layouts.md) |
+| Loads: RL of both sides, the test mux and the pad pull-down | 38.1 um by 36.9 um, 1,407 um2 | drawn (doc/block_layouts.md) |
 | Logic: placed core of the code path | 2,734 um2 (cells 1,494 um2) | flow bench of the CI run (doc/flow.md) |
 
+Drawn areas are the bounding boxes of the GDS, as the block configurations report them. The top cell that places these blocks is not drawn yet, so the macro's own area is not known.
+
 ![Drawn core](core_layout.png)
+
+| Bias | Driver | Loads |
+|---|---|---|
+| ![Drawn bias](bias_layout.png) | ![Drawn driver](driver_layout.png) | ![Drawn loads](loads_layout.png) |
