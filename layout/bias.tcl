@@ -1,7 +1,7 @@
 source layout/common.tcl
 
 set width 69.0
-set height 35.0
+set height 66.0
 set vbc_y 5.1
 set vbp_y 7.6
 set rail_y 32.15
@@ -55,7 +55,7 @@ rect m2 0.1 [expr {$vbc_y - 0.6}] 47.8 [expr {$vbc_y + 0.6}]
 set ibias_x 7.5
 rect m1 [expr {$ibias_x - 0.2}] [expr {$gate_y - 0.115}] [expr {$ibias_x + 0.2}] 13.9
 via via1 [expr {$ibias_x - 0.13}] 13.5 [expr {$ibias_x + 0.13}] 13.76
-rect m2 [expr {$ibias_x - 0.2}] 13.44 [expr {$ibias_x + 0.2}] 34.2
+rect m2 [expr {$ibias_x - 0.2}] 13.44 [expr {$ibias_x + 0.2}] [expr {$height - 0.8}]
 
 # ENABLE AND POWER-DOWN
 set nrow_y 17.0
@@ -169,25 +169,51 @@ proc at {dx dy} {
     list [expr {$::replica_x + $dx}] [expr {$::source_y + $dy}]
 }
 
-device source $replica_x $source_y sky130_fd_pr__pfet_01v8 w 9 l 1.8 nf 6 viagl 100 viagr 100
-device cascode $replica_x $cascode_y sky130_fd_pr__pfet_01v8_lvt w 8 l 0.5 nf 2
-device switch $replica_x $switch_y sky130_fd_pr__pfet_01v8_lvt w 4 l 0.35 nf 2 viagl 100
-rect nwell {*}[at -1.625 5.5] {*}[at 1.625 6.0]
-
-# source fingers to VDDA and RS
-rect m2 {*}[at -6.97 -4.3] 65.4 [expr {$source_y - 0.9}]
-foreach dx {-6.84 -6.27 -2.09 2.09 6.27 6.84} {
-    via via1 {*}[at [expr {$dx - 0.13}] -4.2] {*}[at [expr {$dx + 0.13}] -1.0]
+# The source is six single fingers, each with its own diffusions and VDDA on its right, where the
+# cell shares them. Shared diffusions alternate, so the extraction lists half the fingers with
+# drain and source swapped, and with the replica's fingers so mixed ngspice stepped gmin at about
+# half the points of every DC sweep (doc/failures/replica-finger-orientation.md).
+set source_pitch 2.74
+set source_dx {-6.85 -4.11 -1.37 1.37 4.11 6.85}
+foreach dx $source_dx {
+    device source[lsearch $source_dx $dx] [expr {$replica_x + $dx}] $source_y sky130_fd_pr__pfet_01v8 w 9 l 1.8 nf 1 guard 0
 }
+# The cascode is two single fingers for the same reason as the source: at 31.4 uA, slow, -40 C its
+# two shared-diffusion fingers, written both ways round, made ngspice step gmin at every point.
+foreach dx {-0.8 0.8} {
+    device cascode[expr {$dx < 0 ? 0 : 1}] [expr {$replica_x + $dx}] $cascode_y sky130_fd_pr__pfet_01v8_lvt w 8 l 0.5 nf 1 guard 0
+}
+rect nwell [expr {$replica_x - 1.52}] [expr {$cascode_y - 4.5}] [expr {$replica_x + 2.25}] [expr {$cascode_y + 4.5}]
+# n-well tap within reach of the cascode's diffusion, on VDDA
+rect nsd [expr {$replica_x + 1.65}] [expr {$cascode_y - 3.5}] [expr {$replica_x + 2.05}] [expr {$cascode_y + 3.5}]
+rect nsc [expr {$replica_x + 1.765}] [expr {$cascode_y - 3.2}] [expr {$replica_x + 1.935}] [expr {$cascode_y + 3.2}]
+rect li [expr {$replica_x + 1.65}] [expr {$cascode_y - 3.5}] [expr {$replica_x + 2.05}] [expr {$cascode_y + 3.5}]
+rect mcon [expr {$replica_x + 1.765}] [expr {$cascode_y - 3.2}] [expr {$replica_x + 1.935}] [expr {$cascode_y + 3.2}]
+rect m1 [expr {$replica_x + 1.65}] [expr {$cascode_y - 3.5}] [expr {$replica_x + 2.05}] [expr {$cascode_y + 3.5}]
+rect m1 [expr {$replica_x + 1.65}] [expr {$cascode_y - 0.2}] 65.3 [expr {$cascode_y + 0.2}]
+via via1 64.87 [expr {$cascode_y - 0.13}] 65.13 [expr {$cascode_y + 0.13}]
+device switch $replica_x $switch_y sky130_fd_pr__pfet_01v8_lvt w 4 l 0.35 nf 2 viagl 100
+rect nwell {*}[at -1.625 4.8] {*}[at 1.625 6.6]
+
+# source fingers to VDDA (right) and RS (left), and the n-well tap beside them
+rect m2 {*}[at -8.3 -4.3] 65.4 [expr {$source_y - 0.9}]
+rect m2 {*}[at -8.1 0.9] {*}[at 6.0 1.9]
+foreach dx $source_dx {
+    via via1 {*}[at [expr {$dx + 1.045 - 0.13}] -4.2] {*}[at [expr {$dx + 1.045 + 0.13}] -1.0]
+    via via1 {*}[at [expr {$dx - 1.045 - 0.13}] 1.0] {*}[at [expr {$dx - 1.045 + 0.13}] 1.8]
+}
+rect nwell {*}[at 8.0 -4.6] {*}[at 9.05 4.6]
+rect nsd {*}[at 8.35 -4.0] {*}[at 8.85 4.0]
+rect nsc {*}[at 8.515 -3.6] {*}[at 8.685 3.6]
+rect li {*}[at 8.35 -4.0] {*}[at 8.85 4.0]
+rect mcon {*}[at 8.515 -3.6] {*}[at 8.685 3.6]
+rect m1 {*}[at 8.35 -4.0] {*}[at 8.85 4.0]
+via via1 {*}[at 8.47 -3.0] {*}[at 8.73 -1.0]
 rect m2 64.6 [expr {$source_y - 4.3}] 65.4 [expr {$rail_y + 0.3}]
 via via2 64.86 [expr {$rail_y - 0.14}] 65.14 [expr {$rail_y + 0.14}]
-rect m2 {*}[at -4.31 0.9] {*}[at 4.31 1.9]
-foreach dx {-4.18 0 4.18} {
-    via via1 {*}[at [expr {$dx - 0.13}] 1.0] {*}[at [expr {$dx + 0.13}] 1.8]
-}
 
 # source gate and the switch drains on VBP
-rect m1 {*}[at -6.125 4.705] {*}[at 6.125 4.935]
+rect m1 {*}[at -7.73 4.705] {*}[at 7.73 4.935]
 via via1 {*}[at -3.265 4.72] {*}[at -3.005 4.98]
 set vbp_x [expr {$replica_x - 3.2}]
 rect m2 [expr {$vbp_x - 0.2}] [expr {$source_y + 4.66}] [expr {$vbp_x + 0.2}] [expr {$switch_y + 1.2}]
@@ -198,16 +224,19 @@ rect m2 [expr {$vbp_x - 0.2}] [expr {$switch_y + 0.8}] [expr {$replica_x + 0.83}
 
 # RS up to the cascode
 rect m2 [expr {$replica_x - 0.15}] [expr {$source_y + 0.9}] [expr {$replica_x + 0.15}] [expr {$cascode_y - 3.1}]
-via via1 [expr {$replica_x - 0.13}] [expr {$cascode_y - 3.6}] [expr {$replica_x + 0.13}] [expr {$cascode_y - 3.1}]
+rect m2 [expr {$replica_x - 1.45}] [expr {$cascode_y - 3.7}] [expr {$replica_x + 0.6}] [expr {$cascode_y - 3.0}]
+foreach dx {-1.195 0.405} {
+    via via1 [expr {$replica_x + $dx - 0.13}] [expr {$cascode_y - 3.6}] [expr {$replica_x + $dx + 0.13}] [expr {$cascode_y - 3.1}]
+}
 
 # cascode gate on VBC
-rect m1 51.7 [expr {$cascode_y + 4.205}] [expr {$replica_x + 0.625}] [expr {$cascode_y + 4.435}]
+rect m1 51.7 [expr {$cascode_y + 4.205}] [expr {$replica_x + 1.03}] [expr {$cascode_y + 4.435}]
 via via1 51.77 [expr {$cascode_y + 4.19}] 52.03 [expr {$cascode_y + 4.45}]
 rect m2 47.4 [expr {$cascode_y + 4.1}] 52.09 [expr {$cascode_y + 4.5}]
 
 # RX to the switch source and its well
-rect m2 [expr {$replica_x - 0.92}] [expr {$cascode_y + 1.6}] [expr {$replica_x + 0.92}] [expr {$cascode_y + 2.4}]
-foreach dx {-0.79 0.79} {
+rect m2 [expr {$replica_x - 0.6}] [expr {$cascode_y + 1.6}] [expr {$replica_x + 1.45}] [expr {$cascode_y + 2.4}]
+foreach dx {-0.405 1.195} {
     via via1 [expr {$replica_x + $dx - 0.13}] [expr {$cascode_y + 1.7}] [expr {$replica_x + $dx + 0.13}] [expr {$cascode_y + 2.3}]
 }
 rect m2 [expr {$replica_x - 0.15}] [expr {$cascode_y + 1.6}] [expr {$replica_x + 0.15}] [expr {$switch_y - 0.8}]
@@ -230,8 +259,18 @@ device capbp $capbp_x $cap_y sky130_fd_pr__cap_mim_m3_1 w 30 l 30
 device capbc $capbc_x $cap_y sky130_fd_pr__cap_mim_m3_1 w 30 l 30
 rect m3 3.0 31.4 68.22 33.0
 
-# VBP plate to the left edge
+# A second VBP capacitor above the first, clear of the VBC route on metal4. At the slow corner the
+# extracted bias gave 61.9 mV/V of 10 MHz ripple gain with one, 55.8 mV/V with two
+# (doc/failures/bias-ripple-extracted.md). Its bottom plate joins the VDDA strip below.
+set cap2_y 49.8
+device capbp2 $capbp_x $cap2_y sky130_fd_pr__cap_mim_m3_1 w 30 l 30
+rect m3 3.0 32.9 [expr {$capbp_x + 15.0}] 35.0
+
+# VBP plate to the left edge, and up the edge on metal3 to the second plate
 rect m4 1.05 [expr {$vbp_y - 0.6}] 3.6 [expr {$vbp_y + 0.6}]
+rect m3 1.3 [expr {$vbp_y - 0.6}] 1.8 [expr {$cap2_y + 0.6}]
+stack 3 4 1.42 [expr {$cap2_y - 0.16}] 1.74 [expr {$cap2_y + 0.16}]
+rect m4 1.05 [expr {$cap2_y - 0.6}] 4.2 [expr {$cap2_y + 0.6}]
 stack 3 4 1.2 [expr {$vbp_y - 0.16}] 1.52 [expr {$vbp_y + 0.16}]
 via via2 0.4 [expr {$vbp_y - 0.14}] 0.68 [expr {$vbp_y + 0.14}]
 
@@ -266,8 +305,9 @@ tap_side [expr {$width - 0.5}] 0 $width $height
 # PINS
 label_at VBP m3 0.1 [expr {$vbp_y - 0.8}] 1.8 [expr {$vbp_y + 0.8}]
 label_at VBC m3 0.1 [expr {$vbc_y - 0.8}] 1.8 [expr {$vbc_y + 0.8}]
-label_at IBIAS m2 [expr {$ibias_x - 0.3}] 33.2 [expr {$ibias_x + 0.3}] 34.2
-label_at VDDA m3 44.0 31.4 46.0 33.0
+label_at IBIAS m2 [expr {$ibias_x - 0.3}] [expr {$height - 1.8}] [expr {$ibias_x + 0.3}] [expr {$height - 0.8}]
+rect m3 44.0 31.4 46.0 [expr {$height - 0.8}]
+label_at VDDA m3 44.0 [expr {$height - 2.8}] 46.0 [expr {$height - 0.8}]
 label_at EN m1 [expr {$en_x - 0.25}] 0.8 [expr {$en_x + 0.25}] 1.8
 label_at VSS m1 30.0 0 32.0 0.5
 

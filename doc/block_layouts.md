@@ -4,7 +4,7 @@ The bias, the switch driver and the loads are drawn in Magic from the PDK's devi
 
 | Block | Size | Area | Devices | Extracted wiring |
 |---|---|---|---|---|
-| bias | 69.25 um by 35.25 um | 2,441 um2 | 16 | 430 fF |
+| bias | 69.25 um by 66.25 um | 4,588 um2 | 17 | 558 fF |
 | driver | 13.68 um by 9.64 um | 132 um2 | 26 | 40 fF |
 | loads | 38.1 um by 36.9 um | 1,407 um2 | 11 | 38 fF |
 
@@ -14,13 +14,13 @@ Sizes are the bounding boxes of the GDS, device counts are those that netgen mat
 
 ![Drawn bias](bias_layout.png)
 
-The NMOS mirror is 14 fingers of w 10 um, l 2 um in one row, in the order D in sinkp sinkc sinkc sinkp in in sinkp sinkc sinkc sinkp in D, so that the diode and both sinks share one centroid in the middle of the row. The dummies have gate, drain and source on VSS. The replica of the unit cell (source, cascode and switch) stands beside the mirror with the cell's own offsets and wiring, so that it matches the cells it biases, and the VBC diode and the two pull-ups sit next to it. The two 30 um by 30 um MIM capacitors cover the devices, 1.5 um apart, each with its bottom plate on VDDA through the met3 rail along the top.
+The NMOS mirror is 14 fingers of w 10 um, l 2 um in one row, in the order D in sinkp sinkc sinkc sinkp in in sinkp sinkc sinkc sinkp in D, so that the diode and both sinks share one centroid in the middle of the row. The dummies have gate, drain and source on VSS. The replica of the unit cell (source, cascode and switch) stands beside the mirror with the cell's own offsets and wiring, so that it matches the cells it biases, and the VBC diode and the two pull-ups sit next to it. Its source and cascode are single fingers with diffusions of their own, all the same way round, where the cell shares its diffusions: fingers that the extraction wrote both ways round made ngspice step gmin through the DC sweeps (doc/failures/replica-finger-orientation.md). Two taps on VDDA hold their n-well. Two 30 um by 30 um MIM capacitors, one on VBP and one on VBC, cover the devices, 1.5 um apart, each with its bottom plate on VDDA through the met3 strip along the middle. A second VBP capacitor of the same size stands above them, which takes the 10 MHz ripple gain at slow from 61.9 to 57.5 mV/V (doc/failures/bias-ripple-extracted.md); it makes the block as tall as the core, beside which it stands.
 
 | Port | Layer | Place |
 |---|---|---|
 | VBP, VBC | met3 | left edge, VBP above VBC as in the core |
 | IBIAS | met2 | top edge |
-| VDDA | met3 | rail along the top |
+| VDDA | met3 | top edge, a riser from the strip over the devices |
 | EN | met1 | bottom edge |
 | VSS | substrate ring | bottom side |
 
@@ -55,7 +55,7 @@ The eight RL units are one row of res_high_po units at the ladder's pitch (w 2.8
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| fault_bias_mim_plates | the VBP capacitor's plates swapped | LVS of signoff/bias.toml |
+| fault_bias_mim_plates | the second VBP capacitor's plates swapped | LVS of signoff/bias.toml |
 | fault_driver_clock_via | the via from the CLK strip to the clock buffer's input left out | LVS of signoff/driver.toml |
 | fault_loads_mux_gate | the OUTP mux switch's gate on TMUX_N | LVS of signoff/loads.toml |
 | fault_bias_enable | the VBC pull-up's gate on ENB, drawn and in the schematic alike | rows stack_margin_half of signoff/bodsegdac.toml, through the extracted bias |
