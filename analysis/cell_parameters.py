@@ -17,6 +17,11 @@ ALONE_TO_N = ALL_TO_P + 1
 STATES = ALONE_TO_N + CELLS
 
 
+# The held outputs may stray this far from their hold voltage (the fixture's 1 ohm carries at most
+# about 1.1 mA).
+HOLD_SLACK = 2e-3
+
+
 def _states(sweep, signal):
     return at_slots(sweep, signal, range(FIRST_SLOT, FIRST_SLOT + STATES))
 
@@ -94,39 +99,57 @@ def cell_parameters(low, high, poles_p, poles_n, hold):
     hold each side's AC runs in the order of rising code, so OUTP's level rises and OUTN's falls."""
     hold = float(_positive(hold, "hold voltage")[0])
 
-    # SHORT-CIRCUIT CONTRIBUTIONS
-    p_low = _states(low["v-sweep"], low["i(vholdp)"])
-    p_high = _states(high["v-sweep"], high["i(vholdp)"])
-    n_low = _states(low["v-sweep"], low["i(vholdn)"])
+    # HELD LEVELS
+    # The fixture holds each output through a small resistance, so every state reads its own level.
+    def level(table, side, volts):
+        values = _states(table["v-sweep"], table[f"v(out{side})"])
+        if np.any(np.abs(values - volts) > HOLD_SLACK):
+            raise MeasurementError(f"OUT{side.upper()} strays more than {HOLD_SLACK * 1e3:g} mV from "
+                                   f"{volts:g} V in a held sweep")
+        return values
+
+    v_p_low, v_n_low = level(low, "p", 0.0), level(low, "n", 0.0)
+    v_p_high, v_n_high = level(high, "p", hold), level(high, "n", hold)
+    i_p_low = _states(low["v-sweep"], low["i(vholdp)"])
+    i_n_low = _states(low["v-sweep"], low["i(vholdn)"])
+    i_p_high = _states(high["v-sweep"], high["i(vholdp)"])
+    i_n_high = _states(high["v-sweep"], high["i(vholdn)"])
+
+    # OUTPUT RESISTANCE
+    # With no cell on a side, the held output only drives RL and the ladder.
+    resistance_p = -v_p_high[ALL_TO_N] / i_p_high[ALL_TO_N]
+    resistance_n = -v_n_high[ALL_TO_P] / i_n_high[ALL_TO_P]
+    load_p = v_p_high[ALL_TO_N] / _states(high["v-sweep"], high["load_p"])[ALL_TO_N]
+    load_n = v_n_high[ALL_TO_P] / _states(high["v-sweep"], high["load_n"])[ALL_TO_P]
+    resistance = _positive([resistance_p, resistance_n], "output resistance")
+    load = _positive([load_p, load_n], "RL")
+    ladder = _positive(1 / (1 / resistance - 1 / load), "ladder output resistance")
+
+    # CONTRIBUTIONS
+    # The cells' current into a side is the fixture's current plus what the output's own load
+    # takes at the output's level.
+    p_low = i_p_low + v_p_low / resistance[0]
+    p_high = i_p_high + v_p_high / resistance[0]
+    n_low = i_n_low + v_n_low / resistance[1]
     short_p_low = p_low[ALONE_TO_P:ALL_TO_P] - p_low[ALL_TO_N]
     short_p_high = p_high[ALONE_TO_P:ALL_TO_P] - p_high[ALL_TO_N]
     short_n_low = n_low[ALONE_TO_N:STATES] - n_low[ALL_TO_P]
     _positive(short_p_low, "contributions to OUTP at 0 V")
     _positive(short_n_low, "contributions to OUTN at 0 V")
 
-    # OUTPUT RESISTANCE
-    # With no cell on a side, the held output only drives RL and the ladder.
-    resistance_p = -hold / _states(high["v-sweep"], high["i(vholdp)"])[ALL_TO_N]
-    resistance_n = -hold / _states(high["v-sweep"], high["i(vholdn)"])[ALL_TO_P]
-    load_p = hold / _states(high["v-sweep"], high["load_p"])[ALL_TO_N]
-    load_n = hold / _states(high["v-sweep"], high["load_n"])[ALL_TO_P]
-    resistance = _positive([resistance_p, resistance_n], "output resistance")
-    load = _positive([load_p, load_n], "RL")
-    ladder = _positive(1 / (1 / resistance - 1 / load), "ladder output resistance")
-
     # LADDER WEIGHTS
     # By reciprocity, the node voltage over the held output voltage, with no cell injecting into
     # that ladder, is the share of a node's current that reaches the output.
     weight = np.array([
-        [_states(high["v-sweep"], high[f"v(xcore.l{side}{bit})"])[state] / hold for bit in range(BITS)]
-        for side, state in (("p", ALL_TO_N), ("n", ALL_TO_P))
+        [_states(high["v-sweep"], high[f"v(xcore.l{side}{bit})"])[state] / volts for bit in range(BITS)]
+        for side, state, volts in (("p", ALL_TO_N, v_p_high[ALL_TO_N]), ("n", ALL_TO_P, v_n_high[ALL_TO_P]))
     ])
     if np.any(weight <= 0) or np.any(weight >= 1):
         raise MeasurementError(f"ladder weights must lie between 0 and 1, got {weight}")
 
     current = short_p_low.copy()
     current[UNARY:] /= weight[0]
-    conductance = (short_p_low - short_p_high) / hold
+    conductance = (short_p_low - short_p_high) / (v_p_high - v_p_low)[ALONE_TO_P:ALL_TO_P]
 
     # The N side's own readings are predicted by the same currents and the N ladder.
     predicted_n = current.copy()

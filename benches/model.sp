@@ -46,8 +46,11 @@ vloadp OUTP LOADP 0
 vloadn OUTN LOADN 0
 
 * OUTPUT FIXTURE
-* Holds both outputs at vhold once rhold is made small. Each source's current is then the
-* short-circuit current of the cells steered to its side.
+* Holds both outputs near vhold once rhold is made small. Each source's current, with the share that
+* the output's own load takes at the output's level, is then the current of the cells steered to
+* its side. rhold is 1 ohm, which leaves each output within 1.1 mV of vhold: with 1 mohm a few DC
+* sweep points in a hundred ended on a wrong solution, up to 6% off in current, after stepping gmin
+* (doc/failures/replica-finger-orientation.md).
 rholdp OUTP HOLDP {rhold}
 vholdp HOLDP VSS {vhold}
 rholdn OUTN HOLDN {rhold}
@@ -75,20 +78,20 @@ dc vslot 0 255 1
 wrdata model_codes.txt v(OUTP) v(OUTN)
 
 * CELLS WITH THE OUTPUTS HELD AT 0 V
-alterparam rhold = 1m
+alterparam rhold = 1
 reset
 dc vslot 256 295 1
-wrdata model_held_low.txt i(vholdp) i(vholdn)
+wrdata model_held_low.txt i(vholdp) i(vholdn) v(OUTP) v(OUTN)
 
 * CELLS, LADDERS AND LOADS WITH THE OUTPUTS HELD AT 0.4 V
 * The ladder node voltages with no cell on that side give the weights by reciprocity.
 alterparam vhold = 0.4
 reset
-save i(vholdp) i(vholdn) v(xcore.lp0) v(xcore.lp1) v(xcore.lp2) v(xcore.lp3) v(xcore.ln0) v(xcore.ln1) v(xcore.ln2) v(xcore.ln3) i(vloadp) i(vloadn)
+save i(vholdp) i(vholdn) v(OUTP) v(OUTN) v(xcore.lp0) v(xcore.lp1) v(xcore.lp2) v(xcore.lp3) v(xcore.ln0) v(xcore.ln1) v(xcore.ln2) v(xcore.ln3) i(vloadp) i(vloadn)
 dc vslot 256 295 1
 let load_p = i(vloadp)
 let load_n = i(vloadn)
-wrdata model_held_high.txt i(vholdp) i(vholdn) v(xcore.lp0) v(xcore.lp1) v(xcore.lp2) v(xcore.lp3) v(xcore.ln0) v(xcore.ln1) v(xcore.ln2) v(xcore.ln3) load_p load_n
+wrdata model_held_high.txt i(vholdp) i(vholdn) v(OUTP) v(OUTN) v(xcore.lp0) v(xcore.lp1) v(xcore.lp2) v(xcore.lp3) v(xcore.ln0) v(xcore.ln1) v(xcore.ln2) v(xcore.ln3) load_p load_n
 
 * OUTPUT POLE
 * 1 A into each output in turn, fixture open, at codes that take each output from 0 V to full scale.

@@ -34,12 +34,13 @@ xpullc VBC ENA VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=1 l=0.5 ad=0.29 as=0.29 p
 * The switch only sets RX, which the cascode holds away from the source, so it keeps the cell's
 * earlier 8 um. At 4 um ngspice's hsa mode stepped gmin at nearly every code of a DC sweep at
 * 31.4 uA, 2 to 5 minutes a run, while full scale moves by 0.04% between the two.
-* The source and the cascode are drawn as single fingers with their own diffusions, all the same
-* way round, where the cell shares them: extracted fingers of mixed orientation made ngspice step
-* gmin at up to every point of a DC sweep (doc/failures/replica-finger-orientation.md).
+* The source, the cascode and the switch are drawn as single fingers with their own diffusions,
+* each kind the same way round, where the cell shares them: extracted fingers of mixed
+* orientation made ngspice step gmin at up to every point of a DC sweep
+* (doc/failures/replica-finger-orientation.md).
 xrsource RS VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=54 l=1.8 nf=6 ad=15.66 as=15.66 pd=111.48 ps=111.48
 xrcascode RX VBC RS VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
-xrswitch VBP VSS RX RX sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.6 ps=17.2
+xrswitch VBP VSS RX RX sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 
 * CASCODE BIAS
 * W/L 4.4 against the cascode's 32 splits the slow corner's stack between source and cascode, so

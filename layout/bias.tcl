@@ -192,7 +192,18 @@ rect mcon [expr {$replica_x + 1.765}] [expr {$cascode_y - 3.2}] [expr {$replica_
 rect m1 [expr {$replica_x + 1.65}] [expr {$cascode_y - 3.5}] [expr {$replica_x + 2.05}] [expr {$cascode_y + 3.5}]
 rect m1 [expr {$replica_x + 1.65}] [expr {$cascode_y - 0.2}] 65.3 [expr {$cascode_y + 0.2}]
 via via1 64.87 [expr {$cascode_y - 0.13}] 65.13 [expr {$cascode_y + 0.13}]
-device switch $replica_x $switch_y sky130_fd_pr__pfet_01v8_lvt w 4 l 0.35 nf 2 viagl 100
+# The switch is two single fingers too, VBP on their right: written both ways round its fingers made
+# ngspice step gmin at 154 of 256 points of the model bench's sweep at typical, sample 10.
+foreach dx {-0.7 0.7} {
+    device switch[expr {$dx < 0 ? 0 : 1}] [expr {$replica_x + $dx}] $switch_y sky130_fd_pr__pfet_01v8_lvt w 4 l 0.35 nf 1 guard 0
+}
+# its own n-well on RX, with a tap on the left
+rect nwell [expr {$replica_x - 2.03}] [expr {$switch_y - 2.5}] [expr {$replica_x + 1.345}] [expr {$switch_y + 2.5}]
+rect nsd [expr {$replica_x - 1.85}] [expr {$switch_y - 1.6}] [expr {$replica_x - 1.45}] [expr {$switch_y + 1.6}]
+rect nsc [expr {$replica_x - 1.735}] [expr {$switch_y - 1.4}] [expr {$replica_x - 1.565}] [expr {$switch_y + 1.4}]
+rect li [expr {$replica_x - 1.85}] [expr {$switch_y - 1.6}] [expr {$replica_x - 1.45}] [expr {$switch_y + 1.6}]
+rect mcon [expr {$replica_x - 1.735}] [expr {$switch_y - 1.4}] [expr {$replica_x - 1.565}] [expr {$switch_y + 1.4}]
+rect m1 [expr {$replica_x - 1.85}] [expr {$switch_y - 1.6}] [expr {$replica_x - 1.45}] [expr {$switch_y + 1.6}]
 rect nwell {*}[at -1.625 4.8] {*}[at 1.625 6.6]
 
 # source fingers to VDDA (right) and RS (left), and the n-well tap beside them
@@ -217,10 +228,10 @@ rect m1 {*}[at -7.73 4.705] {*}[at 7.73 4.935]
 via via1 {*}[at -3.265 4.72] {*}[at -3.005 4.98]
 set vbp_x [expr {$replica_x - 3.2}]
 rect m2 [expr {$vbp_x - 0.2}] [expr {$source_y + 4.66}] [expr {$vbp_x + 0.2}] [expr {$switch_y + 1.2}]
-foreach dx {-0.64 0.64} {
+foreach dx {-0.38 1.02} {
     via via1 [expr {$replica_x + $dx - 0.13}] [expr {$switch_y + 0.87}] [expr {$replica_x + $dx + 0.13}] [expr {$switch_y + 1.13}]
 }
-rect m2 [expr {$vbp_x - 0.2}] [expr {$switch_y + 0.8}] [expr {$replica_x + 0.83}] [expr {$switch_y + 1.2}]
+rect m2 [expr {$vbp_x - 0.2}] [expr {$switch_y + 0.8}] [expr {$replica_x + 1.21}] [expr {$switch_y + 1.2}]
 
 # RS up to the cascode
 rect m2 [expr {$replica_x - 0.15}] [expr {$source_y + 0.9}] [expr {$replica_x + 0.15}] [expr {$cascode_y - 3.1}]
@@ -240,14 +251,14 @@ foreach dx {-0.405 1.195} {
     via via1 [expr {$replica_x + $dx - 0.13}] [expr {$cascode_y + 1.7}] [expr {$replica_x + $dx + 0.13}] [expr {$cascode_y + 2.3}]
 }
 rect m2 [expr {$replica_x - 0.15}] [expr {$cascode_y + 1.6}] [expr {$replica_x + 0.15}] [expr {$switch_y - 0.8}]
-rect m2 [expr {$replica_x - 1.4}] [expr {$switch_y - 1.2}] [expr {$replica_x + 0.19}] [expr {$switch_y - 0.8}]
-foreach dx {-1.21 0} {
+rect m2 [expr {$replica_x - 1.85}] [expr {$switch_y - 1.2}] [expr {$replica_x + 0.57}] [expr {$switch_y - 0.8}]
+foreach dx {-1.65 -1.02 0.38} {
     via via1 [expr {$replica_x + $dx - 0.13}] [expr {$switch_y - 1.13}] [expr {$replica_x + $dx + 0.13}] [expr {$switch_y - 0.87}]
 }
 
 # switch gate up to the ring
-rect m1 [expr {$replica_x - 0.475}] [expr {$switch_y - 2.435}] [expr {$replica_x + 0.475}] [expr {$switch_y - 2.205}]
-rect m1 [expr {$replica_x - 0.475}] [expr {$switch_y + 2.205}] [expr {$replica_x + 0.475}] [expr {$switch_y + 2.435}]
+rect m1 [expr {$replica_x - 0.93}] [expr {$switch_y - 2.435}] [expr {$replica_x + 0.93}] [expr {$switch_y - 2.205}]
+rect m1 [expr {$replica_x - 0.93}] [expr {$switch_y + 2.205}] [expr {$replica_x + 0.93}] [expr {$switch_y + 2.435}]
 rect m1 [expr {$replica_x - 0.2}] [expr {$switch_y + 2.205}] [expr {$replica_x + 0.2}] [expr {$height - 0.25}]
 
 # DECOUPLING

@@ -20,23 +20,29 @@ REFERENCE = 2.25e-12
 LEVELS = np.array([0.0, 0.1, 0.2, 0.3, 0.4])
 
 
-def held_sweeps(current, conductance, weight_p, weight_n, load, ladder):
-    """Source currents and node voltages that a linear core gives in the held states."""
+def held_sweeps(current, conductance, weight_p, weight_n, load, ladder, fixture=0.0):
+    """Source currents and node voltages that a linear core gives in the held states, each output held
+    through the fixture's resistance (ohm), so that it sits at hold plus that resistance times its current."""
     resistance = load * ladder / (load + ladder)
     sweep = np.arange(FIRST_SLOT, FIRST_SLOT + STATES, dtype=float)
     low, high = {"v-sweep": sweep}, {"v-sweep": sweep}
     for side, weight in ((0, weight_p), (1, weight_n)):
         share = current.copy()
         share[15:] *= weight
+        name = "pn"[side]
         for volts, table in ((0.0, low), (HOLD, high)):
             currents = []
             for row in stimulus.model_states():
                 on = np.array(row) if side == 0 else 1 - np.array(row)
-                currents.append(on @ (share - conductance * volts) - volts / resistance[side])
-            table["i(vhold" + "pn"[side] + ")"] = np.array(currents)
+                # i = on.share - (on.conductance + 1/R) v, with v = volts + i * fixture
+                falling = on @ conductance + 1 / resistance[side]
+                currents.append((on @ share - falling * volts) / (1 + falling * fixture))
+            table[f"i(vhold{name})"] = np.array(currents)
+            table[f"v(out{name})"] = volts + fixture * np.array(currents)
+        level = high[f"v(out{name})"]
         for bit in range(4):
-            high[f"v(xcore.l{'pn'[side]}{bit})"] = np.full(STATES, HOLD * weight[bit])
-        high["load_" + "pn"[side]] = np.full(STATES, HOLD / load[side])
+            high[f"v(xcore.l{name}{bit})"] = level * weight[bit]
+        high["load_" + name] = level / load[side]
     return Vectors(low), Vectors(high)
 
 
@@ -65,8 +71,8 @@ def known_core(**changes):
     return core
 
 
-def extract(core, curve_p=CURVE_P, curve_n=CURVE_N):
-    low, high = held_sweeps(**core)
+def extract(core, curve_p=CURVE_P, curve_n=CURVE_N, fixture=0.0):
+    low, high = held_sweeps(**core, fixture=fixture)
     return cell_parameters(low, high, poles(curve_p), poles(curve_n, LEVELS[::-1]), HOLD)
 
 
@@ -84,6 +90,31 @@ def test_known_core_is_recovered():
     assert found["load"] == pytest.approx([500.0, 490.0], rel=1e-9)
     assert found["ladder"] == pytest.approx([2000.0, 2100.0], rel=1e-9)
     assert found["side_error"] < 1e-9
+
+
+def test_known_core_is_recovered_through_the_fixture_resistance():
+    # The bench holds the outputs through 1 ohm, so each state sits up to about 1 mV off its hold
+    # level and the output's own load takes a share that the extraction must add back.
+    current = np.full(19, 62.75e-6)
+    current[4] *= 1.02
+    current[17] *= 0.99
+    weight_n = NOMINAL_WEIGHTS * np.array([1.0, 0.99, 1.01, 1.0])
+    core = known_core(current=current, weight_n=weight_n)
+    low, high = held_sweeps(**core, fixture=1.0)
+    assert np.max(np.abs(high["v(outp)"] - HOLD)) > 0.5e-3
+    found = extract(core, fixture=1.0)
+    # each cell's own conductance at the 63 uV that its output sits at is left in, 2e-8 of its current
+    assert found["current"] == pytest.approx(current, rel=1e-7)
+    assert found["conductance"][:15] == pytest.approx(core["conductance"][:15], rel=1e-6)
+    assert found["weight_n"] == pytest.approx(weight_n, rel=1e-9)
+    assert found["load"] == pytest.approx([500.0, 490.0], rel=1e-9)
+    assert found["ladder"] == pytest.approx([2000.0, 2100.0], rel=1e-9)
+
+
+def test_output_straying_from_its_hold_level_fails():
+    # 10 ohm leaves OUTN about 10 mV over 0 V with every cell on it
+    with pytest.raises(MeasurementError, match="strays"):
+        extract(known_core(), fixture=10.0)
 
 
 def test_lsb_conductance_is_referred_to_the_output():

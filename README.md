@@ -10,7 +10,7 @@ bodsegdac is an 8-bit, 100 MS/s segmented current-steering DAC for SKY130, built
  IBIAS EN ──► bias ──VBP/VBC───────────────────────────────────────►
 ```
 
-Every block is transistors on the kit's devices: the unit cells, ladders, bias, drivers and loads are hand-written SPICE in circuits/, and the code path is SystemVerilog synthesised by Yosys to sky130_fd_sc_hd and simulated on the kit's cell netlists. The core (the 19 cells with their dummies and both ladders) is drawn by a short Magic script in layout/, and every bench simulates its extraction. The bias, drivers, loads and logic are still schematics with estimated junction areas and wire loads. The bias holds VBP and VBC from a replica of the unit cell and an lvt diode, and with EN low it pulls the NMOS mirror off and both bias lines to VDDA. The code path is also placed and routed by the kit's stock OpenROAD flow (flow/). A real-number SystemVerilog model (model/) takes its cell, ladder and load values, and each output's capacitance as a function of its level, from ngspice runs of the extracted core at each corner and mismatch sample, and carries the long records.
+Every block is transistors on the kit's devices: the unit cells, ladders, bias, drivers and loads are hand-written SPICE in circuits/, and the code path is SystemVerilog synthesised by Yosys to sky130_fd_sc_hd and simulated on the kit's cell netlists. The core (the 19 cells with their dummies and both ladders), the bias, the switch driver and the loads are drawn by short Magic scripts in layout/, each signed off alone from its extraction, and every bench simulates their extractions. The logic enters the benches as its gate netlist, and the wiring between the blocks, which the top cell will draw, is still estimated in one include that only the benches read (benches/wire_loads.sp). The bias holds VBP and VBC from a replica of the unit cell and an lvt diode, and with EN low it pulls the NMOS mirror off and both bias lines to VDDA. The code path is also placed and routed by the kit's stock OpenROAD flow (flow/). A real-number SystemVerilog model (model/) takes its cell, ladder and load values, and each output's capacitance as a function of its level, from ngspice runs of the extracted blocks at each corner and mismatch sample, and carries the long records.
 
 The benches share one include for the supplies, the bias reference, the tester and the time step (benches/fixture.sp). Every transient limits its step to 100 ps, not the 20 ps first asked for, because on 20 ps the transients alone took CI past 30 minutes on 8 cores. The 20 ps step gave the same settling within 0.01 ns, and SFDR moves by up to 0.28 dB between any two steps from 5 ns to 20 ps (doc/failures/coarse-time-step.md). The dynamic and settle benches drive the drivers' inputs from the bench through a gate's output resistance, with the code path's timing, because the code path is judged by the function and logic benches. The power row's figure therefore leaves out the code path's own draw from VDDD.
 
@@ -133,17 +133,17 @@ Sign-off is the `signoff` command that this machine provides, which the project 
 | Folder | What it holds |
 |---|---|
 | circuits/ | one SPICE subcircuit a block: unit_cell, ladder, core, bias, driver, loads, and the top level bodsegdac |
-| layout/ | the Magic script that draws the core |
+| layout/ | the Magic scripts that draw the core, the bias, the switch driver and the loads, and the drawing procedures they share |
 | rtl/ | the code path in SystemVerilog, its Yosys script and the generator of its SPICE gate netlist |
 | model/ | the real-number SystemVerilog model of the whole IP |
 | flow/ | the OpenROAD flow's configuration and constraints for the code path, and the script that runs it and reads its results |
-| benches/ | ngspice decks, the include that they share (fixture.sp: supplies, bias reference, tester, time step), the analog path without the code path that the dynamic, settle and static_transient decks drive (path.sp), their stimulus generator, the scripts that read each run, the model and logic command benches with their Icarus testbenches, the SFDR table of `make sfdr-agreement`, and the crossed-corner configuration; driver, source, rail and static_transient are design benches that no row uses, run with `signoff sim` |
+| benches/ | ngspice decks, the include that they share (fixture.sp: supplies, bias reference, tester, time step), the estimated wiring between the blocks (wire_loads.sp), the analog path without the code path that the dynamic, settle and static_transient decks drive (path.sp), their stimulus generator, the scripts that read each run, the model and logic command benches with their Icarus testbenches, the SFDR table of `make sfdr-agreement`, and the crossed-corner configuration; driver, source, rail and static_transient are design benches that no row uses, run with `signoff sim` |
 | analysis/ | measurement and screening code (INL, DNL, SFDR, settling, power and supply current, crossing, stack margin and switch headroom, wake-up, full scale against VDDA, the model's parameters and its level-dependent output capacitance) |
-| signoff/ | the locked limits, the two configurations (bodsegdac, core) and the open items |
+| signoff/ | the locked limits, the configurations (bodsegdac, and core, bias, driver and loads for the drawn blocks alone) and the open items |
 | tests/ | pytest tests, with their own inputs in tests/cases/ and the planted faults in tests/faults/ |
 | doc/ | datasheet, design review, model, flow, core layout, crossed corners, driver notes, the attempts at full scale against VDDA, notes on failures met during design, and the plots with the scripts that draw them |
 
-The datasheet is doc/datasheet.md, the review of the architecture and of the first cut with their fixes is doc/design_review.rst, and the drawn core is described in doc/core_layout.md.
+The datasheet is doc/datasheet.md, the review of the architecture and of the first cut with their fixes is doc/design_review.rst, the drawn core is described in doc/core_layout.md and the other drawn blocks in doc/block_layouts.md.
 
 ## Tools
 
