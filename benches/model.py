@@ -2,6 +2,7 @@
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from decimal import Decimal
 from pathlib import Path
 
@@ -45,17 +46,46 @@ def spice_number(text):
 
 
 # TRANSISTORS
-# One deck, so the block measurements and the 256-code sweep see the same mismatch draws.
+# One netlist, so the block measurements and the 256-code sweep see the same mismatch draws. Its
+# control block is split in two decks at the held sweeps, which run side by side: the code sweep
+# takes most of a run, because ngspice steps gmin at many of its points with the bias extracted
+# (doc/failures/replica-finger-orientation.md). Both decks draw the same mismatch, as the one
+# deck did after each reset.
+SPLIT = "* CELLS WITH THE OUTPUTS HELD AT 0 V"
+
+
+def model_decks(template, includes, ibias):
+    """The code-sweep deck and the deck of the held sweeps and AC runs, from the template's lines."""
+    try:
+        start = template.index(".control") + 1
+        split = template.index(SPLIT)
+        end = template.index(".endc")
+    except ValueError:
+        raise SimulationError(f"the model deck lacks .control, {SPLIT!r} or .endc") from None
+    if not start < split < end:
+        raise SimulationError("the model deck's held sweeps are not inside its control block")
+    head = [template[0]] + [f".include {path}" for path in includes] + [f".param ibias = {ibias}"]
+    circuit = template[1:start]
+    settings = [line for line in template[start:split] if line.startswith("set ")]
+    return (head + circuit + template[start:split] + template[end:],
+            head + circuit + settings + template[split:])
+
+
 def simulate_core(folder, ibias):
     template = (ROOT / "benches" / "model.sp").read_text().splitlines()
     includes = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], ROOT / "benches" / "wire_loads.sp",
                 ROOT / "build" / "stimulus" / "model.sp"]
-    deck = [template[0]] + [f".include {path}" for path in includes] + [f".param ibias = {ibias}"] + template[1:]
-    (folder / "model.sp").write_text("\n".join(deck) + "\n")
+    codes_deck, held_deck = model_decks(template, includes, ibias)
+    (folder / "model_codes.sp").write_text("\n".join(codes_deck) + "\n")
+    (folder / "model.sp").write_text("\n".join(held_deck) + "\n")
     for name in SPICE_OUTPUTS:
         (folder / name).unlink(missing_ok=True)
 
-    run(["ngspice", "-b", "model.sp"], folder, "ngspice.log", minutes=10)
+    with ThreadPoolExecutor(2) as pool:
+        runs = [pool.submit(run, ["ngspice", "-b", deck], folder, log, 10)
+                for deck, log in (("model_codes.sp", "ngspice_codes.log"), ("model.sp", "ngspice.log"))]
+        for done in runs:
+            done.result()
 
     codes = read_wrdata(folder / "model_codes.txt")
     levels = at_slots(codes["v-sweep"], codes["v(outp)"] - codes["v(outn)"], range(256))

@@ -351,7 +351,8 @@ with the core extracted unless a row says otherwise.
        narrower switches, the shared drains and 0.4 um output rails take our own capacitance at
        mid-scale to 141 fF at typical and 179 fF at fast_high_rc (make sfdr-agreement), so the
        0.15 pF is met at typical and slow and missed by 14 fF at fast and 29 fF at fast_high_rc.
-       The core's wiring carries 85 fF of it, and a narrower switch pair takes the stack margin
+       With the loads drawn it is 151.9, 146.1, 174.1 and 189.7 fF at typical, slow, fast and
+       fast_high_rc (CI run of commit 71b058c). The core's wiring carries 85 fF of it, and a narrower switch pair takes the stack margin
        under 50 mV at slow, 85 C (three attempts, doc/failures/own-capacitance.md).
      - project row settling_fast_high_rc (8 ns); rows settling and sfdr on the 100 ps step;
        project row own_capacitance (150 fF at mid-scale at every corner), open in signoff/pending
@@ -399,4 +400,25 @@ configuration is judged with all four drawn blocks extracted.
        keeps none: the replica's saturation voltages come from a schematic copy at its own
        terminal voltages, and RL's current from a 0 V source in series with the loads.
      - LVS of signoff/bias.toml, driver.toml and loads.toml; every row of signoff/bodsegdac.toml
-       with core, bias, driver and loads extracted (CI run named in the README)
+       with core, bias, driver and loads extracted (CI run of commit 71b058c)
+   * - D1
+     - The bias's replica, drawn with shared diffusions like the cell, was extracted with its
+       fingers written both ways round. ngspice then stepped gmin through the DC sweeps, CI took
+       39 minutes, and held points of the model bench ended on wrong solutions, which lost
+       sfdr_model and model_agreement for one sample.
+     - serious
+     - The replica's source, cascode and switch drawn as single fingers, each kind the same way
+       round; the model bench holds the outputs through 1 ohm and reads their levels
+       (doc/failures/replica-finger-orientation.md). ngspice still steps gmin at many points of
+       some DC sweeps with the bias extracted, for a reason not found.
+     - rows sfdr_model and model_agreement on all 30 samples; CI time and bench times in the
+       README; tests of the model bench's extraction through a fixture resistance
+   * - D2
+     - With the bias drawn, its wiring took the 10 MHz ripple gain at slow from 53.7 to
+       61.9 mV/V, past the 60 mV/V of supply_ripple.
+     - moderate
+     - A second 1.8 pF capacitor from VBP to VDDA above the first, which makes the bias as tall as
+       the core beside it (doc/failures/bias-ripple-extracted.md). Waking slows from 313 to
+       382 ns, and the model's wake-up delays follow.
+     - project row supply_ripple (57.5 mV/V at slow); project row wake_up; the logic bench's check
+       of the model's wake-up law

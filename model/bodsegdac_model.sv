@@ -23,12 +23,13 @@ module bodsegdac_model #(
     localparam int FIELDS = 8;             // parameter names in the file
 
     // WAKE-UP DELAY
-    // Slowest wake-up of the wake bench (slow corner, code 255, CI run of d902ca6), rounded up:
-    // 311 ns at 62.75 uA and 85 C, 509 ns at 31.4 uA and -40 C.
+    // Slowest wake-up of the wake bench (slow corner, code 255, bias extracted with its second VBP
+    // capacitor, CI run of 71b058c), rounded up: 382 ns at 62.75 uA and 85 C, 637 ns at 31.4 uA
+    // and -40 C.
     localparam real IBIAS_FULL = 62.75e-6; // A
     localparam real IBIAS_HALF = 31.4e-6;  // A
-    localparam real WAKE_FULL = 320.0;     // ns
-    localparam real WAKE_HALF = 520.0;     // ns
+    localparam real WAKE_FULL = 390.0;     // ns
+    localparam real WAKE_HALF = 640.0;     // ns
 
     // The bias charges its lines with a current set by IBIAS, so the delay is a fixed settling time
     // plus a charge drawn at IBIAS, fitted through the two figures.

@@ -196,3 +196,24 @@ def test_pole_codes_match_the_deck():
     loops = re.findall(r"^\s*foreach code ([\d ]+)$", deck, re.MULTILINE)
     assert [tuple(int(code) for code in loop.split()) for loop in loops] == [model.POLE_CODES]
     assert model.MID_SCALE in model.POLE_CODES
+
+
+def test_model_decks_split_the_control_block():
+    template = (ROOT / "benches" / "model.sp").read_text().splitlines()
+    codes, held = model.model_decks(template, ["header.spice", "cells.spice"], "62.75u")
+    for deck in (codes, held):
+        assert deck[1:4] == [".include header.spice", ".include cells.spice", ".param ibias = 62.75u"]
+        assert "set wr_vecnames" in deck and deck[-2:] == [".endc", ".end"]
+        assert any(line.startswith("xcore ") for line in deck)
+    assert "dc vslot 0 255 1" in codes and not any("dc vslot 256" in line for line in codes)
+    assert "dc vslot 0 255 1" not in held and "dc vslot 256 295 1" in held
+    assert "alterparam rhold = 1" in held and "alterparam rhold = 1" not in codes
+    # the circuit is the same in both, so both draw the same mismatch
+    assert codes[:codes.index(".control")] == held[:held.index(".control")]
+
+
+def test_model_deck_without_its_split_fails():
+    template = [line for line in (ROOT / "benches" / "model.sp").read_text().splitlines()
+                if line != model.SPLIT]
+    with pytest.raises(model.SimulationError, match="lacks"):
+        model.model_decks(template, [], "62.75u")

@@ -16,23 +16,23 @@ The benches share one include for the supplies, the bias reference, the tester a
 
 ## Results
 
-All figures come from the clean-clone run of `bash .ci/run` on 2026-12-21 (commit be1ac00, empty HOME, 26.5 minutes on 8 cores, 446 tests passed, SIGNOFF PASS for the core and SIGNOFF OPEN for the whole, exit 0). The core is simulated from its extraction (capacitance only), the other blocks from their schematics. Corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high resistors and capacitors), fast (ff, 1.98 V, 85 C, low resistors and capacitors) and the project corner fast_high_rc (ff, VDDA 1.98 V, VDDD 1.62 V, 85 C, high resistors and capacitors). Rows without a corner of their own run at all four. Mismatch runs use 30 fixed seeds, and the model's rows 10 at each corner. IBIAS is 62.75 uA unless a row says 31.4 uA.
+All figures come from the clean-clone run of `bash .ci/run` on 2026-12-21 (commit 71b058c, empty HOME, CITIME, 448 tests passed, SIGNOFF PASS for the core, bias, driver and loads, SIGNOFF OPEN for the whole, exit 0). The core, the bias, the driver and the loads are simulated from their extractions (capacitance only), the code path from its gate netlist, and the wiring between the blocks from the estimates of benches/wire_loads.sp. Rows that run the code path are therefore reported by signoff as met on the schematic. Corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high resistors and capacitors), fast (ff, 1.98 V, 85 C, low resistors and capacitors) and the project corner fast_high_rc (ff, VDDA 1.98 V, VDDD 1.62 V, 85 C, high resistors and capacitors). Rows without a corner of their own run at all four. Mismatch runs use 30 fixed seeds, and the model's rows 10 at each corner. IBIAS is 62.75 uA unless a row says 31.4 uA.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| function_typical: settled code error, whole circuit at 100 MS/s | 1 LSB | 0.014 LSB | typical |
-| function: the same at every corner | 1 LSB | 0.082 LSB | fast_high_rc (0.041 slow, 0.014 fast) |
+| function_typical: settled code error, whole circuit at 100 MS/s | 1 LSB | 0.012 LSB | typical |
+| function: the same at every corner | 1 LSB | 0.089 LSB | fast_high_rc |
 | inl: differential endpoint INL | 0.9 LSB | 0.0033 LSB | fast_high_rc |
 | inl_mismatch | 0.9 LSB | 0.39 LSB | typical, sample 11 of 30 |
-| dnl | 0.6 LSB | 0.0005 LSB | fast_high_rc |
+| dnl | 0.6 LSB | 0.0018 LSB | typical |
 | dnl_mismatch | 0.6 LSB | 0.24 LSB | typical, sample 2 of 30 |
-| settling: full-scale step to 0.5 LSB from the CLK edge | 8 ns | 7.29 ns | slow, 85 C (6.65 ns at -40 C) |
-| settling_6ns (stretch) | 6 ns | 7.29 ns, missed | slow, 85 C |
-| sfdr: 10.16 MHz full-scale sine | 45 dBc | 57.7 dBc | typical |
-| power: both supplies and the bias current, same sine, code path left out | 5.5 mW | 2.64 mW | typical |
+| settling: full-scale step to 0.5 LSB from the CLK edge | 8 ns | 7.44 ns | slow, 85 C (6.72 ns at -40 C) |
+| settling_6ns (stretch) | 6 ns | 7.44 ns, missed | slow, 85 C |
+| sfdr: 10.16 MHz full-scale sine | 45 dBc | 57.6 dBc | typical |
+| power: both supplies and the bias current, same sine, code path left out | 5.5 mW | 2.76 mW | typical |
 | sfdr_model: the model, 10.16 MHz | 50 dBc | 57.1 dBc | slow, sample 3 of 10 |
 | sfdr_model_24m (stretch): the model, 24.22 MHz | 56 dBc | 56.0 dBc | slow, sample 3 of 10 |
-| model_agreement: model INL against the transistors, code by code | 0.1 LSB | 0.0038 LSB | slow, sample 1 of 10 |
+| model_agreement: model INL against the transistors, code by code | 0.1 LSB | 0.0048 LSB | slow, sample 5 of 10 |
 | test_prediction: INL from the 19 P-side readings against the 256-code INL | 0.15 LSB | 0.056 LSB | typical, sample 12 of 30 |
 | logic_bench: failures of the RTL and its gate netlist against the model | 0 | 0 | Icarus |
 | logic_reset: unknown outputs after reset | 0 | 0 | Icarus, RTL and gate netlist |
@@ -41,26 +41,29 @@ All figures come from the clean-clone run of `bash .ci/run` on 2026-12-21 (commi
 | flow_violations: routing, antenna, DRC, slew and capacitance | 0 | 0 | routed layout |
 | area_core (stretch, no limit) | | 18,394 um2 | drawn core |
 | area_logic (stretch, no limit) | | 2,734 um2 | placed core of the code path |
-| sfdr_corners (project row): transistor SFDR, 10.16 MHz | 50 dBc | 54.6 dBc | fast_high_rc (58.3 slow, 56.9 fast) |
+| sfdr_corners (project row): transistor SFDR, 10.16 MHz | 50 dBc | 54.3 dBc | fast_high_rc (57.4 fast, 56.6 slow) |
 | switch_headroom (stretch, no limit): least X less OUTP of the on switches at code 255 | | 297 mV | fast_high_rc |
-| settling_fast_high_rc (project row) | 8 ns | 7.46 ns | fast_high_rc |
-| stack_margin (project row): VSD less VDS(sat) of every source and cascode | 50 mV min | 91.5 mV | slow, -40 C (111.3 mV at 85 C) |
+| own_capacitance (project row): each output's own capacitance at mid-scale | 150 fF | 189.7 fF, missed; open item | fast_high_rc (151.9 typical, 146.1 slow, 174.1 fast) |
+| settling_fast_high_rc (project row) | 8 ns | 7.56 ns | fast_high_rc |
+| stack_margin (project row): VSD less VDS(sat) of every source and cascode | 50 mV min | 91.1 mV | slow, -40 C (110.8 mV at 85 C) |
 | inl_mismatch_slow (project row) | 0.9 LSB | 0.45 LSB | slow, -40 C, sample 11 of 30 |
 | dnl_mismatch_slow (project row) | 0.6 LSB | 0.27 LSB | slow, -40 C, sample 2 of 30 |
-| inl_slow_hot (project row) | 0.9 LSB | 0.0052 LSB | slow, 85 C |
+| inl_slow_hot (project row) | 0.9 LSB | 0.0053 LSB | slow, 85 C |
 | fullscale_supply (project row): change of full scale from VDDA 1.62 V to 1.98 V | 1 LSB | 10.06 LSB, missed; open item | slow (7.92 typical, 6.72 fast, 6.74 fast_high_rc) |
-| supply_ripple (project row): 10 MHz ripple gain from VDDA to the differential output, code 255 | 60 mV/V | 59.9 mV/V | slow (36.1 typical, 30.5 fast, 39.8 fast_high_rc) |
-| stack_margin_half (project row): as stack_margin at 31.4 uA | 50 mV min | 65.5 mV | slow, -40 C |
+| supply_ripple (project row): 10 MHz ripple gain from VDDA to the differential output, code 255 | 60 mV/V | 57.5 mV/V | slow (36.6 typical, 31.7 fast, 40.5 fast_high_rc) |
+| stack_margin_half (project row): as stack_margin at 31.4 uA | 50 mV min | 65.2 mV | slow, -40 C |
 | sleep_current (project row): VDDA plus VDDD, EN low, CLK stopped, settled window | 1 uA | 0.027 uA | typical |
 | sleep_current_fast (stretch, no limit) | | 3.86 uA | fast, VDDD 1.98 V (1.90 uA at 1.62 V) |
-| wake_up (project row): EN rising to the last exit from the 0.5 LSB band, code 255 | 1000 ns | 313 ns | slow, 85 C (309 ns at -40 C) |
-| wake_up_half (stretch, no limit): the same at 31.4 uA | | 517 ns | slow, -40 C |
+| wake_up (project row): EN rising to the last exit from the 0.5 LSB band, code 255 | 1000 ns | 382 ns | slow, 85 C (377 ns at -40 C) |
+| wake_up_half (stretch, no limit): the same at 31.4 uA | | 637 ns | slow, -40 C |
 | inl_mismatch_half (project row): INL at 31.4 uA | 0.9 LSB | 0.51 LSB | typical, sample 11 of 30 |
-| dnl_mismatch_half (project row): DNL at 31.4 uA | 0.6 LSB | 0.30 LSB | typical, sample 2 of 30 |
+| dnl_mismatch_half (project row): DNL at 31.4 uA | 0.6 LSB | 0.31 LSB | typical, sample 2 of 30 |
 
-signoff/core.toml judges the drawn core alone in the same run: zero DRC errors in the kit's KLayout deck and in Magic's rules, an LVS match of 118 devices and 44 ports, and the row inl on the extracted core at typical, slow and fast (0.0016, 0.0012 and 0.0016 LSB).
+signoff/core.toml, bias.toml, driver.toml and loads.toml judge each drawn block alone in the same run: zero DRC errors in the kit's KLayout deck and in Magic's rules, an LVS match, capacitance extraction, and one row of the specification on the extracted block. The core matches 118 devices and 44 ports and gives INL of 0.0016, 0.0012 and 0.0016 LSB at typical, slow and fast; the bias matches 17 devices and gives INL of 0.0013 to 0.0016 LSB at typical, slow and fast; the driver matches 26 devices and settles in 7.38 ns at slow, 85 C (6.66 ns at -40 C); the loads match 11 devices and predict the INL within 0.053 LSB over 30 samples (doc/block_layouts.md).
 
-The switch pair is 4 um wide since this release, which holds X 0.30 V over the full-scale output at fast_high_rc, where the 8 um pair left 0.17 V and lost SFDR to its triode channel (doc/failures/switch-headroom.md). That costs stack margin: 91.5 mV at slow, -40 C against 151 mV before, and 65.5 mV at 31.4 uA against 106 mV. The supply ripple gain rose from 57.7 to 59.9 mV/V at slow and meets its 60 mV/V by 0.1 mV/V.
+Drawing the bias changed two things in the whole circuit. Its wiring raised the 10 MHz ripple gain at slow from 53.7 to 61.9 mV/V, past the 60 mV/V of supply_ripple, so a second 1.8 pF capacitor now holds VBP to VDDA (doc/failures/bias-ripple-extracted.md); that also slows waking from 313 to 382 ns. And its replica, drawn with shared diffusions like the cell, was extracted with fingers written both ways round, which made ngspice step gmin through the DC sweeps, took CI to 39 minutes and let held sweep points of the model bench end on wrong solutions. The replica is now drawn as single fingers, and the model bench holds the outputs through 1 ohm and reads their levels (doc/failures/replica-finger-orientation.md). ngspice still steps gmin at many points of some DC sweeps with the bias extracted, for a reason not found, which the bench times below pay for.
+
+The switch pair is 4 um wide since this release, which holds X 0.30 V over the full-scale output at fast_high_rc, where the 8 um pair left 0.17 V and lost SFDR to its triode channel (doc/failures/switch-headroom.md). That costs stack margin: 91.1 mV at slow, -40 C against 151 mV before, and 65.2 mV at 31.4 uA against 106 mV. With the bias as a schematic it also took the supply ripple gain at slow from 57.7 to 59.9 mV/V; with the bias drawn and its second VBP capacitor it is 57.5 mV/V.
 
 Planted faults, each a patch in tests/faults/ applied to a copy:
 
@@ -69,14 +72,17 @@ Planted faults, each a patch in tests/faults/ applied to a copy:
 | fault_missing_via: a via left out between a cell's drain and its output rail (layout) | core LVS | caught |
 | fault_ladder_shunt: the N3 shunt of the P ladder drawn as R (layout) | inl | caught, 1.41 LSB |
 | fault_ladder_shunt_open: the same shunt left without its contacts (layout) | sfdr_model | caught, 47.6 to 49.7 dBc, all 30 runs under 50 dBc |
-| fault_thermometer_compare: the thermometer decoded with > in place of >= (RTL) | logic_bench | caught, 1344 failures |
-| fault_bias_enable: the VBC pull-up's gate on ENB in place of EN at VDDA's level (schematic) | stack_margin_half | caught, -147.7 mV at slow, -40 C |
-| fault_well_tie: the switch-pair n-well on VDDA instead of X (layout and schematic) | stack_margin | not caught, 51.1 mV at slow, 85 C; open item (doc/failures/well-tie-not-caught.md) |
+| fault_thermometer_compare: the thermometer decoded with > in place of >= (RTL) | logic_bench | caught |
+| fault_bias_enable: the VBC pull-up's gate on ENB in place of EN at VDDA's level (layout and schematic) | stack_margin_half | caught, -148.8 mV at slow, 85 C |
+| fault_bias_mim_plates: the second VBP capacitor's plates swapped (layout) | bias LVS | caught |
+| fault_driver_clock_via: the via from the CLK strip to the clock buffer's input left out (layout) | driver LVS | caught |
+| fault_loads_mux_gate: the OUTP mux switch's gate on TMUX_N (layout) | loads LVS | caught |
+| fault_well_tie: the switch-pair n-well on VDDA instead of X (layout and schematic) | stack_margin | not caught, 50.7 mV at slow, 85 C; open item (doc/failures/well-tie-not-caught.md) |
 | fault_ladder_shunt_model: the slip of fault_ladder_shunt | sfdr_model | not caught, 53.1 to 53.9 dBc; open item (doc/failures/ladder-shunt-model-not-caught.md) |
 
-The two misses and the unmet row fullscale_supply stand in signoff/pending, which CI prints, with the rows of the blocks that are not drawn yet, so the verdict of signoff/bodsegdac.toml is SIGNOFF OPEN. The bias's pull-up is sized for sleep, so with fault_bias_enable at full current the VBC sink holds VBC down against it and INL only rises to 0.10 LSB (fast, design run on a patched copy, doc/failures/bias-enable-fault-on-inl.md). At 31.4 uA the sink is half as strong and the cascodes lose their margin, which is why that fault is aimed at stack_margin_half. Full scale follows VDDA through the output conductance of the mirror under the bias replica. Six cascoded mirrors have been tried. The last one holds full scale within 0.48 LSB and the 10 MHz ripple gain within 53.5 mV/V at every corner in design runs, but under the kit's ngbehavior=hsa its DC sweeps step gmin at nearly every code at 85 C, which would take CI well past 30 minutes, so the mirror stays plain and fullscale_supply stays open (doc/fullscale_supply.md, doc/failures/bias-cascode-dc-sweeps.md). The stretch row settling_6ns is missed at the slow corner, where the loads alone need 6.5 ns.
+The two misses and the unmet rows own_capacitance and fullscale_supply stand in signoff/pending, which CI prints, with the rows of the blocks that are not drawn yet, so the verdict of signoff/bodsegdac.toml is SIGNOFF OPEN. The bias's pull-up is sized for sleep, so with fault_bias_enable at full current the VBC sink holds VBC down against it and INL only rises to 0.10 LSB (fast, design run on a patched copy, doc/failures/bias-enable-fault-on-inl.md). At 31.4 uA the sink is half as strong and the cascodes lose their margin, which is why that fault is aimed at stack_margin_half. Full scale follows VDDA through the output conductance of the mirror under the bias replica. Six cascoded mirrors have been tried. The last one holds full scale within 0.48 LSB and the 10 MHz ripple gain within 53.5 mV/V at every corner in design runs, but under the kit's ngbehavior=hsa its DC sweeps step gmin at nearly every code at 85 C, which would take CI well past 30 minutes, so the mirror stays plain and fullscale_supply stays open (doc/fullscale_supply.md, doc/failures/bias-cascode-dc-sweeps.md). The stretch row settling_6ns is missed at the slow corner, where the loads alone need 6.5 ns.
 
-The same run printed more figures that no row judges. The prediction from both sides' readings misses the 256-code INL by 0.0069 LSB at worst over the 30 samples. The switch gates cross at 39 mV (-40 C) and 50 mV (85 C) above VSS at the slow corner and at 47 mV at fast_high_rc, X rises by 14 mV at most, and it dips by 143 to 181 mV while both switches conduct. The dynamic bench's power leaves out the code path's own draw from VDDD, about 0.06 mW at typical (2.712 mW in the whole-circuit dynamic run of the CI run of commit cc0cf9a against 2.653 mW in a bench-driven design run of the same circuit on 2026-12-20, both with the core extracted), and the IBIAS pin carries 0.115 mW of it. One unary cell reads 41.7 to 44.9 uA at TPAD through the mux and the tester's 100 ohm, on either side, in the function bench. Asleep, VDDA draws 1.6 nA at typical and 3.2 nA at fast, and the rest is the logic's leakage on VDDD. The model bench puts our own capacitance on each output at 135 to 165 fF at mid-scale and 158 to 294 fF at worst over the five levels, over the three locked corners and their samples, the output pole at 0.67 to 1.04 ns and the full-scale current at 0.942 to 1.050 mA.
+The same run printed more figures that no row judges. The prediction from both sides' readings misses the 256-code INL by 0.0068 LSB at worst over the 30 samples. The switch gates cross at 19 mV (-40 C) and 30 mV (85 C) above VSS at the slow corner and at 49 mV at fast_high_rc, X rises by 16 mV at most, and it dips by 136 to 175 mV while both switches conduct. The dynamic bench's power leaves out the code path's own draw from VDDD, about 0.06 mW at typical (2.712 mW in the whole-circuit dynamic run of the CI run of commit cc0cf9a against 2.653 mW in a bench-driven design run of the same circuit on 2026-12-20, both with the core extracted and the other blocks as schematics), and the IBIAS pin carries 0.113 mW of it. One unary cell reads 41.6 to 44.8 uA at TPAD through the mux and the tester's 100 ohm, on either side, in the function bench. Asleep, VDDA draws 1.7 nA at typical and 3.3 nA at fast, and the rest is the logic's leakage on VDDD. The model bench puts our own capacitance on each output at 145 to 175 fF at mid-scale and 168 to 303 fF at worst over the five levels, over the three locked corners and their samples, the output pole at 0.68 to 1.04 ns and the full-scale current at 0.948 to 1.043 mA.
 
 ### Bench times
 

@@ -1,6 +1,6 @@
 # bodsegdac datasheet
 
-bodsegdac is an 8-bit, 100 MS/s current-steering DAC for SKY130 with a differential current output into on-chip loads. The 4 MSBs switch 15 unary cells, and the 4 LSBs switch four equal cells into an R-2R ladder on each output, so all 19 cells carry 16 LSB (62.75 uA). The core (the 19 cells, their dummies and both ladders) is drawn, and every figure below that involves it comes from its extraction (capacitance only). The bias, drivers, loads and logic are schematics with estimated junction areas and wire loads, and the logic is also placed and routed on sky130hd. Each figure names its run.
+bodsegdac is an 8-bit, 100 MS/s current-steering DAC for SKY130 with a differential current output into on-chip loads. The 4 MSBs switch 15 unary cells, and the 4 LSBs switch four equal cells into an R-2R ladder on each output, so all 19 cells carry 16 LSB (62.75 uA). The core (the 19 cells, their dummies and both ladders), the bias, the switch driver and the loads are drawn, and the figures of the CI run below come from their extractions (capacitance only), with the code path as its gate netlist and the wiring between the blocks estimated (benches/wire_loads.sp), because the top cell is not drawn yet. The code path is also placed and routed on sky130hd. Each figure names its run, and a figure from an earlier run says which blocks it had extracted.
 
 ## Ports
 
@@ -37,8 +37,8 @@ bodsegdac is an 8-bit, 100 MS/s current-steering DAC for SKY130 with a different
 | DIN and TEST hold after CLK rising | 0 ns | met with 0.138 ns of slack at the fast corner (same run) |
 | Latency | | DIN sampled at edge k reaches the outputs just after edge k+1 |
 | CLK rising to switch crossing, slow corner | 0.4 ns | 0.29 ns at 85 C (driver bench, schematic, `signoff sim signoff/bodsegdac.toml driver --corner slow --at temp=-40,85`, with the earlier 8 um switch as load, not repeated with the 4 um switch) |
-| Full-scale settling to 0.5 LSB from the updating CLK edge, slow corner | 8 ns | 7.29 ns at 85 C, 6.65 ns at -40 C (settle bench, extracted core, 100 ps step, in the CI run that the README names) |
-| The same at fast_high_rc (ff, VDDA 1.98 V, VDDD 1.62 V, 85 C, high resistors and capacitors) | 8 ns | 7.46 ns (same run) |
+| Full-scale settling to 0.5 LSB from the updating CLK edge, slow corner | 8 ns | 7.44 ns at 85 C, 6.72 ns at -40 C (settle bench, core, bias, driver and loads extracted, 100 ps step, CI run of commit 71b058c) |
+| The same at fast_high_rc (ff, VDDA 1.98 V, VDDD 1.62 V, 85 C, high resistors and capacitors) | 8 ns | 7.56 ns (same run) |
 
 The test mux enables are registered once more than the cell code, so they change at the same edge as the cells.
 
@@ -52,23 +52,23 @@ EN low puts the IP to sleep without a clock. Inside the bias, two inverters on V
 
 | Parameter | Limit | Measured | Conditions and run |
 |---|---|---|---|
-| Sleep current, VDDA plus VDDD | 1 uA at typical | 0.027 uA (1.6 nA VDDA, 25 nA VDDD) | sleep bench, whole circuit (extracted core, schematic bias, drivers, loads and gate netlist), EN low and CLK stopped, reference left on, mean of the second half of a 500 ns record whose two halves must agree within 10%, CI run of commit be1ac00 |
-| Sleep current at the fast corner | none | 1.90 uA at VDDD 1.62 V, 3.86 uA at 1.98 V (3.2 nA of it from VDDA, the rest the logic's leakage) | same |
-| Wake-up, EN rising to the last exit from the 0.5 LSB band at code 255 | 1 us at slow, -40 and 85 C | 313 ns (85 C), 309 ns (-40 C) | wake bench, extracted core with schematic bias and loads, reference switched on with EN, 1.2 us record, CI run |
-| Wake-up at IBIAS 31.4 uA | none | 517 ns (-40 C), 505 ns (85 C) | same |
+| Sleep current, VDDA plus VDDD | 1 uA at typical | 0.027 uA (1.7 nA VDDA, 25 nA VDDD) | sleep bench, whole circuit (core, bias, driver and loads extracted, gate netlist), EN low and CLK stopped, reference left on, mean of the second half of a 500 ns record whose two halves must agree within 10%, CI run of commit 71b058c |
+| Sleep current at the fast corner | none | 1.90 uA at VDDD 1.62 V, 3.86 uA at 1.98 V (3.3 nA of it from VDDA, the rest the logic's leakage) | same |
+| Wake-up, EN rising to the last exit from the 0.5 LSB band at code 255 | 1 us at slow, -40 and 85 C | 382 ns (85 C), 377 ns (-40 C) | wake bench, core, bias and loads extracted, reference switched on with EN, 1.2 us record, same run |
+| Wake-up at IBIAS 31.4 uA | none | 637 ns (-40 C), 623 ns (85 C) | same |
 
-The sleep bench holds EN low from the start, so its operating point is the analog path's sleep state, and the reset and three clock edges define every latch before CLK stops. The VDDA share, 1.6 nA at typical, agrees with an operating point of the static bench's circuit with EN low, and the halves of each supply's window agree within 0.5% in the CI run. A record that lets EN fall during the run is not used, because VBP then lifts each cell's source node above VDDA through the source's gate and the node leaks back for tens of microseconds (doc/failures/sleep-charging-tail.md).
+The sleep bench holds EN low from the start, so its operating point is the analog path's sleep state, and the reset and three clock edges define every latch before CLK stops. The VDDA share, 1.7 nA at typical, agrees with an operating point of the static bench's circuit with EN low, and the halves of each supply's window agree within 0.5% in the CI run. A record that lets EN fall during the run is not used, because VBP then lifts each cell's source node above VDDA through the source's gate and the node leaks back for tens of microseconds (doc/failures/sleep-charging-tail.md).
 
-Waking is set by the replica's sink pulling VBP down from VDDA, against about 6.6 pF of source gates and decoupling while the sources are off (the slew of VBP in the wake bench at slow, 85 C), then by the replica loop's settling. The behavioural model holds its outputs at 0 for a wake-up delay that follows IBIAS, a settling time plus a charge drawn at IBIAS through 320 ns at 62.75 uA and 520 ns at 31.4 uA (the slow corner's 311 ns and 509 ns from the wake bench in the CI run of commit d902ca6, rounded up). The model refuses an IBIAS outside that range (doc/model.md).
+Waking is set by the replica's sink pulling VBP down from VDDA, against the source gates and VBP's decoupling while the sources are off (about 6.6 pF from the slew of VBP in the wake bench at slow, 85 C, before VBP had its second 1.8 pF capacitor), then by the replica loop's settling. The second capacitor, added for the ripple gain with the bias drawn, took the slowest wake-up from 313 ns to 382 ns. The behavioural model holds its outputs at 0 for a wake-up delay that follows IBIAS, a settling time plus a charge drawn at IBIAS through 390 ns at 62.75 uA and 640 ns at 31.4 uA (the slow corner's 382 ns and 637 ns from the wake bench in the CI run of commit 71b058c, rounded up). The model refuses an IBIAS outside that range (doc/model.md).
 
 ## Full scale and supply
 
-Full scale is nominally 255/16 times IBIAS, set through a 1:1 mirror into a replica of the unit cell. The headroom bench of the CI run (extracted core, schematic bias and loads) gives the full-scale current from the cells' VDDA current at code 255:
+Full scale is nominally 255/16 times IBIAS, set through a 1:1 mirror into a replica of the unit cell. The headroom bench of the CI run of commit 71b058c (core, bias and loads extracted) gives the full-scale current from the cells' VDDA current at code 255:
 
 | IBIAS | Slow, -40 C | Slow, 85 C |
 |---|---|---|
-| 62.75 uA | 0.962 mA | 0.990 mA |
-| 31.4 uA | 0.492 mA | 0.509 mA |
+| 62.75 uA | 0.964 mA | 0.992 mA |
+| 31.4 uA | 0.493 mA | 0.510 mA |
 
 The bias draws its own current from VDDA in two branches, the replica of the unit cell that sets VBP and the lvt diode that sets VBC, each carrying the mirror's copy of IBIAS. The pin current itself comes from the chip's reference and returns to VSS through the mirror's input diode. From `signoff sim signoff/bodsegdac.toml headroom --corner typical --samples 0 --at temp=27` on 2026-12-20 (commit cc0cf9a, extracted core, schematic bias and loads, code 255, VDDA 1.8 V). The VBC diode has since gone from W 1.75 um to 2.2 um and the run was not repeated, so the VBC branch may differ by about 1%, as it does at slow and -40 C (61.4 uA then, 61.8 uA in the CI run of commit be1ac00):
 
@@ -81,16 +81,16 @@ The bias draws its own current from VDDA in two branches, the replica of the uni
 
 The power row counts both supplies and the pin current, so the bias accounts for 0.228 mW of VDDA plus the pin's 0.113 mW at typical and full scale. The enable inverters draw only leakage in either mode.
 
-At 31.4 uA the source's VSD shrinks with the square root of the current, like its VDS(sat), because VBC comes from an lvt diode of W/L 4.4 against the cascode's 32. The stack margin at slow is 65.5 mV (-40 C) and 104.1 mV (85 C) at 31.4 uA, and 91.5 mV and 111.3 mV at 62.75 uA (CI run of commit be1ac00). It was 106, 159, 151 and 173 mV before the switch pair was narrowed (doc/failures/switch-headroom.md).
+At 31.4 uA the source's VSD shrinks with the square root of the current, like its VDS(sat), because VBC comes from an lvt diode of W/L 4.4 against the cascode's 32. The stack margin at slow is 65.2 mV (-40 C) and 103.8 mV (85 C) at 31.4 uA, and 91.1 mV and 110.8 mV at 62.75 uA (CI run of commit 71b058c; the replica's saturation voltages come from a schematic copy of it at the extracted replica's terminal voltages). It was 106, 159, 151 and 173 mV before the switch pair was narrowed (doc/failures/switch-headroom.md).
 
 | Figure at IBIAS 31.4 uA, typical | Limit | Measured | Run |
 |---|---|---|---|
-| INL, 30 mismatch samples | 0.9 LSB | 0.51 LSB (sample 11) | static bench, extracted core, CI run |
-| DNL, 30 mismatch samples | 0.6 LSB | 0.30 LSB (sample 2) | same |
+| INL, 30 mismatch samples | 0.9 LSB | 0.51 LSB (sample 11) | static bench, core, bias and loads extracted, CI run of commit 71b058c |
+| DNL, 30 mismatch samples | 0.6 LSB | 0.31 LSB (sample 2) | same |
 | SFDR, 10.16 MHz | none | 57.3 dBc | `make half-scale` on 2026-12-20, extracted core, before the switch pair was narrowed, not repeated |
 | Power, both supplies and the bias current | none | 1.50 mW | same |
 
-Full scale follows VDDA, because the sink under the replica has VBP as its drain and VBP moves with VDDA. From 1.62 V to 1.98 V at a fixed IBIAS full scale moves 7.9 LSB at typical, 10.06 LSB at slow, 6.7 LSB at fast and 6.7 LSB at fast_high_rc (supply bench, extracted core, schematic bias and loads, CI run of commit be1ac00), against the 1 LSB of the project row fullscale_supply, which is unmet and open (doc/fullscale_supply.md). A chip whose VDDA moves across its range sees this as a gain change of up to 10 LSB, about 4%. Ripple on VDDA at 10 MHz reaches the differential output at code 255 with a gain of 36.1 mV/V at typical, 59.9 mV/V at slow, 30.5 mV/V at fast and 39.8 mV/V at fast_high_rc (supply bench, same run), against the 60 mV/V of the project row supply_ripple, which the slow corner meets by 0.1 mV/V. It was 57.7 mV/V at slow before the switch pair was narrowed. A cascoded mirror that holds full scale within 0.48 LSB and the ripple within 53.5 mV/V has been designed (doc/fullscale_supply.md, attempt 6), but its DC sweeps make CI too slow (doc/failures/bias-cascode-dc-sweeps.md).
+Full scale follows VDDA, because the sink under the replica has VBP as its drain and VBP moves with VDDA. From 1.62 V to 1.98 V at a fixed IBIAS full scale moves 7.9 LSB at typical, 10.06 LSB at slow, 6.7 LSB at fast and 6.7 LSB at fast_high_rc (supply bench, core, bias and loads extracted, CI run of commit 71b058c), against the 1 LSB of the project row fullscale_supply, which is unmet and open (doc/fullscale_supply.md). A chip whose VDDA moves across its range sees this as a gain change of up to 10 LSB, about 4%. Ripple on VDDA at 10 MHz reaches the differential output at code 255 with a gain of 36.6 mV/V at typical, 57.5 mV/V at slow, 31.7 mV/V at fast and 40.5 mV/V at fast_high_rc (supply bench, same run), against the 60 mV/V of the project row supply_ripple, which the slow corner meets by 2.5 mV/V. With the bias as a schematic it was 57.7 mV/V at slow before the switch pair was narrowed and 59.9 mV/V after. Drawing the bias raised it to 61.9 mV/V, and a second 1.8 pF capacitor from VBP to VDDA brought it to 57.5 mV/V (doc/failures/bias-ripple-extracted.md). A cascoded mirror that holds full scale within 0.48 LSB and the ripple within 53.5 mV/V has been designed (doc/fullscale_supply.md, attempt 6), but its DC sweeps make CI too slow (doc/failures/bias-cascode-dc-sweeps.md).
 
 ## Production test
 
@@ -113,47 +113,48 @@ The mux resistance scales every reading of a side alike, which the endpoint fit 
 
 ## Results
 
-Every row of the specification and the project's rows from the clean-clone CI run of 2026-12-21 (commit be1ac00) that the README names, with the core extracted and every transient on a 100 ps step. A margin is the distance from the worst figure to the limit.
+Every row of the specification and the project's rows from the clean-clone CI run of 2026-12-21 (commit 71b058c) that the README names, with the core, bias, driver and loads extracted, the code path as its gate netlist, the wiring between the blocks estimated, and every transient on a 100 ps step. A margin is the distance from the worst figure to the limit. "Drawn blocks" in the source column means the core, bias, driver and loads extracted; a bench that leaves a block out says so.
 
 | Row | Limit | Worst | Margin | Where | Source |
 |---|---|---|---|---|---|
-| function_typical | 1 LSB | 0.014 LSB | 0.99 LSB | typical | extracted core, schematic blocks and gate netlist |
-| function | 1 LSB | 0.082 LSB | 0.92 LSB | fast_high_rc | same |
-| inl | 0.9 LSB | 0.0033 LSB | 0.90 LSB | fast_high_rc | extracted core |
-| inl_mismatch | 0.9 LSB | 0.39 LSB | 0.51 LSB | typical, sample 11 of 30 | extracted core |
-| dnl | 0.6 LSB | 0.0005 LSB | 0.60 LSB | fast_high_rc | extracted core |
-| dnl_mismatch | 0.6 LSB | 0.24 LSB | 0.36 LSB | typical, sample 2 of 30 | extracted core |
-| settling | 8 ns | 7.29 ns | 0.71 ns | slow, 85 C | extracted core, schematic drivers driven by the bench |
-| settling_6ns (stretch) | 6 ns | 7.29 ns | missed by 1.29 ns | slow, 85 C | same |
-| sfdr | 45 dBc | 57.7 dBc | 12.7 dB | typical | same |
-| power | 5.5 mW | 2.64 mW | 2.86 mW | typical | same, code path left out |
-| sfdr_model | 50 dBc | 57.1 dBc | 7.1 dB | slow, sample 3 of 10 | model, parameters from the extracted core |
+| function_typical | 1 LSB | 0.012 LSB | 0.99 LSB | typical | drawn blocks and gate netlist |
+| function | 1 LSB | 0.089 LSB | 0.91 LSB | fast_high_rc | same |
+| inl | 0.9 LSB | 0.0033 LSB | 0.90 LSB | fast_high_rc | drawn blocks, switch gates at the drivers' static levels |
+| inl_mismatch | 0.9 LSB | 0.39 LSB | 0.51 LSB | typical, sample 11 of 30 | same |
+| dnl | 0.6 LSB | 0.0018 LSB | 0.60 LSB | typical | same |
+| dnl_mismatch | 0.6 LSB | 0.24 LSB | 0.36 LSB | typical, sample 2 of 30 | same |
+| settling | 8 ns | 7.44 ns | 0.56 ns | slow, 85 C | drawn blocks, drivers' inputs driven by the bench |
+| settling_6ns (stretch) | 6 ns | 7.44 ns | missed by 1.44 ns | slow, 85 C | same |
+| sfdr | 45 dBc | 57.6 dBc | 12.6 dB | typical | same |
+| power | 5.5 mW | 2.76 mW | 2.74 mW | typical | same, code path left out |
+| sfdr_model | 50 dBc | 57.1 dBc | 7.1 dB | slow, sample 3 of 10 | model, parameters from the drawn blocks |
 | sfdr_model_24m (stretch) | 56 dBc | 56.0 dBc | 0.0 dB | slow, sample 3 of 10 | model |
-| model_agreement | 0.1 LSB | 0.0038 LSB | 0.096 LSB | slow, sample 1 of 10 | model against the extracted core |
-| test_prediction | 0.15 LSB | 0.056 LSB | 0.094 LSB | typical, sample 12 of 30 | extracted core |
+| model_agreement | 0.1 LSB | 0.0048 LSB | 0.095 LSB | slow, sample 5 of 10 | model against the drawn blocks |
+| test_prediction | 0.15 LSB | 0.056 LSB | 0.094 LSB | typical, sample 12 of 30 | drawn blocks |
 | logic_bench | 0 | 0 | | Icarus | RTL and gate netlist |
 | logic_reset | 0 | 0 | | Icarus | RTL and gate netlist |
 | flow_setup | 0 ns | 0.478 ns | 0.478 ns | slow | routed layout |
 | flow_hold | 0 ns | 0.138 ns | 0.138 ns | fast | routed layout |
 | flow_violations | 0 | 0 | | | routed layout |
-| sfdr_corners (project row) | 50 dBc | 54.6 dBc | 4.6 dB | fast_high_rc | extracted core, schematic drivers driven by the bench |
-| switch_headroom (stretch) | none | 297 mV | | fast_high_rc | extracted core |
-| settling_fast_high_rc (project row) | 8 ns | 7.46 ns | 0.54 ns | fast_high_rc | extracted core, schematic drivers driven by the bench |
-| stack_margin (project row) | 50 mV | 91.5 mV | 41.5 mV | slow, -40 C | extracted core |
-| inl_mismatch_slow (project row) | 0.9 LSB | 0.45 LSB | 0.45 LSB | slow, -40 C, sample 11 of 30 | extracted core |
-| dnl_mismatch_slow (project row) | 0.6 LSB | 0.27 LSB | 0.33 LSB | slow, -40 C, sample 2 of 30 | extracted core |
-| inl_slow_hot (project row) | 0.9 LSB | 0.0052 LSB | 0.89 LSB | slow, 85 C | extracted core |
-| fullscale_supply (project row) | 1 LSB | 10.06 LSB | missed by 9.06 LSB, open | slow | extracted core |
-| stack_margin_half (project row) | 50 mV | 65.5 mV | 15.5 mV | slow, -40 C, IBIAS 31.4 uA | extracted core |
-| supply_ripple (project row) | 60 mV/V | 59.9 mV/V | 0.1 mV/V | slow | extracted core |
-| sleep_current (project row) | 1 uA | 0.027 uA | 0.973 uA | typical | extracted core, schematic blocks and gate netlist |
-| wake_up (project row) | 1000 ns | 313 ns | 687 ns | slow, 85 C | extracted core |
-| inl_mismatch_half (project row) | 0.9 LSB | 0.51 LSB | 0.39 LSB | typical, sample 11 of 30, IBIAS 31.4 uA | extracted core |
-| dnl_mismatch_half (project row) | 0.6 LSB | 0.30 LSB | 0.30 LSB | typical, sample 2 of 30, IBIAS 31.4 uA | extracted core |
+| sfdr_corners (project row) | 50 dBc | 54.3 dBc | 4.3 dB | fast_high_rc | drawn blocks, drivers' inputs driven by the bench |
+| switch_headroom (stretch) | none | 297 mV | | fast_high_rc | drawn core, bias and loads |
+| own_capacitance (project row) | 150 fF | 189.7 fF | missed by 39.7 fF, open | fast_high_rc | drawn blocks |
+| settling_fast_high_rc (project row) | 8 ns | 7.56 ns | 0.44 ns | fast_high_rc | drawn blocks, drivers' inputs driven by the bench |
+| stack_margin (project row) | 50 mV | 91.1 mV | 41.1 mV | slow, -40 C | drawn core, bias and loads |
+| inl_mismatch_slow (project row) | 0.9 LSB | 0.45 LSB | 0.45 LSB | slow, -40 C, sample 11 of 30 | drawn blocks |
+| dnl_mismatch_slow (project row) | 0.6 LSB | 0.27 LSB | 0.33 LSB | slow, -40 C, sample 2 of 30 | drawn blocks |
+| inl_slow_hot (project row) | 0.9 LSB | 0.0053 LSB | 0.89 LSB | slow, 85 C | drawn blocks |
+| fullscale_supply (project row) | 1 LSB | 10.06 LSB | missed by 9.06 LSB, open | slow | drawn blocks |
+| stack_margin_half (project row) | 50 mV | 65.2 mV | 15.2 mV | slow, -40 C, IBIAS 31.4 uA | drawn core, bias and loads |
+| supply_ripple (project row) | 60 mV/V | 57.5 mV/V | 2.5 mV/V | slow | drawn blocks |
+| sleep_current (project row) | 1 uA | 0.027 uA | 0.973 uA | typical | drawn blocks and gate netlist |
+| wake_up (project row) | 1000 ns | 382 ns | 618 ns | slow, 85 C | drawn core, bias and loads |
+| inl_mismatch_half (project row) | 0.9 LSB | 0.51 LSB | 0.39 LSB | typical, sample 11 of 30, IBIAS 31.4 uA | drawn blocks |
+| dnl_mismatch_half (project row) | 0.6 LSB | 0.31 LSB | 0.29 LSB | typical, sample 2 of 30, IBIAS 31.4 uA | drawn blocks |
 
-In every row above the bias, drivers, loads and logic are schematics. The settle and dynamic benches drive the drivers' inputs from the bench with the code path's timing, so the power of 2.64 mW leaves out the code path's own draw from VDDD, about 0.06 mW at typical (2.712 mW with the code path in the CI run of commit cc0cf9a against 2.653 mW without it in a design run of the same circuit, extracted core). It includes the 0.115 mW that the IBIAS pin carries and the bias branches' draw from VDDA (section Full scale and supply).
+The settle and dynamic benches drive the drivers' inputs from the bench with the code path's timing, so the power of 2.76 mW leaves out the code path's own draw from VDDD, about 0.06 mW at typical (2.712 mW with the code path in the CI run of commit cc0cf9a against 2.653 mW without it in a design run of the same circuit, both with only the core extracted). It includes the 0.113 mW that the IBIAS pin carries and the bias branches' draw from VDDA (section Full scale and supply). Against the CI run of commit be1ac00, where only the core was drawn, drawing the bias, driver and loads raised the power at typical from 2.64 to 2.76 mW and settling at slow, 85 C from 7.29 to 7.44 ns.
 
-The plots in this datasheet and the records of `make yield`, `make model-records` and `make half-scale` were run before the switch pair was narrowed and the transient step limited, and have not been repeated. `make sfdr-agreement` was run on this release.
+The plots in this datasheet and the records of `make yield`, `make model-records` and `make half-scale` were run before the switch pair was narrowed and the transient step limited, and have not been repeated. `make sfdr-agreement` was run at commit ac9bf12, with only the core drawn, and has not been repeated with the other blocks drawn.
 
 The whole-circuit function bench converts at every corner, and its plot (doc/function.png, in the README) shows the steps and a test-mode read on each side.
 
@@ -193,7 +194,7 @@ The plot is drawn by doc/plot_spectrum.py from the dynamic bench of `make plots`
 | fast | 56.92 | 58.27 | +1.35 | 164, 291 |
 | fast_high_rc | 54.56 | 58.34 | +3.78 | 179, 354 |
 
-The own capacitance is each output's AC capacitance from 25 to 100 MHz less that of a lone 2 pF load capacitor, printed by the model bench, at code 128 and at the worst of codes 0, 64, 128, 192 and 255. It grows towards full scale, where the on switch is closest to triode. The architecture holds 0.15 pF a side at mid-scale, which is met at typical and slow and missed by 14 fF at fast and by 29 fF at fast_high_rc. Before the switch pair was narrowed, the same figure was 280 fF at mid-scale and 635 fF at full scale at fast_high_rc (AC design runs of 2026-12-20 on the extracted core, doc/failures/switch-headroom.md).
+The own capacitance is each output's AC capacitance from 25 to 100 MHz less that of a lone 2 pF load capacitor, printed by the model bench, at code 128 and at the worst of codes 0, 64, 128, 192 and 255. It grows towards full scale, where the on switch is closest to triode. The architecture holds 0.15 pF a side at mid-scale, which this run met at typical and slow and missed by 14 fF at fast and by 29 fF at fast_high_rc. With the loads drawn, the model bench of the CI run of commit 71b058c gives 151.9, 146.1, 174.1 and 189.7 fF at mid-scale at typical, slow, fast and fast_high_rc, so typical now misses by 1.9 fF too (project row own_capacitance, open). Before the switch pair was narrowed, the same figure was 280 fF at mid-scale and 635 fF at full scale at fast_high_rc (AC design runs of 2026-12-20 on the extracted core, doc/failures/switch-headroom.md).
 
 The model still overstates the transistors' SFDR, by 3.8 dB at fast_high_rc against 7.7 dB before. The level-dependent pole takes the settled area of each step from the transistors' capacitance, and a linear part of that capacitance cancels between OUTP and OUTN. What remains is in the switching transients that the model leaves out (doc/model.md): the drivers' crossing, the dip of X while both switches conduct, which is 180 mV at fast_high_rc, and the charge that the switch gates couple onto the outputs.
 
@@ -203,11 +204,11 @@ The model (doc/model.md) takes each cell's current and conductance, the ladder w
 
 | Corner, 10 samples each | Model INL against transistors | Model SFDR, 10.16 MHz | Model SFDR, 24.22 MHz | Output pole, mid-scale | Own capacitance, mid-scale | Full-scale current |
 |---|---|---|---|---|---|---|
-| typical | 0.0018 to 0.0029 LSB | 57.5 to 58.6 dBc | 56.5 to 60.3 dBc | 0.84 ns | 141 to 142 fF | 0.985 to 1.025 mA |
-| slow | 0.0019 to 0.0038 LSB | 57.1 to 58.6 dBc | 56.0 to 60.2 dBc | 1.03 to 1.04 ns | 135 to 137 fF | 0.942 to 0.985 mA |
-| fast | 0.0020 to 0.0027 LSB | 57.6 to 58.5 dBc | 56.8 to 60.3 dBc | 0.67 ns | 163 to 165 fF | 1.014 to 1.050 mA |
+| typical | 0.0019 to 0.0027 LSB | 57.5 to 58.6 dBc | 56.5 to 60.3 dBc | 0.85 ns | 151 to 153 fF | 0.990 to 1.018 mA |
+| slow | 0.0021 to 0.0048 LSB | 57.1 to 58.6 dBc | 56.0 to 60.1 dBc | 1.04 ns | 145 to 147 fF | 0.948 to 0.979 mA |
+| fast | 0.0021 to 0.0026 LSB | 57.6 to 58.5 dBc | 56.8 to 60.3 dBc | 0.68 ns | 172 to 175 fF | 1.016 to 1.043 mA |
 
-These come from the model bench in the CI run of commit be1ac00. The model agrees with the transistors 25 times more closely than the 0.1 LSB that the specification asks, because every effect that sets the static levels (cell currents, output conductance, ladder weights and loads) is measured on the same netlist. The pole and the full-scale current are the model's own parameters.
+These come from the model bench in the CI run of commit 71b058c, with the core, bias and loads extracted. The bench now holds the outputs through 1 ohm and reads their levels (doc/model.md), and its worst model_agreement rose from 0.0038 LSB to 0.0048 LSB with that change and the drawn blocks together. The model agrees with the transistors 25 times more closely than the 0.1 LSB that the specification asks, because every effect that sets the static levels (cell currents, output conductance, ladder weights and loads) is measured on the same netlist. The pole and the full-scale current are the model's own parameters.
 
 `make model-records` runs the model bench on 300 mismatch samples at typical, each with the 128-sample spectra and a 4096-sample record of 417 cycles (10.18 MHz). Its run of 2026-12-20 (extracted core, `MODEL_LONG_RECORD=1 signoff sim signoff/bodsegdac.toml model --corner typical --samples 300`, 17.7 minutes on 6 workers) gave:
 
@@ -238,7 +239,7 @@ Full-scale current is the mean cell current, from the VDDA current of the 19 cel
 | Block | Area | Source |
 |---|---|---|
 | Core: 19 cells, 2 dummy cells, both ladders and the substrate ring | 290.35 um by 63.35 um, 18,394 um2 | drawn (doc/core_layout.md) |
-| Bias: mirror, replica, enable and power-down devices, two 1.8 pF MIM capacitors over them | 69.25 um by 35.25 um, 2,441 um2 | drawn (doc/block_layouts.md) |
+| Bias: mirror, replica, enable and power-down devices, three 1.8 pF MIM capacitors, two of them over the devices | 69.25 um by 66.25 um, 4,588 um2 | drawn (doc/block_layouts.md) |
 | Driver: one switch driver at the cell pitch | 13.68 um by 9.64 um, 132 um2; 2,770 um2 for a row of 21 | drawn (doc/block_layouts.md) |
 | Loads: RL of both sides, the test mux and the pad pull-down | 38.1 um by 36.9 um, 1,407 um2 | drawn (doc/block_layouts.md) |
 | Logic: placed core of the code path | 2,734 um2 (cells 1,494 um2) | flow bench of the CI run (doc/flow.md) |

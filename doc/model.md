@@ -48,14 +48,14 @@ WAKE stands for the transistors' wake-up, which follows IBIAS because the bias c
 
     WAKE = SETTLE + CHARGE / IBIAS
 
-The two constants are fitted through the slowest wake-up of the wake bench (bias, extracted core and loads, code 255) at each end of the IBIAS range, from the CI run of commit d902ca6, each rounded up:
+The two constants are fitted through the slowest wake-up of the wake bench (core, bias and loads extracted, code 255) at each end of the IBIAS range, from the CI run of commit 71b058c, the first with the bias drawn and its second VBP capacitor, each rounded up:
 
 | IBIAS | Wake bench, slow corner | WAKE |
 |---|---|---|
-| 62.75 uA | 311 ns at 85 C | 320 ns |
-| 31.4 uA | 509 ns at -40 C | 520 ns |
+| 62.75 uA | 382 ns at 85 C | 390 ns |
+| 31.4 uA | 637 ns at -40 C | 640 ns |
 
-This gives CHARGE = 12.57 pC and SETTLE = 119.7 ns. The two delays are the localparams WAKE_FULL and WAKE_HALF at the top of the model, and CHARGE and SETTLE are computed from them, so a new run of the wake bench only replaces those two figures. The law rests on its two points alone, so the model stops with $fatal when IBIAS is outside the range between them.
+This gives CHARGE = 15.71 pC and SETTLE = 139.6 ns. With the bias as a schematic the wake bench gave 311 and 509 ns, and the model used 320 and 520 ns. The two delays are the localparams WAKE_FULL and WAKE_HALF at the top of the model, and CHARGE and SETTLE are computed from them, so a new run of the wake bench only replaces those two figures. The law rests on its two points alone, so the model stops with $fatal when IBIAS is outside the range between them.
 
 IBIAS sets nothing but the delay. The cell currents, and with them full scale, come from the parameter file, which the model bench measures on the transistors at the same IBIAS, and without one they stay at their nominal 62.75 uA.
 
@@ -65,7 +65,7 @@ A second model at IBIAS = 31.4 uA runs on the same inputs. It must read 0 until 
 
 ## Parameters from the transistors
 
-The model bench (benches/model.py, a command bench) writes one ngspice deck for each corner and sample. It contains the static bench's circuit (extracted core, bias and loads, each switch gate held at the driver's static level) with the instances in the same order, plus an output fixture, the 2 pF load capacitors and two AC probes. Because the kit draws mismatch instance by instance in netlist order, the measurements and the 256-code sweep must share this one netlist. The bench takes IBIAS from the row's setting (SIGNOFF_IBIAS, 62.75u when none is given) for both the deck and the model.
+The model bench (benches/model.py, a command bench) writes one ngspice deck for each corner and sample. It contains the static bench's circuit (extracted core, bias and loads, with the estimated wiring between them, each switch gate held at the driver's static level) with the instances in the same order, plus an output fixture, the 2 pF load capacitors and two AC probes. Because the kit draws mismatch instance by instance in netlist order, the measurements and the 256-code sweep must share this one netlist. The bench writes it twice, with the 256-code sweep in one deck and the held sweeps and AC runs in the other, and runs the two side by side; both draw the same mismatch, as one deck did after each reset. The code sweep takes most of a run, because ngspice steps gmin at many of its points with the bias extracted, and a run at slow takes about 19 s against 25 s in one deck (design runs of 2026-12-21, one run at a time). The bench takes IBIAS from the row's setting (SIGNOFF_IBIAS, 62.75u when none is given) for both the deck and the model.
 
 | Step in the deck | What is measured | Parameters |
 |---|---|---|
@@ -73,6 +73,8 @@ The model bench (benches/model.py, a command bench) writes one ngspice deck for 
 | each cell alone on OUTP (and alone on OUTN), outputs held at 0 V | short-circuit current of each cell on each side | I_k, and the LSB cells' currents over the P ladder's weights |
 | the same with the outputs held at 0.4 V | fall of each cell's current, current in RL, ladder node voltages with no cell on that ladder | g_k, RL, R_lad, w_s,j |
 | AC admittance of each output at codes 0, 64, 128, 192 and 255, 25 to 100 MHz, with the output's DC level | susceptance over frequency at each level | c0, c1 and c2 of C_s(v) |
+
+The fixture holds each output through 1 ohm, so an output sits up to about 1.1 mV off its hold level, and the bench reads each state's level with its currents. The cells' current into a side is the fixture's current plus what RL and the ladder take at that level, and the resistances, weights and conductances are taken over the levels read, not the hold voltages. With 1 mohm the levels were exact, but a few DC sweep points in a hundred ended on a wrong solution after ngspice stepped gmin, with the bias extracted (doc/failures/replica-finger-orientation.md).
 
 The ladder weights follow from reciprocity. With the output driven and no cell injecting into a ladder, node j sits at w_j times the output voltage, which is the share of a current into node j that reaches a shorted output. The N side's own short-circuit readings are then predicted from the P-side currents and the N weights, and the bench prints the worst miss (ladder_side_error_pct). It stayed below 0.01% in the CI run of 2026-12-20 and in the 300 runs of `make model-records`.
 

@@ -28,3 +28,7 @@ Attempt 2 comes from `signoff sim signoff/bodsegdac.toml model headroom --corner
 ## Outcome
 
 The budget stands missed at fast and fast_high_rc. The project row own_capacitance prints the figure at every corner and stays in signoff/pending with its best figure. What would meet it is less wiring in the core: the drain spurs moved clear of the X bars and a ladder output track of its own, which means redrawing the unit cell. We left that for a later revision of the core because every row that the output pole sets is met.
+
+## With the loads drawn
+
+With the bias, driver and loads drawn, the CI run of commit 71b058c gives 151.9 fF at typical, 146.1 fF at slow, 174.1 fF at fast and 189.7 fF at fast_high_rc at mid-scale, so typical now misses by 1.9 fF as well. The drawn loads put 15.4 fF of wiring on OUTP and 14.5 fF on OUTN (doc/block_layouts.md), where their schematic carried an estimate of 8 fF a side for the RL straps; the top-level joins keep 3 fF a side of estimate in benches/wire_loads.sp. Settling at fast_high_rc is 7.56 ns and SFDR there 54.3 dBc in the same run, both still met.
