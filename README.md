@@ -1,6 +1,6 @@
 # bodsegdac
 
-bodsegdac is an 8-bit, 100 MS/s segmented current-steering DAC for SKY130, built as a hard macro for a microcontroller that drives a waveform-generator output. The 4 MSBs switch 15 unary unit cells and the 4 LSBs switch four equal cells into an R-2R ladder on each output, so all 19 cells carry the same 62.75 uA (16 LSB) and match as one device. Full scale is 1 mA into 393 ohm and 2 pF a side. A production test reads the 19 cell currents through an on-chip test mux, on both outputs, instead of measuring 256 codes. EN puts the IP to sleep (0.027 uA at typical) and wakes it within 313 ns, and IBIAS may be set anywhere from 31.4 uA to 62.75 uA for 0.5 mA to 1 mA of full scale.
+bodsegdac is an 8-bit, 100 MS/s segmented current-steering DAC for SKY130, built as a hard macro for a microcontroller that drives a waveform-generator output. The 4 MSBs switch 15 unary unit cells and the 4 LSBs switch four equal cells into an R-2R ladder on each output, so all 19 cells carry the same 62.75 uA (16 LSB) and match as one device. Full scale is 1 mA into 393 ohm and 2 pF a side. A production test reads the 19 cell currents through an on-chip test mux, on both outputs, instead of measuring 256 codes. EN puts the IP to sleep (0.027 uA at typical) and wakes it within 382 ns, and IBIAS may be set anywhere from 31.4 uA to 62.75 uA for 0.5 mA to 1 mA of full scale.
 
 ```
  DIN[7:0] TEST ──► logic ──CELL[18:0]──► driver x19 ──SWP/SWN──► core ──────────► OUTP/OUTN ──► loads ──► TPAD
@@ -72,7 +72,7 @@ Planted faults, each a patch in tests/faults/ applied to a copy:
 | fault_missing_via: a via left out between a cell's drain and its output rail (layout) | core LVS | caught |
 | fault_ladder_shunt: the N3 shunt of the P ladder drawn as R (layout) | inl | caught, 1.41 LSB |
 | fault_ladder_shunt_open: the same shunt left without its contacts (layout) | sfdr_model | caught, 47.6 to 49.7 dBc, all 30 runs under 50 dBc |
-| fault_thermometer_compare: the thermometer decoded with > in place of >= (RTL) | logic_bench | caught |
+| fault_thermometer_compare: the thermometer decoded with > in place of >= (RTL) | logic_bench | caught, 1392 failures |
 | fault_bias_enable: the VBC pull-up's gate on ENB in place of EN at VDDA's level (layout and schematic) | stack_margin_half | caught, -148.8 mV at slow, 85 C |
 | fault_bias_mim_plates: the second VBP capacitor's plates swapped (layout) | bias LVS | caught |
 | fault_driver_clock_via: the via from the CLK strip to the clock buffer's input left out (layout) | driver LVS | caught |
@@ -116,11 +116,11 @@ From the file times in the run folders of the same CI run, one thread a run, 8 r
 | `make sfdr-agreement` | the dynamic and model benches at typical, slow, fast and fast_high_rc | transistors 54.56 to 58.27 dBc, the model 0.06 to 3.78 dB above them, run of 2026-12-21 at commit ac9bf12, extracted core (doc/datasheet.md) |
 | `make step-20ps` | the settle, dynamic and function benches on a 20 ps step at the four corners | not run as a whole; the 20 ps figures of doc/failures/coarse-time-step.md come from the same `signoff sim` calls, one bench and corner at a time, on 2026-12-21 |
 
-The yield, agreement and model records and the plots were run before the switch pair was narrowed and the time step limited. They were also run before the mux enables were registered again, the 1 Tohm shunts were added and the bias was reworked with EN. The enables do not enter the DC sweeps, and the shunts moved the INL of the sample checked by 0.0002 LSB. The bias sets a common gain, so its rework moved the rows of mismatch by 0.01 LSB at most in the CI run (inl_mismatch_slow from 0.39 to 0.38 LSB). None of these records has been repeated since.
+Every record in this table was run with only the core drawn, the bias, driver and loads as schematics, and none has been repeated with them drawn. The yield, agreement and model records and the plots were also run before the switch pair was narrowed and the time step limited. They were also run before the mux enables were registered again, the 1 Tohm shunts were added and the bias was reworked with EN. The enables do not enter the DC sweeps, and the shunts moved the INL of the sample checked by 0.0002 LSB. The bias sets a common gain, so its rework moved the rows of mismatch by 0.01 LSB at most in the CI run (inl_mismatch_slow from 0.39 to 0.38 LSB). None of these records has been repeated since.
 
 ## Running
 
-The main job simulates the whole circuit, with its logic and the extracted core, at 100 MS/s at the typical corner and plots the output in build/plots/function.png. The target installs matplotlib with pip before it plots, and it leaves doc/ as committed. `make plots` runs it and copies the plot to doc/function.png, the figure below.
+The main job simulates the whole circuit, with its logic and the extracted core, bias, driver and loads, at 100 MS/s at the typical corner and plots the output in build/plots/function.png. The target installs matplotlib with pip before it plots, and it leaves doc/ as committed. `make plots` runs it and copies the plot to doc/function.png, the figure below.
 
     make function
 
