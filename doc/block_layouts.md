@@ -4,7 +4,7 @@ The bias, the switch driver and the loads are drawn in Magic from the PDK's devi
 
 | Block | Size | Area | Devices | Extracted wiring |
 |---|---|---|---|---|
-| bias | 69.25 um by 66.25 um | 4,588 um2 | 17 | 558 fF |
+| bias | 69.25 um by 66.25 um | 4,588 um2 | 17 | 557 fF |
 | driver | 13.68 um by 9.64 um | 132 um2 | 26 | 40 fF |
 | loads | 38.1 um by 36.9 um | 1,407 um2 | 11 | 38 fF |
 

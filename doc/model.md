@@ -65,7 +65,7 @@ A second model at IBIAS = 31.4 uA runs on the same inputs. It must read 0 until 
 
 ## Parameters from the transistors
 
-The model bench (benches/model.py, a command bench) writes one ngspice deck for each corner and sample. It contains the static bench's circuit (extracted core, bias and loads, with the estimated wiring between them, each switch gate held at the driver's static level) with the instances in the same order, plus an output fixture, the 2 pF load capacitors and two AC probes. Because the kit draws mismatch instance by instance in netlist order, the measurements and the 256-code sweep must share this one netlist. The bench writes it twice, with the 256-code sweep in one deck and the held sweeps and AC runs in the other, and runs the two side by side; both draw the same mismatch, as one deck did after each reset. The code sweep takes most of a run, because ngspice steps gmin at many of its points with the bias extracted, and a run at slow takes about 19 s against 25 s in one deck (design runs of 2026-12-21, one run at a time). The bench takes IBIAS from the row's setting (SIGNOFF_IBIAS, 62.75u when none is given) for both the deck and the model.
+The model bench (benches/model.py, a command bench) writes one ngspice deck for each corner and sample. It contains the static bench's circuit (extracted core, bias and loads, with the estimated wiring between them, each switch gate held at the driver's static level) with the instances in the same order, plus an output fixture, the 2 pF load capacitors and two AC probes. Because the kit draws mismatch instance by instance in netlist order, the measurements and the 256-code sweep must share this one netlist. The bench writes it three times, with the lower and upper halves of the 256-code sweep in two decks and the held sweeps and AC runs in the third, and runs the three side by side; all draw the same mismatch, as one deck did after each reset, and the upper half starts from its own operating point at code 128. The code sweep takes most of a run, because ngspice steps gmin at many of its points with the bias extracted. Four runs at slow, one at a time, took 60 s in three decks, 76 s in two and 101 s in one (design runs of 2026-12-21, the first beside a CI run), with the same row figures. The bench takes IBIAS from the row's setting (SIGNOFF_IBIAS, 62.75u when none is given) for both the deck and the model.
 
 | Step in the deck | What is measured | Parameters |
 |---|---|---|

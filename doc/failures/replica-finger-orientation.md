@@ -19,6 +19,6 @@ Fix. The replica's source is six single-finger devices, each with its own diffus
 
 Cost. The replica's source diffusion is 16.1 um wide against 12.8 um, and its junctions 15.66 um2 a side against 7.83 and 10.44 um2, which only the bias's own lines see. The cell keeps its shared diffusions, so replica and cell now differ in how their diffusions end. The kit's models as extracted here take no stress parameters, so no simulation sees that difference. On silicon it would shift full scale as a whole, which the full-scale tolerance takes, and not the linearity.
 
-What is not mended. Even with every replica finger one way round, the extracted bias still makes ngspice step gmin at many points of some DC sweeps where the schematic bias does not: the model bench at fast, nominal, steps gmin at 155 of its 256 code points with the extracted bias against 5 with the schematic (ngspice on the deck of a design run of 2026-12-21). The count follows no single device. Putting the mirror and the replica back as schematic devices still leaves 113. Turning the power-down nfet, which the extraction writes with VSS as drain, the other way round takes that 113 to 0, yet in the whole extraction the same turn takes 155 to 257. Removing the wiring capacitors, the dummies or the MIM capacitors changes nothing, and itl2 of 300 changes nothing. No cause was found. The count depends on the order of the extracted devices as well: moving the four enable-inverter devices, unchanged, from the middle of the extracted bias to its end took one static deck (typical, 31.4 uA, sample 24) from 256 points and 49 s to 1 point and 5 s, while shuffling all the bias's lines gave 228 to 248. Options tried on that deck without effect: itl2 of 10, 20 and 500 (500 steps no gmin but takes 144 s), gmin of 1e-10 and 1e-11, abstol 1e-10, vntol 1e-5, reltol 1e-2, the Sparse 1.3 solver in place of KLU, and 1 Gohm or 1 Mohm from the bias's inner nodes to a rail. A global rshunt of 1e9 freed that deck but not others, and put a wrong point into the typical static run, so it was not kept. The benches pay for the stepping in time: a model run at fast takes about 45 s against 7 s with the bias as a schematic, and planted faults run their benches one at a time. The model bench therefore runs its code sweep and its held sweeps as two decks side by side (doc/model.md).
+What is not mended. Even with every replica finger one way round, the extracted bias still makes ngspice step gmin at many points of some DC sweeps where the schematic bias does not: the model bench at fast, nominal, steps gmin at 155 of its 256 code points with the extracted bias against 5 with the schematic (ngspice on the deck of a design run of 2026-12-21). The count follows no single device. Putting the mirror and the replica back as schematic devices still leaves 113. Turning the power-down nfet, which the extraction writes with VSS as drain, the other way round takes that 113 to 0, yet in the whole extraction the same turn takes 155 to 257. Removing the wiring capacitors, the dummies or the MIM capacitors changes nothing, and itl2 of 300 changes nothing. No cause was found. The count depends on the order of the extracted devices as well: moving the four enable-inverter devices, unchanged, from the middle of the extracted bias to its end took one static deck (typical, 31.4 uA, sample 24) from 256 points and 49 s to 1 point and 5 s, while shuffling all the bias's lines gave 228 to 248. Options tried on that deck without effect: itl2 of 10, 20 and 500 (500 steps no gmin but takes 144 s), gmin of 1e-10 and 1e-11, abstol 1e-10, vntol 1e-5, reltol 1e-2, the Sparse 1.3 solver in place of KLU, and 1 Gohm or 1 Mohm from the bias's inner nodes to a rail. A global rshunt of 1e9 freed that deck but not others, and put a wrong point into the typical static run, so it was not kept. The benches pay for the stepping in time: a model run at fast takes about 45 s against 7 s with the bias as a schematic, and planted faults run their benches one at a time. The model bench therefore runs the two halves of its code sweep and its held sweeps as three decks side by side (doc/model.md).
 
 Wrong points. While ngspice steps gmin, a DC sweep point can end on a wrong solution. The model bench held both outputs through 1 mohm, and a held state then read 3 to 6% off in current: at typical, sample 2, one cell read exactly 0 A, and in the CI run of commit 1b30d88 the top ladder cell of typical, sample 10 read the current of another state, which gave a model INL of 3.6 LSB and an SFDR of 41.7 dBc. In the 34 model runs of one design run with 1 mohm, the upward held sweeps had one point more than 0.3% off the total current of its state (slow, sample 4) and one smaller miss that still gave a model_agreement of 0.103 LSB (slow, sample 2). The same held sweeps run downwards, tried as a check, had 72 such points in 46 of their 68 sweeps, so running the sweeps both ways and keeping the reading that adds up was given up. With the outputs held through 1 ohm and the levels read (doc/model.md), the two failing decks gave no wrong point, and the 34 runs of `signoff sim signoff/bodsegdac.toml model` met every row, model_agreement at 0.0048 LSB at worst against 0.0038 LSB in the CI run of commit be1ac00 (design run of 2026-12-21 at commit 71b058c). The 256-code sweeps run with the fixture open, where no wrong point has been seen, and the static bench's INL rows would show one as a spike of one code.
