@@ -16,7 +16,7 @@ The benches share one include for the supplies, the bias reference, the tester a
 
 ## Results
 
-All figures come from the clean-clone run of `bash .ci/run` on 2026-12-21 (commit 71b058c, empty HOME, CITIME, 448 tests passed, SIGNOFF PASS for the core, bias, driver and loads, SIGNOFF OPEN for the whole, exit 0). The core, the bias, the driver and the loads are simulated from their extractions (capacitance only), the code path from its gate netlist, and the wiring between the blocks from the estimates of benches/wire_loads.sp. Rows that run the code path are therefore reported by signoff as met on the schematic. Corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high resistors and capacitors), fast (ff, 1.98 V, 85 C, low resistors and capacitors) and the project corner fast_high_rc (ff, VDDA 1.98 V, VDDD 1.62 V, 85 C, high resistors and capacitors). Rows without a corner of their own run at all four. Mismatch runs use 30 fixed seeds, and the model's rows 10 at each corner. IBIAS is 62.75 uA unless a row says 31.4 uA.
+All figures come from the clean-clone run of `bash .ci/run` on 2026-12-21 (commit e46b69d, empty HOME, 28.3 minutes on 8 cores, 451 tests passed, SIGNOFF PASS for the core, bias, driver and loads, SIGNOFF OPEN for the whole, exit 0). Its row figures equal, value for value, those of the run of commit 71b058c (31.0 minutes), the first with every block drawn, which the datasheet and the notes in doc/ cite. The core, the bias, the driver and the loads are simulated from their extractions (capacitance only), the code path from its gate netlist, and the wiring between the blocks from the estimates of benches/wire_loads.sp. Rows that run the code path are therefore reported by signoff as met on the schematic. Corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high resistors and capacitors), fast (ff, 1.98 V, 85 C, low resistors and capacitors) and the project corner fast_high_rc (ff, VDDA 1.98 V, VDDD 1.62 V, 85 C, high resistors and capacitors). Rows without a corner of their own run at all four. Mismatch runs use 30 fixed seeds, and the model's rows 10 at each corner. IBIAS is 62.75 uA unless a row says 31.4 uA.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -86,22 +86,24 @@ The same run printed more figures that no row judges. The prediction from both s
 
 ### Bench times
 
-From the file times in the run folders of the same CI run, one thread a run, 8 runs at a time. The configurations and the tests run side by side. signoff/bodsegdac.toml took 20.3 minutes for its rows and 6.1 minutes for its faults.
+From the file times in the run folders of the CI run of commit e46b69d, which count from when signoff writes a run's folder and so include some waiting for a free core. signoff/bodsegdac.toml ran its rows 8 at a time in 21.2 minutes and its planted faults in 6.9 minutes, each fault's runs one at a time; the block configurations and the tests ran beside it at a lower priority.
 
 | Bench | Runs | Time a run |
 |---|---|---|
-| static (DC sweep of 256 codes) | 125 | 7 s median, 89 s at most |
-| testmode (DC sweep of 40 readings and 256 codes) | 30 | 6 s median |
-| headroom | 5 | 3 s at most |
-| supply (VDDA sweep at codes 0 and 255, one AC point) | 4 | 6 s at most |
+| static (DC sweep of 256 codes) | 125 | 23 s median, 76 s at most |
+| testmode (DC sweep of 40 readings and 256 codes) | 30 | 13 s median, 24 s at most |
+| headroom | 5 | 4 s at most |
+| supply (VDDA sweep at codes 0 and 255, one AC point) | 4 | 7 s at most |
 | wake (1.2 us transient of bias, core and loads) | 4 | 41 s at most |
-| sleep (500 ns transient of the whole circuit) | 3 | 2.6 min at most |
-| model (block runs and 256-code sweep in ngspice, model in Icarus) | 30 | 13 s median, 16 s at most |
-| logic (RTL and gate netlist, bench and reset test) | 1 | 4 s |
-| flow (OpenROAD, 2 threads) | 1 | 2.9 min |
-| settle (bench-driven drivers) | 3 | 57 s at most |
-| function (whole circuit) | 4 | 13.6 min median, 20.1 min at most (slow) |
-| dynamic (bench-driven drivers) | 4 | 8.1 min median, 8.5 min at most |
+| sleep (500 ns transient of the whole circuit) | 3 | 2.8 min at most |
+| model (three decks side by side in ngspice, model in Icarus) | 34 | 22 s median, 72 s at most |
+| logic (RTL and gate netlist, bench and reset test) | 1 | 3 s |
+| flow (OpenROAD, 2 threads) | 1 | 2.7 min |
+| settle (bench-driven drivers) | 3 | 55 s at most |
+| function (whole circuit) | 4 | 7.7 min median, 8.1 min at most |
+| dynamic (bench-driven drivers) | 4 | 8.1 min median, 9.5 min at most |
+
+The DC sweeps take two to four times as long as with the bias as a schematic, because ngspice steps gmin at many of their points with the bias extracted (doc/failures/replica-finger-orientation.md).
 
 ### Records outside CI
 
