@@ -49,8 +49,8 @@ xcdiode VBC VBC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2.2 l=0.5 ad=0.638 as=0.
 
 * DECOUPLING
 * top plate on the bias line, bottom plate on VDDA. VBP has two: with one, the extracted bias gave
-* 61.9 mV/V of 10 MHz ripple gain at the slow corner, with two 55.8 mV/V
-* (doc/failures/bias-ripple-extracted.md)
+* 61.9 mV/V of 10 MHz ripple gain at the slow corner, with two as drawn 57.5 mV/V (CI run of
+* commit 71b058c, doc/failures/bias-ripple-extracted.md)
 xcbp VBP VDDA sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcbp2 VBP VDDA sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcbc VBC VDDA sky130_fd_pr__cap_mim_m3_1 w=30 l=30

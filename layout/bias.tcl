@@ -271,7 +271,7 @@ device capbc $capbc_x $cap_y sky130_fd_pr__cap_mim_m3_1 w 30 l 30
 rect m3 3.0 31.4 68.22 33.0
 
 # A second VBP capacitor above the first, clear of the VBC route on metal4. At the slow corner the
-# extracted bias gave 61.9 mV/V of 10 MHz ripple gain with one, 55.8 mV/V with two
+# extracted bias gave 61.9 mV/V of 10 MHz ripple gain with one, and 57.5 mV/V with two as drawn
 # (doc/failures/bias-ripple-extracted.md). Its bottom plate joins the VDDA strip below.
 set cap2_y 49.8
 device capbp2 $capbp_x $cap2_y sky130_fd_pr__cap_mim_m3_1 w 30 l 30

@@ -76,10 +76,16 @@ def extract(core, curve_p=CURVE_P, curve_n=CURVE_N, fixture=0.0):
     return cell_parameters(low, high, poles(curve_p), poles(curve_n, LEVELS[::-1]), HOLD)
 
 
-def test_known_core_is_recovered():
+def uneven_current():
+    """Cell currents with one unary cell 2% high and one LSB cell 1% low."""
     current = np.full(19, 62.75e-6)
     current[4] *= 1.02
     current[17] *= 0.99
+    return current
+
+
+def test_known_core_is_recovered():
+    current = uneven_current()
     weight_p = NOMINAL_WEIGHTS * np.array([1.0, 1.01, 0.99, 1.002])
     core = known_core(current=current, weight_p=weight_p)
     found = extract(core)
@@ -95,9 +101,7 @@ def test_known_core_is_recovered():
 def test_known_core_is_recovered_through_the_fixture_resistance():
     # The bench holds the outputs through 1 ohm, so each state sits up to about 1 mV off its hold
     # level and the output's own load takes a share that the extraction must add back.
-    current = np.full(19, 62.75e-6)
-    current[4] *= 1.02
-    current[17] *= 0.99
+    current = uneven_current()
     weight_n = NOMINAL_WEIGHTS * np.array([1.0, 0.99, 1.01, 1.0])
     core = known_core(current=current, weight_n=weight_n)
     low, high = held_sweeps(**core, fixture=1.0)
