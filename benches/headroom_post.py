@@ -34,14 +34,17 @@ def main():
     # At code 255 every unary cell is on to OUTP.
     print(f"switch_headroom_mv = {1000 * switch_headroom(commons[:UNARY], at('v(outp)')):.1f}")
 
-    # SINK UNDER THE REPLICA
+    # SINK AND CASCODE UNDER THE REPLICA
     mirror = read_wrdata(Path(os.environ["SIGNOFF_DIR"]) / "mirror.txt", min_rows=1)
 
     def last(name):
         return float(mirror[name][-1])
 
-    sink = saturation_margin(last("v(vbp)"), 0.0, last("sink_vdsat"))
+    sink = saturation_margin(last("v(xbias.sinkp)"), 0.0, last("sink_vdsat"))
+    cascode = saturation_margin(last("v(vbp)"), last("v(xbias.sinkp)"), last("mirror_cascode_vdsat"))
     print(f"mirror_sink_margin_mv = {1000 * sink:.1f}")
+    print(f"mirror_cascode_margin_mv = {1000 * cascode:.1f}")
+    print(f"mirror_cascode_gate_v = {last('v(xbias.vcn)'):.4f}")
 
     # BIAS CURRENT FROM VDDA
     branches = {name: last(name) for name in ["replica_ua", "vbc_branch_ua"]}

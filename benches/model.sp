@@ -74,19 +74,24 @@ set wr_singlescale
 set wr_vecnames
 
 * CODE SWEEP
+source benches/sweep_mode.cmd
 dc vslot 0 255 1
 wrdata model_codes.txt v(OUTP) v(OUTN)
 
 * CELLS WITH THE OUTPUTS HELD AT 0 V
 alterparam rhold = 1
+source benches/read_mode.cmd
 reset
+source benches/sweep_mode.cmd
 dc vslot 256 295 1
 wrdata model_held_low.txt i(vholdp) i(vholdn) v(OUTP) v(OUTN)
 
 * CELLS, LADDERS AND LOADS WITH THE OUTPUTS HELD AT 0.4 V
 * The ladder node voltages with no cell on that side give the weights by reciprocity.
 alterparam vhold = 0.4
+source benches/read_mode.cmd
 reset
+source benches/sweep_mode.cmd
 save i(vholdp) i(vholdn) v(OUTP) v(OUTN) v(xcore.lp0) v(xcore.lp1) v(xcore.lp2) v(xcore.lp3) v(xcore.ln0) v(xcore.ln1) v(xcore.ln2) v(xcore.ln3) i(vloadp) i(vloadn)
 dc vslot 256 295 1
 let load_p = i(vloadp)
@@ -98,6 +103,7 @@ wrdata model_held_high.txt i(vholdp) i(vholdn) v(OUTP) v(OUTN) v(xcore.lp0) v(xc
 * The operating point before each pair of AC runs gives the levels.
 alterparam rhold = 1e12
 alterparam vhold = 0
+source benches/read_mode.cmd
 reset
 foreach code 0 64 128 192 255
   alter vslot dc = $code

@@ -140,6 +140,7 @@ xloads_wires OUTP OUTN TPAD VSS loads_wires
 
 .control
 save v(SLOT) v(OUTP) v(OUTN) v(STRAP10) v(STRAP0)
+source benches/sweep_mode.cmd
 dc vslot 0 255 1
 let drop_mv = (v(STRAP0)[255] - v(STRAP10)[255]) * 1000
 echo "strap_drop_mv = $&drop_mv"
@@ -149,7 +150,9 @@ wrdata rail.txt v(OUTP) v(OUTN)
 * Smaller values than these stalled the operating point.
 alterparam rstrap = 0.01
 alterparam rrail = 0.1
+source benches/read_mode.cmd
 reset
+source benches/sweep_mode.cmd
 dc vslot 0 255 1
 wrdata plain.txt v(OUTP) v(OUTN)
 .endc

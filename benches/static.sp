@@ -33,6 +33,7 @@ xloads OUTP OUTN TPAD TMUX_OFF TMUX_OFF TPAD_ON VSS loads
 xloads_wires OUTP OUTN TPAD VSS loads_wires
 
 .control
+source benches/sweep_mode.cmd
 dc vslot 0 255 1
 set wr_singlescale
 set wr_vecnames

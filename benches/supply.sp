@@ -33,6 +33,7 @@ set wr_singlescale
 set wr_vecnames
 
 * FULL SCALE OVER THE SUPPLY RANGE
+source benches/sweep_mode.cmd
 dc vdda 1.62 1.98 0.02 vslot 0 255 255
 wrdata supply.txt v(VDDA_source) v(OUTP) v(OUTN)
 

@@ -28,6 +28,7 @@ xloads OUTP OUTN TPAD TMUX_P TMUX_N TPAD_PULL VSS loads
 xloads_wires OUTP OUTN TPAD VSS loads_wires
 
 .control
+source benches/sweep_mode.cmd
 dc vslot 0 295 1
 set wr_singlescale
 set wr_vecnames
