@@ -1,18 +1,21 @@
 source layout/common.tcl
 
 # RESISTOR ROW
-# Ten units at the ladder's pitch, with a dummy at each end and the P and N loads alternating
-# between them. The origin is the centre of the row.
+# Ten units at the ladder's pitch, with a dummy at each end and the P and N loads between them
+# in common-centroid order. The origin is the centre of the row.
 set unit 3.33
-set roles {VSS OUTP OUTN OUTP OUTN OUTP OUTN OUTP OUTN VSS}
+set roles {VSS OUTP OUTN OUTN OUTP OUTP OUTN OUTN OUTP VSS}
 # The tracks keep the order and spacing of the core's OUTP and OUTN rails, so the top cell
 # joins them with straight wires.
 set track_y {OUTP 13.32 OUTN 11.68}
 set pad_y 9.0
 
 # mux row, with the enable lines dropped between the resistor risers
+# Each switch stands over a unit of its own side, so that its output drops straight onto that
+# unit's riser. The N switch is on the left because an OUTN drop over a P unit would meet the
+# riser that runs on up to OUTP.
 set mux_y 17.0
-set switch_x {OUTP -4.995 OUTN -1.665}
+set switch_x {OUTP -1.665 OUTN -4.995}
 set pull_x 3.33
 set tpad_y 21.3
 set tpad_x -3.33
@@ -107,7 +110,7 @@ via via2 [expr {$drain - 0.14}] [expr {$tpad_y - 0.14}] [expr {$drain + 0.14}] [
 rect m1 [expr {$pull_x + 0.105}] [expr {$mux_y - 0.3}] $ring_right [expr {$mux_y + 0.3}]
 
 # TPAD bar and pin
-rect m3 [expr {[dict get $switch_x OUTP] - 0.3}] [expr {$tpad_y - 0.25}] [expr {$drain + 0.3}] [expr {$tpad_y + 0.25}]
+rect m3 [expr {[dict get $switch_x OUTN] - 0.3}] [expr {$tpad_y - 0.25}] [expr {$drain + 0.3}] [expr {$tpad_y + 0.25}]
 rect m3 [expr {$tpad_x - 0.3}] $tpad_y [expr {$tpad_x + 0.3}] $edge_top
 label_at TPAD m3 [expr {$tpad_x - 0.3}] [expr {$edge_top - 0.5}] [expr {$tpad_x + 0.3}] $edge_top
 
