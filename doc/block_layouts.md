@@ -6,9 +6,9 @@ The bias, the switch driver and the loads are drawn in Magic from the PDK's devi
 |---|---|---|---|---|
 | bias | 69.25 um by 66.25 um | 4,588 um2 | 17 | 557 fF |
 | driver | 13.68 um by 9.64 um | 132 um2 | 26 | 40 fF |
-| loads | 38.1 um by 36.9 um | 1,407 um2 | 11 | 38 fF |
+| loads | 38.1 um by 36.9 um | 1,407 um2 | 11 | 36 fF |
 
-Sizes are the bounding boxes of the GDS, device counts are those that netgen matched, and the wiring is the extraction's total capacitance, all from the block configurations' runs in the CI run that the README names.
+Sizes are the bounding boxes of the GDS, device counts are those that netgen matched, and the wiring is the extraction's total capacitance, all from the block configurations' runs in the CI run that the README names. The loads' row comes from the run of their own configuration at commit 2e18458 (section Loads), since the row of units was reordered after that CI run.
 
 ## Bias
 
@@ -42,13 +42,28 @@ The driver is exactly one cell pitch wide (13.68 um), so 21 of them abut in a ro
 
 ![Drawn loads](loads_layout.png)
 
-The eight RL units are one row of res_high_po units at the ladder's pitch (w 2.85 um, l 16 um), with a dummy at each end and the P and N units alternating, so that a gradient along the row reaches both sides alike. Their top ends join OUTP and OUTN on met3 tracks with the core's rail order and 1.64 um spacing, so that the top cell joins them with straight wires, and their bottom ends and the dummies go to the row's guard ring. The two mux switches are drawn alike, each above the units of its own side, with TPAD between them, and the pad pull-down beside them. The extraction puts 15.4 fF of wiring on OUTP and 14.5 fF on OUTN, 4.3 fF of it between the two, most of which is the interleaved units' contacts.
+The picture is drawn by doc/plot_layout.py (`make layout-plot`) from the GDS of commit 2e18458.
+
+The eight RL units are one row of res_high_po units at the ladder's pitch (w 2.85 um, l 16 um), with a dummy at each end. The P and N units, numbered 1 to 8 from the left, stand in common-centroid order (P N N P P N N P), so both sides have their centroid at the middle of the row and a linear gradient along it reaches them alike. Their top ends join OUTP and OUTN on met3 tracks with the core's rail order and 1.64 um spacing, so that the top cell joins them with straight wires, and their bottom ends and the dummies go to the row's guard ring.
+
+The two mux switches are drawn alike, each above a unit of its own side, with TPAD between them and the pad pull-down beside them. The N switch stands on the left over unit 3 and the P switch over unit 4, because an OUTN drop over a P unit would meet that unit's riser on its way up to the OUTP track. TMUX_N therefore leaves the bottom edge to the left of TMUX_P.
+
+The extracted wiring on the outputs (capacitance only) is the sum of the extraction's capacitors on each net. We ran `signoff run signoff/loads.toml -j 2` on 2026-12-21, once at commit ebc185e with the alternating row (P on units 1, 3, 5 and 7) and once at commit 2e18458 with the common-centroid row:
+
+| Net | Alternating row | Common-centroid row |
+|---|---|---|
+| OUTP, total | 15.4 fF | 15.0 fF |
+| OUTN, total | 14.5 fF | 12.8 fF |
+| between OUTP and OUTN | 4.3 fF | 3.2 fF |
+| whole block | 37.5 fF | 36.4 fF |
+
+Both runs end in SIGNOFF PASS, with no DRC error in either deck, 11 devices and 7 ports matched, and fault_loads_mux_gate caught by LVS. test_prediction is 0.0534 LSB before and 0.0535 LSB after, at worst over 30 samples (typical, sample 3). The benches draw each resistor's mismatch at random and model no gradient across the row, so the new order shows in none of the simulated figures.
 
 | Port | Layer | Place |
 |---|---|---|
 | OUTP, OUTN | met3 | right edge, OUTP above OUTN |
-| TPAD | met2 | top edge |
-| TMUX_P, TMUX_N, TPAD_PULL | met2 | bottom edge |
+| TPAD | met3 | top edge |
+| TMUX_N, TMUX_P, TPAD_PULL | met2 | bottom edge, in that order from the left |
 | VSS | met3 | strap over the bottom of the ring |
 
 ## Planted faults
