@@ -43,10 +43,10 @@ xcloadp OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 xcloadn OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 .control
-save v(OUTP) v(OUTN) v(EN) v(VBP) v(VBC)
+save v(OUTP) v(OUTN) v(EN) v(VBP) v(VBC) v(xbias.VCN)
 tran 1n $&record 0 $&step
 set wr_singlescale
 set wr_vecnames
-wrdata wake.txt v(OUTP) v(OUTN) v(EN) v(VBP) v(VBC)
+wrdata wake.txt v(OUTP) v(OUTN) v(EN) v(VBP) v(VBC) v(xbias.VCN)
 .endc
 .end

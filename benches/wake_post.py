@@ -22,13 +22,15 @@ def measure(path):
     # below on the symmetric output, so the full scale is twice the settled level.
     settled = settled_level(time, difference)
     lsb = 2 * settled / FULL_SCALE_CODES
-    return {"wake_ns": wake_ns(time, difference, edge, lsb), "settled_v": settled}
+    return {"wake_ns": wake_ns(time, difference, edge, lsb), "settled_v": settled,
+            "cascode_gate_v": settled_level(time, trace["v(xbias.vcn)"])}
 
 
 def main():
     result = measure(Path(os.environ["SIGNOFF_DIR"]) / "wake.txt")
     print(f"wake_ns = {result['wake_ns']:.4f}")
     print(f"settled_v = {result['settled_v']:.5f}")
+    print(f"cascode_gate_v = {result['cascode_gate_v']:.4f}")
 
 
 if __name__ == "__main__":

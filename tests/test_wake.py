@@ -112,10 +112,11 @@ def test_non_finite_trace_fails():
 
 # WAKE BENCH
 def test_bench_file_gives_its_time_constant():
-    # Written by ngspice: EN rises from 0 to 1.8 V over 10 to 10.1 ns and switches 1 mA into 400 ohm
-    # and 12.5 pF on OUTP, so tau is 5 ns and the output settles at 0.4 V.
+    # Written by ngspice from wrdata_wake.sp: tau 5 ns, the output settles at 0.4 V and the cascode
+    # gate at 0.8 V.
     result = wake_post.measure(CASES / "wrdata_wake.txt")
     assert result["settled_v"] == pytest.approx(0.4, abs=1e-5)
+    assert result["cascode_gate_v"] == pytest.approx(0.8, abs=1e-5)
     assert result["wake_ns"] == pytest.approx(5 * math.log(255), rel=0.01)
 
 
@@ -126,6 +127,7 @@ def test_bench_prints_both_results(tmp_path):
     lines = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(lines["wake_ns"]) == pytest.approx(27.71, rel=0.01)
     assert float(lines["settled_v"]) == pytest.approx(0.4, abs=1e-5)
+    assert float(lines["cascode_gate_v"]) == pytest.approx(0.8, abs=1e-4)
 
 
 def test_garbled_file_fails():
@@ -148,3 +150,11 @@ def test_swapped_outputs_fail():
     difference = trace["v(outn)"] - trace["v(outp)"]
     with pytest.raises(MeasurementError, match="lsb must be positive"):
         wake_ns(trace["time"], difference, 10.05e-9, 2 * settled_level(trace["time"], difference) / 255)
+
+
+def test_bench_file_without_the_cascode_gate_fails(tmp_path):
+    lines = (CASES / "wrdata_wake.txt").read_text().splitlines()
+    (tmp_path / "wake.txt").write_text("\n".join(" ".join(line.split()[:-1]) for line in lines) + "\n")
+    result = run(tmp_path)
+    assert result.returncode != 0
+    assert "v(xbias.vcn)" in result.stderr

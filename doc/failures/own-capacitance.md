@@ -23,7 +23,7 @@ The extracted wiring on OUTP alone is 62 fF: 17 fF to VSS, 15 fF to OUTN, 17 fF 
 | 2 | switch pair W 4 to 3 um | 14 fF less (schematic core) | 14 fF less | stack margin 46.3 mV at slow, 85 C, under the 50 mV row |
 | 3 | output rails 0.4 to 0.3 um | 1.4 fF less on OUTP (extraction) | | not worth the 33% more rail resistance |
 
-Attempt 2 comes from `signoff sim signoff/bodsegdac.toml model headroom --corner fast_high_rc,fast,slow --samples 0 --schematic` with W 3 and with W 4 um (94.0 and 80.0 fF at fast_high_rc, 82.8 and 69.2 fF at fast, stack margin 112.2 and 46.3 mV at slow, 85 C). Even with the 85 fF of wiring unchanged it would leave about 165 fF at fast_high_rc. Attempt 3 was extracted with `signoff extract` and not simulated.
+Attempt 2 comes from `signoff sim signoff/bodsegdac.toml model headroom --corner fast_high_rc,fast,slow --samples 0 --schematic` with W 4 and with W 3 um (94.0 and 80.0 fF at fast_high_rc, 82.8 and 69.2 fF at fast, stack margin 112.2 and 46.3 mV at slow, 85 C). Even with the 85 fF of wiring unchanged it would leave about 165 fF at fast_high_rc. Attempt 3 was extracted with `signoff extract` and not simulated.
 
 ## Outcome
 
