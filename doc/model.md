@@ -65,7 +65,7 @@ A second model at IBIAS = 31.4 uA runs on the same inputs. It must read 0 until 
 
 ## Parameters from the transistors
 
-The model bench (benches/model.py, a command bench) writes one ngspice deck for each corner and sample. It contains the static bench's circuit (extracted core, bias and loads, with the estimated wiring between them, each switch gate held at the driver's static level) with the instances in the same order, plus an output fixture, the 2 pF load capacitors and two AC probes. Because the kit draws mismatch instance by instance in netlist order, the measurements and the 256-code sweep must share this one netlist. The bench writes it three times, with the lower and upper halves of the 256-code sweep in two decks and the held sweeps and AC runs in the third, and runs the three side by side; all draw the same mismatch, as one deck did after each reset, and the upper half starts from its own operating point at code 128. The code sweep takes most of a run, because ngspice steps gmin at many of its points with the bias extracted. Four runs at slow, one at a time, took 60 s in three decks, 76 s in two and 101 s in one (design runs of 2026-12-21, the first beside a CI run), with the same row figures. The bench takes IBIAS from the row's setting (SIGNOFF_IBIAS, 62.75u when none is given) for both the deck and the model.
+The model bench (benches/model.py, a command bench) writes one ngspice deck for each corner and sample. It contains the static bench's circuit (extracted core, bias and loads, with the estimated wiring between them, each switch gate held at the driver's static level) with the instances in the same order, plus an output fixture, the 2 pF load capacitors and two AC probes. Because the kit draws mismatch instance by instance in netlist order, the measurements and the 256-code sweep must share this one netlist. Its DC sweeps start each point from the one before (doc/failures/bias-cascode-dc-sweeps.md), so one deck at fast takes about 10 s of CPU. The bench takes IBIAS from the row's setting (SIGNOFF_IBIAS, 62.75u when none is given) for both the deck and the model.
 
 | Step in the deck | What is measured | Parameters |
 |---|---|---|
@@ -74,7 +74,7 @@ The model bench (benches/model.py, a command bench) writes one ngspice deck for 
 | the same with the outputs held at 0.4 V | fall of each cell's current, current in RL, ladder node voltages with no cell on that ladder | g_k, RL, R_lad, w_s,j |
 | AC admittance of each output at codes 0, 64, 128, 192 and 255, 25 to 100 MHz, with the output's DC level | susceptance over frequency at each level | c0, c1 and c2 of C_s(v) |
 
-The fixture holds each output through 1 ohm, so an output sits up to about 1.1 mV off its hold level, and the bench reads each state's level with its currents. The cells' current into a side is the fixture's current plus what RL and the ladder take at that level, and the resistances, weights and conductances are taken over the levels read, not the hold voltages. With 1 mohm the levels were exact, but a few DC sweep points in a hundred ended on a wrong solution after ngspice stepped gmin, with the bias extracted (doc/failures/replica-finger-orientation.md).
+The fixture holds each output through 1 ohm, so an output sits up to about 1.1 mV off its hold level, and the bench reads each state's level with its currents. The cells' current into a side is the fixture's current plus what RL and the ladder take at that level, and the resistances, weights and conductances are taken over the levels read, not the hold voltages. With 1 mohm the levels were exact, but while ngspice still solved every sweep point afresh and stepped gmin at many of them, a few points in a hundred ended on a wrong solution (doc/failures/replica-finger-orientation.md). Reading the levels keeps the figures exact whatever the solver does.
 
 The ladder weights follow from reciprocity. With the output driven and no cell injecting into a ladder, node j sits at w_j times the output voltage, which is the share of a current into node j that reaches a shorted output. The N side's own short-circuit readings are then predicted from the P-side currents and the N weights, and the bench prints the worst miss (ladder_side_error_pct). It stayed below 0.01% in the CI run of 2026-12-20 and in the 300 runs of `make model-records`.
 

@@ -1,22 +1,35 @@
-# Cascoded bias mirror stalling the DC sweeps
+# DC sweeps stepping gmin
 
-Every cascoded NMOS mirror tried under the replica holds full scale against VDDA, but under signoff, where ngspice runs with `ngbehavior=hsa` (the kit's own setting), Newton fails at nearly every point of a DC sweep and ngspice falls back to dynamic gmin stepping. The converged levels are right, but each stepped point costs about half a second. With the cascoded mirror of attempt 6 in doc/fullscale_supply.md, the static bench stepped at 221 to 255 of its 256 codes at 85 C, and one run took 120 s at slow, 85 C against 9 s for the plain mirror. A model run took 122 s at fast against 16 s. The mirror therefore stays plain, and fullscale_supply stays open.
+Every cascoded NMOS mirror tried under the bias replica held full scale against VDDA, but under signoff its DC sweeps stepped gmin at nearly every code: the static bench stepped at 221 to 255 of its 256 codes at 85 C, a static run at slow, 85 C took 120 s against 9 s for the plain mirror, and a model run at fast took 122 s against 16 s. The mirror was therefore kept plain and fullscale_supply stayed open. With the bias drawn, even the plain mirror made the sweeps step gmin at up to every point, with counts that moved with the order of the extracted devices (doc/failures/replica-finger-orientation.md).
 
-## What was found
+## Cause
 
-We reduced the circuit on copies until the stepping stopped, starting from attempt 6 with 19 pF of pfet gate on VBP in place of 16 pF. All runs are design runs on 2026-12-20, either `signoff sim` on the static bench and on a bias-only deck (bias and one unit cell, VDDA swept from 1.62 V to 1.98 V in 5 mV steps), or ngspice on the decks that signoff wrote, with and without `ngbehavior=hsa` in a start-up file.
-
-- It is not a device at the edge of saturation. The sink and cascode of attempt 6 keep 81 mV and 50 mV over VDS(sat) at slow, -40 C, 1.62 V, and 96 mV and 124 mV at slow, 85 C. The stepping is worst at 85 C, where the margins are largest, and the static bench stepped only 7 times at slow, -40 C with that variant.
-- It needs a cascode in the mirror. With both cascodes replaced by shorts, the bias-only deck converged at every point. Either cascode alone was enough to bring it back.
-- It needs a temperature away from the models' 27 C. A deck of the input branch, the replica over its cascoded sink and the VBC branch alone stepped at 52 of 73 points at fast, 85 C and 54 at -40 C, and at none at 27 C. The typical corner's mismatch runs, at 27 C, are not affected.
-- It needs the kit's setting. The bias-only deck at fast, 85 C stepped at 59 of 73 points with `ngbehavior=hsa`. Without it, the same deck converged at every point with gmin and source stepping turned off, and the mirror's nodes agreed with the hsa run within 70 uV.
-- It follows the inversion level of the cascodes and of the replica's devices. Between a pfet diode and a cascoded 160/2 sink, a 120/0.7 cascode stepped at 34 points and a 20/0.7 cascode at none. With the replica's lvt cascode and switch in place of the diode, even a 20/0.5 cascode stepped at 64 points. All of those devices run in moderate inversion at 62.75 uA.
-- It does not follow the sizes, lengths or finger counts of the sinks (80/2 to 320/4, nf 1 to 8, lvt or not), the length bins, the decoupling, the enable devices, the pull-ups, a 1 Mohm conductance on any mirror node, or the solver options (KLU or not, rshunt, gmin, reltol, abstol, vntol, itl2). An operating point at each code in place of the sweep stepped just as often.
-- With VCN from an ideal source, the count moved without a pattern between 0 and 71 of 73 points as VCN went from 0.6 V to 1.2 V, and no level was clean at both fast and typical, 85 C.
-- Under hsa the kit's nfet bin for L 2 to 4 um warns of a negative Eta0 at L 2, because the bin is chosen on the effective length. Moving the sinks to L 2.1 removed the warning and not the stepping.
-
-No circuit change short of removing the cascode removed the stepping, so the cause lies in how Newton meets a chain of moderate-inversion devices at temperatures away from 27 C under this setting. We did not look for it inside ngspice.
+signoff's start-up file sets the kit's `ngbehavior=hsa`. Under that setting ngspice 45 solves every point of a DC sweep as a fresh operating point from its junction guesses, not from the point before. Where a fresh Newton fails, which chains of moderate-inversion devices such as a cascoded mirror or the bias replica do at temperatures away from 27 C, ngspice falls back to dynamic gmin stepping at that point. Tolerances, itl2 and rshunt do not touch this path, and device order moves the count because it moves the fresh Newton. The earlier search in this note looked for the cause in the circuit and found only what makes a fresh Newton harder.
 
 ## Fix
 
-The bias keeps the plain 40/2 mirror, whose DC sweeps step gmin a handful of times at every corner of the rows. The project row fullscale_supply stays in signoff/pending with the plain mirror's figure and the cost of attempt 6. The rest of the earlier rework stays: the wide-swing cascode bias, the enable level shift and the pull-ups.
+The kit needs hsa only while the deck is read. Every deck that runs `dc` (static, testmode, model, headroom, supply and rail) now sources benches/sweep_mode.cmd before its sweeps. That file unsets ngbehavior and sources a file whose first line is `*ng_script`, so that ngspice sets its compatibility flags again without hsa and each point starts from the one before. Before a `reset`, which reads the circuit again, the rail and model decks source benches/read_mode.cmd, which sets hsa back. `.op` always starts fresh, and the decks use no `^` operator, whose meaning for negative bases the setting changes.
+
+## Before and after
+
+We ran each DC bench at the fast corner (1.98 V, 85 C), where the extracted bias stepped most, with `signoff sim signoff/bodsegdac.toml BENCH --corner fast --samples 0 -j 1` on 2026-12-21, on commit ebc185e (plain mirror, core, bias, driver and loads extracted) and on the same commit with only the lines above added. The gmin-stepped points were counted in the ngspice log, and the CPU time comes from running each written deck again with ngspice under the run's own start-up file, three at a time. The largest change is that of any written output between the two runs, in LSB of the differential output (2.805 mV) for voltages and of the cell current over 16 (3.92 uA) for currents.
+
+| Bench | Deck | gmin-stepped points | CPU time | Largest change |
+|---|---|---|---|---|
+| static | 256-code sweep | 163 to 1 | 51.0 s to 5.3 s | 1.3e-4 LSB |
+| testmode | 296-point sweep | 156 to 0 | 43.0 s to 9.5 s | 1.8e-4 LSB |
+| headroom | two codes, five settings | 1 or 2 to 0 to 2 | 1.5 to 2.3 s, then 0.9 to 3.0 s | 0.04 LSB on one cell's X node, none on a printed figure |
+| supply | VDDA sweep at codes 0 and 255 | 16 to 0 | 8.1 s to 1.5 s | 4.2e-3 LSB (fullscale_supply 6.725 to 6.727 LSB) |
+| rail | two 256-code sweeps | 325 to 2 | 31.9 s to 4.7 s | 1.2e-4 LSB |
+| model | lower half of the code sweep | 78 to 1 | 18.8 s to 2.4 s | 1.2e-4 LSB |
+| model | upper half of the code sweep | 75 to 0 | 23.8 s to 3.0 s | 4.6e-4 LSB |
+| model | held sweeps and output pole | 67 to 5 | 16.8 s to 4.9 s | 5.4e-3 LSB of current |
+
+Every row figure of those runs is unchanged at the digits printed, apart from the model bench's model_agreement (0.0022 to 0.0026 LSB). The remaining stepped points of the model deck come from its five operating points before the AC runs, which start fresh in either mode.
+
+## What the stepping had forced
+
+- The cascoded mirror of attempt 6 in doc/fullscale_supply.md is adopted, with the replica's switch at the cell's 4 um.
+- The model bench runs one deck again. Split in three, its decks took 10.3 s of CPU at fast against about 10 s for one deck, so the split bought only wall time and a second operating point at code 128.
+- The model bench still holds the outputs through 1 ohm and reads their levels (doc/model.md). That reading is exact whatever the solver does, and costs nothing.
+- CI still runs the block configurations and the tests at a lower priority than signoff/bodsegdac.toml, because its planted faults run their benches one at a time and leave cores idle.

@@ -2,7 +2,7 @@
 
 With the bias drawn, the models configuration's CI run of commit 0533979 took 39 minutes, and one model run failed. At typical, sample 2, the model bench refused its own cell currents: with both outputs held at 0 V, the cell that the ladder's top bit steers to OUTP gave exactly 0 A (code slot 275) while OUTN gave the rest, so sfdr_model and model_agreement had no value for that sample. The static, testmode and model benches, all DC sweeps, ran 3 to 7 times longer than with the bias as a schematic (static 24 s a run on average, model 47 s, testmode 45 s, from the file times of that run).
 
-Cause. In every extraction of the bias, Magic wrote a finger's right-hand diffusion first, as its drain. The replica's source was drawn, like the cell's, as one six-finger device with shared diffusions, so the fingers alternate and the extraction gave three fingers with VDDA as drain and three with RS as drain. The replica sets VBP, and with its parallel fingers written both ways round ngspice's Newton failed at about half the points of every DC sweep and stepped gmin. The zero current was one of those points. The cells' own sources, written both ways round alike, do no harm, because VBP drives them rather than being set by them.
+Cause. ngspice under the kit's ngbehavior=hsa, which signoff sets, solves every point of a DC sweep as a fresh operating point, and falls back to gmin stepping wherever that fresh Newton fails (doc/failures/bias-cascode-dc-sweeps.md). How the extraction writes the replica's fingers moved how often it failed. In every extraction of the bias, Magic wrote a finger's right-hand diffusion first, as its drain. The replica's source was drawn, like the cell's, as one six-finger device with shared diffusions, so the fingers alternate and the extraction gave three fingers with VDDA as drain and three with RS as drain. With the replica's fingers written both ways round, Newton failed at about half the points of every DC sweep, and the zero current was one of those points.
 
 What the deck of the failed run showed, run by ngspice with the kit's ngbehavior=hsa, nominal typical, counting the points of the 256-code sweep that stepped gmin:
 
@@ -19,6 +19,6 @@ Fix. The replica's source is six single-finger devices, each with its own diffus
 
 Cost. The replica's source diffusion is 16.1 um wide against 12.8 um, and its junctions 15.66 um2 a side against 7.83 and 10.44 um2, which only the bias's own lines see. The cell keeps its shared diffusions, so replica and cell now differ in how their diffusions end. The kit's models as extracted here take no stress parameters, so no simulation sees that difference. On silicon it would shift full scale as a whole, which the full-scale tolerance takes, and not the linearity.
 
-What is not mended. Even with every replica finger one way round, the extracted bias still makes ngspice step gmin at many points of some DC sweeps where the schematic bias does not: the model bench at fast, nominal, steps gmin at 155 of its 256 code points with the extracted bias against 5 with the schematic (ngspice on the deck of a design run of 2026-12-21). The count follows no single device. Putting the mirror and the replica back as schematic devices still leaves 113. Turning the power-down nfet, which the extraction writes with VSS as drain, the other way round takes that 113 to 0, yet in the whole extraction the same turn takes 155 to 257. Removing the wiring capacitors, the dummies or the MIM capacitors changes nothing, and itl2 of 300 changes nothing. No cause was found. The count depends on the order of the extracted devices as well: moving the four enable-inverter devices, unchanged, from the middle of the extracted bias to its end took one static deck (typical, 31.4 uA, sample 24) from 256 points and 49 s to 1 point and 5 s, while shuffling all the bias's lines gave 228 to 248. Options tried on that deck without effect: itl2 of 10, 20 and 500 (500 steps no gmin but takes 144 s), gmin of 1e-10 and 1e-11, abstol 1e-10, vntol 1e-5, reltol 1e-2, the Sparse 1.3 solver in place of KLU, and 1 Gohm or 1 Mohm from the bias's inner nodes to a rail. A global rshunt of 1e9 freed that deck but not others, and put a wrong point into the typical static run, so it was not kept. The benches pay for the stepping in time: a model run at fast takes about 45 s against 7 s with the bias as a schematic, and planted faults run their benches one at a time. The model bench therefore runs the two halves of its code sweep and its held sweeps as three decks side by side (doc/model.md).
+What the single fingers did not mend. The extracted bias still made ngspice step gmin at many points of some DC sweeps, with counts that moved with the order of the extracted devices (moving the four enable-inverter devices to the end of the extracted bias took one static deck from 256 points to 1). That was the fresh Newton of every sweep point, not the circuit. Since the sweeps start from the point before, the DC benches step gmin at a handful of points at most, with either orientation. The replica keeps its single fingers, because they make the extraction write each kind of finger one way round.
 
-Wrong points. While ngspice steps gmin, a DC sweep point can end on a wrong solution. The model bench held both outputs through 1 mohm, and a held state then read 3 to 6% off in current: at typical, sample 2, one cell read exactly 0 A, and in the CI run of commit 1b30d88 the top ladder cell of typical, sample 10 read the current of another state, which gave a model INL of 3.6 LSB and an SFDR of 41.7 dBc. In the 34 model runs of one design run with 1 mohm, the upward held sweeps had one point more than 0.3% off the total current of its state (slow, sample 4) and one smaller miss that still gave a model_agreement of 0.103 LSB (slow, sample 2). The same held sweeps run downwards, tried as a check, had 72 such points in 46 of their 68 sweeps, so running the sweeps both ways and keeping the reading that adds up was given up. With the outputs held through 1 ohm and the levels read (doc/model.md), the two failing decks gave no wrong point, and the 34 runs of `signoff sim signoff/bodsegdac.toml model` met every row, model_agreement at 0.0048 LSB at worst against 0.0038 LSB in the CI run of commit be1ac00 (design run of 2026-12-21 at commit 71b058c). The 256-code sweeps run with the fixture open, where no wrong point has been seen, and the static bench's INL rows would show one as a spike of one code.
+Wrong points. While ngspice stepped gmin, a DC sweep point could end on a wrong solution. The model bench held both outputs through 1 mohm, and a held state then read 3 to 6% off in current: at typical, sample 2, one cell read exactly 0 A, and in the CI run of commit 1b30d88 the top ladder cell of typical, sample 10 read the current of another state, which gave a model INL of 3.6 LSB and an SFDR of 41.7 dBc. In the 34 model runs of one design run with 1 mohm, the upward held sweeps had one point more than 0.3% off the total current of its state (slow, sample 4) and one smaller miss that still gave a model_agreement of 0.103 LSB (slow, sample 2). The same held sweeps run downwards, tried as a check, had 72 such points in 46 of their 68 sweeps, so running the sweeps both ways and keeping the reading that adds up was given up. With the outputs held through 1 ohm and the levels read (doc/model.md), the two failing decks gave no wrong point, and the 34 runs of `signoff sim signoff/bodsegdac.toml model` met every row, model_agreement at 0.0048 LSB at worst against 0.0038 LSB in the CI run of commit be1ac00 (design run of 2026-12-21 at commit 71b058c). The 256-code sweeps run with the fixture open, where no wrong point has been seen, and the static bench's INL rows would show one as a spike of one code.
