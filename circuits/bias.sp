@@ -58,6 +58,6 @@ xcdiode VBC VBC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2.2 l=0.5 ad=0.638 as=0.
 xcbp VBP VDDA sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcbp2 VBP VDDA sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcbc VBC VDDA sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xgatebp VDDA VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=40 l=10 nf=4 m=5 ad=5.8 as=7.25 pd=43 ps=54 ; 16 pF
+xgatebp VDDA VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=40 l=10 nf=2 m=5 ad=5.8 as=11.6 pd=40.58 ps=81.16 ; 16 pF
 
 .ends bias
