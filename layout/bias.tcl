@@ -468,7 +468,7 @@ rect m2 $vcn_x [expr {$vcn_y - 0.19}] [expr {$vcndiode_drain + 0.19}] [expr {$vc
 via via1 [expr {$vcndiode_drain - 0.13}] [expr {$vcn_y - 0.13}] [expr {$vcndiode_drain + 0.13}] [expr {$vcn_y + 0.13}]
 rect m1 [expr {$vcndiode_drain - 0.115}] [expr {$vcn_y + 0.8}] [expr {$vcndiode_x - 0.3}] [expr {$vcn_y + 1.29}]
 
-# sources of the branch to their rings, VDDA on metal3 and VSS across to the ring
+# sources of the branch to their rings, VDDA down to the pull-ups and VSS across to the ring
 set vcnsource_ring [expr {$vcnsource_x - 1.715}]
 rect m1 $vcnsource_ring [expr {$vcn_y - 0.3}] [expr {$vcnsource_x - 1.03}] [expr {$vcn_y + 0.3}]
 rect m1 [expr {$vcnsource_ring - 0.115}] [expr {$pull_y + 1.0}] [expr {$vcnsource_ring + 0.115}] $vcn_y
@@ -551,7 +551,7 @@ device capbc 19.23 48.0 sky130_fd_pr__cap_mim_m3_1 w 30 l 30
 set cap_top [expr {$height - 0.9}]
 device capvcn 30.93 [expr {$cap_top - 10.2}] sky130_fd_pr__cap_mim_m3_1 w 20 l 20
 
-# VDDA: the lower plates joined and carried up both sides
+# VDDA: the plates joined, and a strip up the right side to the pin
 rect m3 35.0 0.9 36.8 31.3
 rect m3 68.4 0.9 [expr {$vdda_x + 1.0}] 31.3
 rect m3 [expr {$vdda_x - 1.0}] 0.9 [expr {$vdda_x + 1.0}] [expr {$height - 0.8}]

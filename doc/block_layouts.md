@@ -4,24 +4,54 @@ The bias, the switch driver and the loads are drawn in Magic from the PDK's devi
 
 | Block | Size | Area | Devices | Extracted wiring |
 |---|---|---|---|---|
-| bias | 69.25 um by 66.25 um | 4,588 um2 | 17 | 557 fF |
+| bias | 76.35 um by 88.75 um | 6,776 um2 | 22 | 1,189 fF |
 | driver | 13.68 um by 9.64 um | 132 um2 | 26 | 40 fF |
 | loads | 38.1 um by 36.9 um | 1,407 um2 | 11 | 36 fF |
 
-Sizes are the bounding boxes of the GDS, device counts are those that netgen matched, and the wiring is the extraction's total capacitance, all from the block configurations' runs in the CI run that the README names. The loads' row comes from the run of their own configuration at commit 2e18458 (section Loads), since the row of units was reordered after that CI run.
+Sizes are the bounding boxes of the GDS, device counts are those that netgen matched after merging parallel devices, and the wiring is the extraction's total capacitance. The bias's figures come from `signoff run signoff/bias.toml -j 3` on 2026-12-21 at commit b0c0acf, the loads' from the run of their own configuration at commit 2e18458 (section Loads), and the driver's from the block configuration's run in the CI run that the README names.
 
 ## Bias
 
 ![Drawn bias](bias_layout.png)
 
-The NMOS mirror is 14 fingers of w 10 um, l 2 um in one row, in the order D in sinkp sinkc sinkc sinkp in in sinkp sinkc sinkc sinkp in D, so that the diode and both sinks share one centroid in the middle of the row. The dummies have gate, drain and source on VSS. The replica of the unit cell (source, cascode and switch) stands beside the mirror with the cell's own offsets and wiring, so that it matches the cells it biases, and the VBC diode and the two pull-ups sit next to it. Its source and cascode are single fingers with diffusions of their own, all the same way round, where the cell shares its diffusions: fingers that the extraction wrote both ways round made ngspice step gmin through the DC sweeps (doc/failures/replica-finger-orientation.md). Two taps on VDDA hold their n-well. Two 30 um by 30 um MIM capacitors, one on VBP and one on VBC, cover the devices, 1.5 um apart, each with its bottom plate on VDDA through the met3 strip along the middle. A second VBP capacitor of the same size stands above them, which takes the 10 MHz ripple gain at slow from 61.9 to 57.5 mV/V (doc/failures/bias-ripple-extracted.md); it makes the block as tall as the core, beside which it stands.
+The cascoded NMOS mirror stands in two rows of single fingers, each with diffusions of its own and its drain on the right, so the extraction writes every finger of a device the same way round (doc/failures/replica-finger-orientation.md). Each row holds the three sinks, 14 fingers of 20 um by 2 um in the order D in sinkp sinkc sinkc sinkp in in sinkp sinkc sinkc sinkp in D, and beyond a gap for the vertical SINKP, INS and IBIAS straps the two cascodes, 8 fingers of 20 um by 0.7 um in the order D casp casp casp in in in D, mirrored in the upper row. The three sinks share the centroid of each row, and the input and replica cascodes share one across the two rows. The dummies have gate, drain and source on VSS. The rows face each other across a substrate tap, with a second tap under the lower row, which keeps every finger within the kit's 15 um latch-up reach, and the gate straps cross the middle tap on met1.
+
+VBP follows VDDA, so capacitance from VBP to VSS, and from VBP, VBC or VDDA into IBIAS and INS, raises the 10 MHz ripple gain. The first drawing gave 65.3 mV/V at sf, 1.62 V, -40 C with high R and C (doc/failures/bias-cascode-ripple-drawn.md), and the drawing was changed as follows:
+
+- Each drain has met1 only over the 3 um where its met2 track crosses and local interconnect elsewhere, which keeps its strap's capacitance to its gate and the substrate low.
+- Each replica cascode drain faces another replica cascode or a 1.3 um gap, never an input cascode or a dummy, and the VBP tracks keep to the middle of the rows.
+- VBP and VBC run from the mirror down to the replica over a strip of n-well on VDDA.
+- The gate capacitor is contacted only between its two rows, away from the ring and the tap.
+- Met2 on VSS covers the lower row of sinks between their tracks, under the VBC capacitor's bottom plate.
+- No capacitor stands over the cascodes or the small devices.
+
+The 16 pF of pfet_01v8 gate on VBP is two rows of five fingers of 20 um by 10 um under the two VBP capacitors. Fingers of 40 um would leave their middle beyond the n-taps' latch-up reach, so the schematic's xgatebp now has nf 2, with the same W and L and the drawing's junction areas. The replica of the unit cell stands at the bottom right with the cell's offsets and wiring, its switch now two fingers of 2 um as in the cell. The VBC diode, the pull-ups, the cascode gate's branch, the pull-down and the enable inverters stand in a column right of the mirror, and their enable lines cross VBP and VBC on met3. The two VBP capacitors cover the gate capacitor and the replica, the VBC capacitor covers the top of the gate capacitor and the lower row of sinks, and the VCN capacitor covers the upper row, its bottom plate on the ring. The bottom plates on VDDA are joined on met3 and reach the VDDA pin by a strip down the right side. The block is 22.5 um taller than before and 25 um taller than the core.
+
+The extraction's wiring capacitance on the three bias lines, from the same run as the table above:
+
+| Net | Total | To VDDA | To VSS | To the mirror's other nets |
+|---|---|---|---|---|
+| VBP | 334.8 fF | 294.1 fF | 14.8 fF | 7.9 fF SINKP, 4.6 fF VCN, 1.1 fF IBIAS, 0.8 fF INS |
+| VBC | 148.3 fF | 89.7 fF | 39.0 fF | 10.3 fF IBIAS, 1.0 fF INS |
+| VCN | 70.0 fF | 0.7 fF | 47.6 fF | 5.7 fF IBIAS, 5.3 fF SINKP, 5.2 fF INS |
+
+Most of what VBC and VBP still couple into the mirror is the fringe of each drain's local interconnect onto its own gate, which any drawing of these fingers has. The extracted bias gives these figures against the schematic bias, with the core, driver and loads extracted:
+
+| Figure | Limit | Schematic bias | Drawn bias | Where |
+|---|---|---|---|---|
+| supply_ripple | 60 mV/V | 51.2 mV/V | 59.1 mV/V | sf, 1.62 V, -40 C, high R and C |
+| supply_ripple | 60 mV/V | 44.7 mV/V | 52.8 mV/V | slow, -40 C |
+| fullscale_supply | 1 LSB | 0.75 LSB | 0.75 LSB | sf, 1.62 V, -40 C, high R and C |
+| wake_up | 1000 ns | about 600 ns | 685 ns | slow, 85 C |
+
+The drawn figures come from `signoff sim signoff/bodsegdac.toml supply headroom wake --corner slow,fast --at temp=-40,85 --samples 0 -j 3` and, for the sf corner, the same supply and headroom benches with a [[corner]] of process sf, 1.62 V, -40 C, high R and C added in a configuration outside the project, both on 2026-12-21 at commit b0c0acf. The schematic figure at the sf corner comes from the same supply bench with the bias as its schematic, on the same day, and the others are the figures the schematic was designed to. The stack margins stay at 75.3 mV at least (slow, 85 C) and 68.7 mV at 31.4 uA (sf corner, -40 C), and full scale moves by 0.66 LSB at most at the slow and fast corners (fast, -40 C). In those runs ngspice stepped gmin at 0 to 3 points of each supply and headroom run. The wake bench's record is too short at 31.4 uA at the slow corner, where the output still moves 0.55 to 0.84 LSB over its last 100 ns, so the stretch row wake_up_half had no value there, as it has none with the schematic bias at -40 C.
 
 | Port | Layer | Place |
 |---|---|---|
-| VBP, VBC | met3 | left edge, VBP above VBC as in the core |
-| IBIAS | met2 | top edge |
-| VDDA | met3 | top edge, a riser from the strip over the devices |
-| EN | met1 | bottom edge |
+| VBP, VBC | met3 | left edge, at the same heights as before |
+| IBIAS | met2 | top edge, above the mirror's gap |
+| VDDA | met3 | top edge at the right, the end of the strip down the right side |
+| EN | met1 | bottom edge at the right, fed on met2 up the right side |
 | VSS | substrate ring | bottom side |
 
 ## Driver

@@ -239,7 +239,7 @@ Full-scale current is the mean cell current, from the VDDA current of the 19 cel
 | Block | Area | Source |
 |---|---|---|
 | Core: 19 cells, 2 dummy cells, both ladders and the substrate ring | 290.35 um by 63.35 um, 18,394 um2 | drawn (doc/core_layout.md) |
-| Bias: mirror, replica, enable and power-down devices, three 1.8 pF MIM capacitors, two of them over the devices | 69.25 um by 66.25 um, 4,588 um2 | drawn (doc/block_layouts.md) |
+| Bias: cascoded mirror, cascode gate branch, replica, enable and power-down devices, 16 pF of gate capacitance and four MIM capacitors over the devices | 76.35 um by 88.75 um, 6,776 um2 | drawn, `signoff run signoff/bias.toml` of 2026-12-21 at commit b0c0acf (doc/block_layouts.md) |
 | Driver: one switch driver at the cell pitch | 13.68 um by 9.64 um, 132 um2; 2,770 um2 for a row of 21 | drawn (doc/block_layouts.md) |
 | Loads: RL of both sides, the test mux and the pad pull-down | 38.1 um by 36.9 um, 1,407 um2 | drawn (doc/block_layouts.md) |
 | Logic: placed core of the code path | 2,734 um2 (cells 1,494 um2) | flow bench of the CI run (doc/flow.md) |
