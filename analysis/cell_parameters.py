@@ -23,7 +23,7 @@ HOLD_SLACK = 2e-3
 
 
 def _states(sweep, signal):
-    return at_slots(sweep, signal, range(FIRST_SLOT, FIRST_SLOT + STATES))
+    return at_slots(sweep, signal, range(FIRST_SLOT, FIRST_SLOT + STATES), skip_between=True)
 
 
 def _positive(values, name):

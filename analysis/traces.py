@@ -186,11 +186,15 @@ def value_at(time, signal, t):
     return float(np.interp(t, time, signal))
 
 
-def at_slots(sweep, signal, slots):
-    """Signal at each whole slot of a DC sweep whose scale steps by 1."""
+def at_slots(sweep, signal, slots, skip_between=False):
+    """Signal at each whole slot of a DC sweep. Points between whole slots are refused, or with
+    skip_between dropped, for a sweep that steps by half a slot."""
     sweep, signal = _checked_trace(sweep, signal)
-    if np.any(np.abs(sweep - np.round(sweep)) > 1e-6):
-        raise MeasurementError("the sweep holds points between whole slots")
+    whole = np.abs(sweep - np.round(sweep)) <= 1e-6
+    if not np.all(whole):
+        if not skip_between:
+            raise MeasurementError("the sweep holds points between whole slots")
+        sweep, signal = sweep[whole], signal[whole]
     found = {int(round(value)): row for row, value in enumerate(sweep)}
     missing = [slot for slot in slots if slot not in found]
     if missing:

@@ -58,7 +58,7 @@ def simulate_core(folder, ibias):
     run(["ngspice", "-b", "model.sp"], folder, "ngspice.log", minutes=10)
 
     codes = read_wrdata(folder / "model_codes.txt")
-    levels = at_slots(codes["v-sweep"], codes["v(outp)"] - codes["v(outn)"], range(256))
+    levels = at_slots(codes["v-sweep"], codes["v(outp)"] - codes["v(outn)"], range(256), skip_between=True)
     poles = {side: [read_wrdata(folder / f"model_pole_{side}{code}.txt") for code in POLE_CODES] for side in "pn"}
     parameters = cell_parameters(
         read_wrdata(folder / "model_held_low.txt"), read_wrdata(folder / "model_held_high.txt"),

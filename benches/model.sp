@@ -75,7 +75,7 @@ set wr_vecnames
 
 * CODE SWEEP
 source benches/sweep_mode.cmd
-dc vslot 0 255 1
+dc vslot 0 255 0.5
 wrdata model_codes.txt v(OUTP) v(OUTN)
 
 * CELLS WITH THE OUTPUTS HELD AT 0 V
@@ -83,7 +83,7 @@ alterparam rhold = 1
 source benches/read_mode.cmd
 reset
 source benches/sweep_mode.cmd
-dc vslot 256 295 1
+dc vslot 256 295 0.5
 wrdata model_held_low.txt i(vholdp) i(vholdn) v(OUTP) v(OUTN)
 
 * CELLS, LADDERS AND LOADS WITH THE OUTPUTS HELD AT 0.4 V
@@ -93,7 +93,7 @@ source benches/read_mode.cmd
 reset
 source benches/sweep_mode.cmd
 save i(vholdp) i(vholdn) v(OUTP) v(OUTN) v(xcore.lp0) v(xcore.lp1) v(xcore.lp2) v(xcore.lp3) v(xcore.ln0) v(xcore.ln1) v(xcore.ln2) v(xcore.ln3) i(vloadp) i(vloadn)
-dc vslot 256 295 1
+dc vslot 256 295 0.5
 let load_p = i(vloadp)
 let load_n = i(vloadn)
 wrdata model_held_high.txt i(vholdp) i(vholdn) v(OUTP) v(OUTN) v(xcore.lp0) v(xcore.lp1) v(xcore.lp2) v(xcore.lp3) v(xcore.ln0) v(xcore.ln1) v(xcore.ln2) v(xcore.ln3) load_p load_n

@@ -141,8 +141,8 @@ xloads_wires OUTP OUTN TPAD VSS loads_wires
 .control
 save v(SLOT) v(OUTP) v(OUTN) v(STRAP10) v(STRAP0)
 source benches/sweep_mode.cmd
-dc vslot 0 255 1
-let drop_mv = (v(STRAP0)[255] - v(STRAP10)[255]) * 1000
+dc vslot 0 255 0.5
+let drop_mv = (v(STRAP0)[510] - v(STRAP10)[510]) * 1000
 echo "strap_drop_mv = $&drop_mv"
 set wr_singlescale
 set wr_vecnames
@@ -153,7 +153,7 @@ alterparam rrail = 0.1
 source benches/read_mode.cmd
 reset
 source benches/sweep_mode.cmd
-dc vslot 0 255 1
+dc vslot 0 255 0.5
 wrdata plain.txt v(OUTP) v(OUTN)
 .endc
 .end

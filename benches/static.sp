@@ -34,7 +34,7 @@ xloads_wires OUTP OUTN TPAD VSS loads_wires
 
 .control
 source benches/sweep_mode.cmd
-dc vslot 0 255 1
+dc vslot 0 255 0.5
 set wr_singlescale
 set wr_vecnames
 wrdata static.txt v(OUTP) v(OUTN)

@@ -14,7 +14,7 @@ from analysis.traces import at_slots, read_wrdata
 def ramp_levels(trace, first_slot=0):
     """Differential output of codes 0 to 255, from a sweep whose slots run on from first_slot."""
     difference = trace["v(outp)"] - trace["v(outn)"]
-    return at_slots(trace["v-sweep"], difference, range(first_slot, first_slot + 256))
+    return at_slots(trace["v-sweep"], difference, range(first_slot, first_slot + 256), skip_between=True)
 
 
 def main():

@@ -29,7 +29,7 @@ xloads_wires OUTP OUTN TPAD VSS loads_wires
 
 .control
 source benches/sweep_mode.cmd
-dc vslot 0 295 1
+dc vslot 0 295 0.5
 set wr_singlescale
 set wr_vecnames
 wrdata testmode.txt v(OUTP) v(OUTN) i(vtester)

@@ -16,7 +16,7 @@ from static_post import ramp_levels
 
 def readings(trace, side):
     slots = [slot for slot, (which, _, _) in enumerate(stimulus.testmode_slots()) if which == side]
-    return at_slots(trace["v-sweep"], trace["i(vtester)"], slots)
+    return at_slots(trace["v-sweep"], trace["i(vtester)"], slots, skip_between=True)
 
 
 def main():

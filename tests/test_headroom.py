@@ -64,6 +64,16 @@ def test_half_slot_fails():
         at_slots([0, 0.5, 1, 2], [0, 1, 2, 3], [0, 1])
 
 
+def test_half_slots_skipped_when_asked():
+    sweep = [0, 0.5, 1, 1.5, 2]
+    assert list(at_slots(sweep, [10, 99, 11, 98, 12], [2, 0, 1], skip_between=True)) == [12, 10, 11]
+
+
+def test_missing_slot_fails_with_half_slots_skipped():
+    with pytest.raises(MeasurementError, match="lacks slot 2"):
+        at_slots([0, 0.5, 1, 1.5, 2.5, 3], [0, 1, 2, 3, 4, 5], [0, 1, 2, 3], skip_between=True)
+
+
 # SATURATION MARGIN
 def test_saturation_margin_by_hand():
     # 0.15 - 0.0 - 0.07 = 0.08 for the sink, 0.26 - 0.15 - 0.056 = 0.054 for its cascode
