@@ -20,7 +20,7 @@ CELL_MODELS = [CELLS / "primitives.v", CELLS / "sky130_fd_sc_hd.v"]
 # Counts that a complete run reaches, so that a bench which stops early cannot pass. The checks
 # grow with the model's wake-up delays, because the clock keeps running through them.
 COUNTS = {
-    "logic_bench": {"vectors": 552, "checks": 3236},
+    "logic_bench": {"vectors": 552, "checks": 3664},
     "logic_reset": {"checks": 40},
 }
 FIGURES = {"logic_bench": "failures", "logic_reset": "unknown_outputs"}

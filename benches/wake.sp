@@ -11,7 +11,7 @@ bodsegdac wake-up from power-down
 .param rdrive = 11.2k   ; driver output held high at typical (2.3k held low); no DC flows into a gate
 .param rgate = 50       ; a logic gate's output
 .param wake_edge = 100n
-.param record = 1200.71n   ; the 1 us limit from the edge, then the 100 ns that the settled level is read over
+.param record = 2100.71n   ; twice the 1 us limit from the edge, so that 0.5 mA full scale settles too, then the 100 ns read over
 .csparam record = {record}
 
 * ENABLE

@@ -23,13 +23,13 @@ module bodsegdac_model #(
     localparam int FIELDS = 8;             // parameter names in the file
 
     // WAKE-UP DELAY
-    // Slowest wake-up of the wake bench (slow corner, code 255, bias extracted with its second VBP
-    // capacitor, CI run of 71b058c), rounded up: 382 ns at 62.75 uA and 85 C, 637 ns at 31.4 uA
+    // Slowest wake-up of the wake bench (slow corner, code 255, cascoded bias extracted, design run
+    // of 2026-12-21 at commit bf626bb), rounded up: 685 ns at 62.75 uA and 85 C, 1108 ns at 31.4 uA
     // and -40 C.
     localparam real IBIAS_FULL = 62.75e-6; // A
     localparam real IBIAS_HALF = 31.4e-6;  // A
-    localparam real WAKE_FULL = 390.0;     // ns
-    localparam real WAKE_HALF = 640.0;     // ns
+    localparam real WAKE_FULL = 690.0;     // ns
+    localparam real WAKE_HALF = 1110.0;    // ns
 
     // The bias charges its lines with a current set by IBIAS, so the delay is a fixed settling time
     // plus a charge drawn at IBIAS, fitted through the two figures.

@@ -13,7 +13,7 @@ sys.path.append(str(ROOT / "benches"))
 
 from logic import BenchError, parse_summary
 
-BENCH_LINE = "logic_bench: vectors=552 checks=3236 failures={}"
+BENCH_LINE = "logic_bench: vectors=552 checks=3664 failures={}"
 RESET_LINE = "logic_reset: checks=40 unknown_outputs={}"
 
 
@@ -30,7 +30,7 @@ def run(tmp_path, *arguments):
 # SUMMARY LINES
 def test_known_summary():
     text = "FAIL 206.0 ns after edge: din=11\n" + BENCH_LINE.format(3) + "\nlogic_bench.sv:228: $finish called\n"
-    assert parse_summary(text, "logic_bench") == {"vectors": 552, "checks": 3236, "failures": 3}
+    assert parse_summary(text, "logic_bench") == {"vectors": 552, "checks": 3664, "failures": 3}
     assert parse_summary(RESET_LINE.format(7), "logic_reset")["unknown_outputs"] == 7
 
 
@@ -42,12 +42,12 @@ def test_missing_summary():
 
 
 @pytest.mark.parametrize("line", [
-    "logic_bench: vectors=552 checks=3236 failures=x",
-    "logic_bench: vectors=552 checks=3236 failures=-1",
-    "logic_bench: vectors=552 checks=3236 failures=",
-    "logic_bench: vectors=552 checks=3236",
-    "logic_bench: vectors=552 checks=3236 failures=0 failures=0",
-    "logic_bench: vectors=552 checks=3236 failures=0 extra=1",
+    "logic_bench: vectors=552 checks=3664 failures=x",
+    "logic_bench: vectors=552 checks=3664 failures=-1",
+    "logic_bench: vectors=552 checks=3664 failures=",
+    "logic_bench: vectors=552 checks=3664",
+    "logic_bench: vectors=552 checks=3664 failures=0 failures=0",
+    "logic_bench: vectors=552 checks=3664 failures=0 extra=1",
 ])
 def test_garbled_summary(line):
     with pytest.raises(BenchError):
@@ -61,7 +61,7 @@ def test_two_summaries():
 
 def test_short_run():
     with pytest.raises(BenchError):
-        parse_summary("logic_bench: vectors=551 checks=3236 failures=0", "logic_bench")
+        parse_summary("logic_bench: vectors=551 checks=3664 failures=0", "logic_bench")
     with pytest.raises(BenchError):
         parse_summary("logic_reset: checks=39 unknown_outputs=0", "logic_reset")
 
