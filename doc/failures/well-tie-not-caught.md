@@ -19,3 +19,7 @@ The fault slows the full-scale step by 0.74 ns at -40 C and doubles the rise of 
 ## Since the switch pair was narrowed
 
 The switch pair went from W 8 um to W 4 um to hold X above the full-scale output at the fast corner with high resistors (doc/failures/switch-headroom.md). A narrower switch runs at more overdrive, so the body effect of the wrong well raises X further, and the VBC diode was widened, which took some of the cascode's margin. On the extracted core at the slow corner the stack margin with the fault is 87.7 mV at -40 C and 51.1 mV at 85 C, against 91.5 and 111.3 mV clean (`signoff sim signoff/bodsegdac.toml headroom --corner slow --at temp=-40,85` in a patched copy, 2026-12-21). The fault is still not caught, by 1.1 mV, and it stays in signoff/pending. The floor stays at 50 mV.
+
+## Caught with the cascoded bias
+
+With the cascoded bias mirror drawn, the replica's switch at the cell's 4 um and the code sweeps stepping by half a slot, the fault is caught. On a patched copy of commit c2d257d, `signoff sim signoff/bodsegdac.toml headroom --corner slow --samples 0` (2026-12-21, every block extracted) gives a stack margin of 18.0 mV at slow, 85 C against 75.3 mV on the clean circuit, under the 50 mV floor, and 98.6 mV at -40 C against 102.8 mV. The clean margin at 85 C is smaller than before (110.8 mV in the CI run of commit 71b058c), because VBP now sits where the replica with the cell's own switch puts it, so the cascode has less room to give, and the wrong well takes most of the rest. The fault therefore left signoff/pending.
