@@ -22,4 +22,4 @@ The switch pair went from W 8 um to W 4 um to hold X above the full-scale output
 
 ## Caught with the cascoded bias
 
-With the cascoded bias mirror drawn, the replica's switch at the cell's 4 um and the code sweeps stepping by half a slot, the fault is caught. On a patched copy of commit c2d257d, `signoff sim signoff/bodsegdac.toml headroom --corner slow --samples 0` (2026-12-21, every block extracted) gives a stack margin of 18.0 mV at slow, 85 C against 75.3 mV on the clean circuit, under the 50 mV floor, and 98.6 mV at -40 C against 102.8 mV. The clean margin at 85 C is smaller than before (110.8 mV in the CI run of commit 71b058c), because VBP now sits where the replica with the cell's own switch puts it, so the cascode has less room to give, and the wrong well takes most of the rest. The fault therefore left signoff/pending.
+With the cascoded bias mirror drawn, the replica's switch at the cell's 4 um and the code sweeps stepping by half a slot, the fault is caught. On a patched copy of commit c2d257d, `signoff sim signoff/bodsegdac.toml headroom --corner slow --samples 0` (2026-12-21, every block extracted) gives a stack margin of 18.0 mV at slow, 85 C against 75.3 mV on the clean circuit, under the 50 mV floor, and 98.6 mV at -40 C against 102.8 mV. The clean margin at 85 C is smaller than in the CI run of commit 71b058c (110.8 mV). The mirror and the replica's switch changed together, and we did not separate their shares. The fault therefore left signoff/pending.
