@@ -131,3 +131,16 @@ The table above predates the bias rework with EN. Once VBC came from the lvt dio
 - Full scale moves 6.4 to 10.8 LSB from VDDA 1.62 V to 1.98 V (fs at 85 C to sf at -40 C), in line with the locked corners, and the 10 MHz ripple gain is 21 to 60 mV/V.
 
 The settling, function, static, testmode and driver runs of the table were not repeated.
+
+## With the cascoded bias drawn
+
+The cascoded mirror moved the headroom and supply figures, so we ran those two benches again at the crossings with `signoff sim benches/crossed.toml headroom supply --corner sf_cold,sf_hot,fs_cold,fs_hot,slow_low_rc_cold,slow_low_rc_hot,sf_cold_high_rc --samples 0 -j 6` on 2026-12-21 at commit 65130ec, with every block extracted. The other benches of `make crossed` were not repeated. sf_cold_high_rc is the project corner of signoff/bodsegdac.toml (sf, 1.62 V, -40 C, high resistors and capacitors), which CI also runs.
+
+| Corner | Stack margin, -40 C / 85 C (mV) | At 31.4 uA, -40 C / 85 C (mV) | Full-scale change (LSB) | Ripple gain (mV/V) |
+|---|---|---|---|---|
+| sf_cold, sf_hot | 91.8 / 91.0 | 68.7 / 106.9 | 0.74 (cold), 0.45 (hot) | 52.5 (cold), 34.9 (hot) |
+| fs_cold, fs_hot | 145.0 / 135.7 | 122.7 / 168.6 | 0.54 (cold), 0.38 (hot) | 37.7 (cold), 32.7 (hot) |
+| slow_low_rc_cold, slow_low_rc_hot | 103.4 / 99.9 | 79.4 / 120.2 | 0.55 (cold), 0.37 (hot) | 40.5 (cold), 30.2 (hot) |
+| sf_cold_high_rc | 91.5 / 79.7 | 68.7 / 106.8 | 0.75 | 59.1 |
+
+At full current no crossing comes closer than the slow corner at 85 C (75.3 mV in the same commit). At 31.4 uA the least margin is at sf, 1.62 V, -40 C (68.7 mV, against 79.4 mV at slow), as the review found. The supply rows are worst at sf_cold_high_rc, where the ripple gain keeps 0.9 mV/V of the 60 mV/V limit.
