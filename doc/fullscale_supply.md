@@ -1,8 +1,8 @@
 # Full scale against VDDA
 
-Full scale is set by IBIAS through the NMOS mirror under the bias replica. The replica's drain is VBP, which sits one source-gate voltage under VDDA, so the sink's VDS follows VDDA: 0.26 V to 0.62 V at slow and -40 C as VDDA goes from 1.62 V to 1.98 V. Everything above the sink tracks VDDA. The cascode gate VBC hangs from VDDA by the lvt diode, so each source keeps its VSD, and the replica holds the same stack as the cells, so a few millivolts of VBC that move with VDDA change the replica as they change the cells. What remains is the sink's output conductance.
+Full scale is set by IBIAS through the NMOS mirror under the bias replica. The replica's drain is VBP, which sits one source-gate voltage under VDDA, so the sink's VDS follows VDDA: 0.26 V to 0.62 V at slow and -40 C as VDDA goes from 1.62 V to 1.98 V. Everything above the sink tracks VDDA. The cascode gate VBC hangs from VDDA by the lvt diode, so each source keeps its VSD, and the replica holds the same stack as the cells, so a few millivolts of VBC that move with VDDA change the replica as they change the cells. What remains is the sink's output conductance, which a cascode takes away.
 
-The supply bench sweeps VDDA from 1.62 V to 1.98 V at codes 0 and 255 with IBIAS held, and prints the largest change of full scale in LSB (fullscale_supply_lsb) and the ripple gain of the differential output at 10 MHz (supply_gain_10m_mv_per_v). The project row fullscale_supply holds the first to 1 LSB at every corner. It is not met and stands in signoff/pending.
+The supply bench sweeps VDDA from 1.62 V to 1.98 V at codes 0 and 255 with IBIAS held, and prints the largest change of full scale in LSB (fullscale_supply_lsb) and the ripple gain of the differential output at 10 MHz (supply_gain_10m_mv_per_v). The project row fullscale_supply holds the first to 1 LSB at every corner, and supply_ripple the second to 60 mV/V. Both are met with the cascoded mirror adopted below.
 
 ## Attempts
 
@@ -39,8 +39,20 @@ The ripple grows with the cascode because VBP follows VDDA at 1 V/V against VSS,
 
 Attempt 6 meets fullscale_supply and supply_ripple in every design run, but every static run at 85 C steps gmin at 221 to 255 of the 256 codes. A static run at slow, 85 C takes 120 s against 9 s for the plain mirror, and a model run at fast 122 s against 16 s. CI runs the static bench 30 times at slow, 85 C and the model bench 20 times at slow and fast, and each of the two faults on sfdr_model reruns those 30 model runs, so CI would go well past its 30 minutes. The cause is in doc/failures/bias-cascode-dc-sweeps.md.
 
-## Why the plain mirror stays
+## Adopted mirror
 
-A plain sink cannot reach 1 LSB. One LSB of full scale is 0.39%, and across the 0.36 V that VBP moves the sink would need an output conductance under 1.1%/V at 62.75 uA. The kit's nfet_01v8 at 0.26 V to 0.62 V of VDS gives about 13%/V at L 1 and 7%/V at L 4, and a device long enough would load the IBIAS pin with tens of picofarads of gate. A cascode or a feedback loop around the replica is needed, and every cascode tried stalls the simulator's DC sweeps.
+The cause of the stepping was ngspice's treatment of DC sweeps under the kit's ngbehavior=hsa, not the circuit (doc/failures/bias-cascode-dc-sweeps.md). With the sweeps starting from the point before and stepping by half a slot, attempt 6 is adopted with two changes: the replica's switch is the cell's own 4 um, and VBP keeps its two 30 x 30 MIMs beside the 16 pF of pfet gate. The bias is redrawn (doc/block_layouts.md).
 
-The row stays unmet in signoff/pending with the plain mirror's figure. It is not out of reach: attempt 6 is a working circuit whose cost is simulation time. The CI figure of the kept mirror, and the ripple gain at 10 MHz, are in the datasheet.
+Figures from `signoff sim signoff/bodsegdac.toml supply` on 2026-12-21 at commit c2d257d, every block extracted:
+
+| Corner | Full-scale change (LSB) | Ripple gain at 10 MHz (mV/V) |
+|---|---|---|
+| typical | 0.47 | 30.2 |
+| slow, -40 C / 85 C | 0.56 / 0.40 | 52.8 / 39.9 |
+| fast, -40 C / 85 C | 0.66 / 0.44 | 26.9 / 23.9 |
+| fast_high_rc | 0.46 | 30.8 |
+| sf_cold_high_rc (sf, 1.62 V, -40 C, high R and C) | 0.75 | 59.1 |
+
+The sink and the cascode under the replica keep 61 and 69 mV over VDS(sat) at slow, -40 C, 1.62 V, and 50 and 171 mV at 31.4 uA (headroom bench, same commit). The wake bench (`signoff sim signoff/bodsegdac.toml wake --corner slow` and `--corner fast --at temp=-40,85`, same day, commit c2d257d) settles at the working point at slow and fast, -40 C and 85 C, both currents, with VCN at 0.70 to 0.84 V and the output at its full-scale level, so EN rising never leaves the mirror in a zero-current state. Wake-up takes 669 to 685 ns at slow (623 to 641 ns at fast) and 1097 to 1108 ns at 31.4 uA (1019 to 1021 ns at fast), because the sink must discharge the 16 pF of gate on VBP as well as the capacitors.
+
+The plain 40/2 mirror that this replaces moved full scale by 6.6 to 10 LSB, because a plain sink cannot reach 1 LSB. One LSB of full scale is 0.39%, and across the 0.36 V that VBP moves the sink would need an output conductance under 1.1%/V at 62.75 uA, where the kit's nfet_01v8 gives 7 to 13%/V at L 1 to 4.
