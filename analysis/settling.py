@@ -1,7 +1,7 @@
 import numpy as np
 
 from analysis import MeasurementError
-from analysis.traces import _checked_trace, _finite_number
+from analysis.traces import _checked_trace, _finite_number, _window
 
 FULL_SCALE_CODES = 255
 
@@ -51,3 +51,31 @@ def settle_ns(time, vdiff, edge_time, end_time, initial_level, target_level, lsb
     fraction = (boundary - window_value[last]) / (window_value[last + 1] - window_value[last])
     crossing = window_time[last] + fraction * (window_time[last + 1] - window_time[last])
     return float((crossing - edge_time) * 1e9)
+
+
+def clock_kick_lsb(time, vdiff, edges, span, level, lsb):
+    """Largest excursion of a held vdiff from its settled level within span after any of the edges, in LSB."""
+    time, vdiff = _checked_trace(time, vdiff)
+    span = _finite_number(span, "span")
+    level = _finite_number(level, "level")
+    lsb = _finite_number(lsb, "lsb")
+    if lsb <= 0:
+        raise MeasurementError(f"lsb must be positive, got {lsb:g}")
+    if span <= 0:
+        raise MeasurementError(f"span must be positive, got {span:g}")
+    try:
+        edges = [_finite_number(edge, "edge") for edge in edges]
+    except TypeError:
+        raise MeasurementError(f"edges must be a sequence of times, got {edges!r}") from None
+    if not edges:
+        raise MeasurementError("no clock edges to judge")
+
+    worst = 0.0
+    for edge in edges:
+        if edge < time[0] or edge + span > time[-1]:
+            raise MeasurementError(
+                f"the window from {edge * 1e9:.2f} ns for {span * 1e9:.2f} ns is outside the trace"
+            )
+        _, window_value = _window(time, vdiff, edge, edge + span)
+        worst = max(worst, float(np.max(np.abs(window_value - level))) / lsb)
+    return worst

@@ -1,7 +1,7 @@
 import numpy as np
 
 from analysis import MeasurementError
-from analysis.traces import _checked_trace, rising_edges
+from analysis.traces import _checked_trace, falling_edges, rising_edges
 
 
 def crossing_voltage(time, first, second, start, end):
@@ -32,14 +32,15 @@ def rise_above(time, signal, before, start, end):
     return float(np.max(signal[inside]) - reference)
 
 
-def clock_edge_near(time, clock, nominal, threshold, tolerance=1e-9):
-    """The rising clock edge found in the waveform closest to its nominal time."""
-    edges = rising_edges(time, clock, threshold)
+def clock_edge_near(time, clock, nominal, threshold, tolerance=1e-9, falling=False):
+    """The rising (or falling) clock edge found in the waveform closest to its nominal time."""
+    direction = "falling" if falling else "rising"
+    edges = (falling_edges if falling else rising_edges)(time, clock, threshold)
     if len(edges) == 0:
-        raise MeasurementError("the clock has no rising edge")
+        raise MeasurementError(f"the clock has no {direction} edge")
     nearest = edges[np.argmin(np.abs(edges - nominal))]
     if abs(nearest - nominal) > tolerance:
-        raise MeasurementError(f"no rising clock edge within {tolerance * 1e9:.1f} ns of {nominal * 1e9:.2f} ns")
+        raise MeasurementError(f"no {direction} clock edge within {tolerance * 1e9:.1f} ns of {nominal * 1e9:.2f} ns")
     return float(nearest)
 
 

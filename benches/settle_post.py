@@ -7,7 +7,7 @@ sys.path[:0] = [str(Path(__file__).resolve().parents[1]), str(Path(__file__).res
 
 import stimulus
 from analysis import MeasurementError
-from analysis.settling import settle_ns
+from analysis.settling import clock_kick_lsb, settle_ns
 from analysis.switching import clock_edge_near, crossing_voltage, rise_above
 from analysis.traces import read_wrdata, value_at
 
@@ -19,7 +19,7 @@ def main():
     time = trace["time"]
     difference = trace["v(outp)"] - trace["v(outn)"]
     offset = stimulus.BENCHES[BENCH]["reset_slots"]
-    if stimulus.SETTLE_CODES[2] != 0 or stimulus.SETTLE_CODES[5] != 255:
+    if stimulus.SETTLE_CODES[:6] != [0, 0, 0, 255, 255, 255]:
         raise MeasurementError("the settling sequence must hold code 0 and then code 255 for three slots each")
     threshold = 0.5 * max(trace["v(clk)"])
 
@@ -42,10 +42,24 @@ def main():
         # both switches conduct during the overlap, so X falls rather than rises
         dip.append(rise_above(time, -common, edge - 0.5e-9, edge, edge + 3e-9))
 
+    # CLOCK KICK
+    # Code 255 is held from the update edge of slot 3 to that of slot 6. The falling edge 5 ns
+    # after the step is left to the settling figure, because the output is still settling there.
+    # The later rising and falling edges are judged up to the next edge, the last one up to the
+    # sample time of slot 5.
+    period = stimulus.BENCHES[BENCH]["period"]
+    edges = []
+    for slot in (4, 5):
+        rising = stimulus.update_edge(BENCH, offset + slot)
+        edges.append(clock_edge_near(time, trace["v(clk)"], rising, threshold))
+        edges.append(clock_edge_near(time, trace["v(clk)"], rising + period / 2, threshold, falling=True))
+    kick = clock_kick_lsb(time, difference, edges, period / 2 - 0.3e-9, level(5), lsb)
+
     print(f"settle_ns = {max(settle):.4f}")
     print(f"crossing_v = {max(crossing):.4f}")
     print(f"x_rise_mv = {1000 * max(rise):.2f}")
     print(f"x_dip_mv = {1000 * max(dip):.2f}")
+    print(f"clock_kick_lsb = {kick:.4f}")
 
 
 if __name__ == "__main__":

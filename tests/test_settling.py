@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from analysis import MeasurementError
-from analysis.settling import settle_ns
+from analysis.settling import clock_kick_lsb, settle_ns
 from analysis.traces import rising_edges
 
 LSB = 0.8 / 255
@@ -170,3 +170,73 @@ def test_non_finite_trace_fails():
     vdiff[3000] = math.inf
     with pytest.raises(MeasurementError):
         settle_ns(time, vdiff, 2e-9, 19e-9, LOW, HIGH, LSB)
+
+
+# CLOCK KICK
+KICK_EDGES = [10e-9, 15e-9, 20e-9, 25e-9]
+KICK_SPAN = 4.7e-9
+
+
+def held(time, bumps):
+    """HIGH with triangular bumps, each (start, height in LSB), 0.4 ns wide."""
+    vdiff = np.full(time.size, HIGH)
+    for start, height in bumps:
+        vdiff += np.interp(time, [start, start + 0.2e-9, start + 0.4e-9], [0.0, height * LSB, 0.0], left=0.0, right=0.0)
+    return vdiff
+
+
+def test_kick_is_the_largest_excursion_either_way():
+    time = np.arange(0, 30e-9, 1e-12)
+    vdiff = held(time, [(10.05e-9, 1.30), (15.05e-9, -1.14), (20.05e-9, 0.8), (25.05e-9, -0.6)])
+    assert clock_kick_lsb(time, vdiff, KICK_EDGES, KICK_SPAN, HIGH, LSB) == pytest.approx(1.30, rel=1e-3)
+
+
+@pytest.mark.parametrize("first, second", [(0.4, -0.9), (-0.9, 0.4)])
+def test_worst_edge_is_found_in_either_order(first, second):
+    time = np.arange(0, 30e-9, 1e-12)
+    vdiff = held(time, [(10.05e-9, first), (15.05e-9, second)])
+    assert clock_kick_lsb(time, vdiff, KICK_EDGES, KICK_SPAN, HIGH, LSB) == pytest.approx(0.9, rel=1e-3)
+
+
+def test_excursion_before_the_first_edge_is_not_judged():
+    # the output is still settling from the step 5 ns before the first judged edge
+    time = np.arange(0, 30e-9, 1e-12)
+    vdiff = held(time, [(9.2e-9, 3.0), (20.05e-9, 0.25)])
+    assert clock_kick_lsb(time, vdiff, KICK_EDGES, KICK_SPAN, HIGH, LSB) == pytest.approx(0.25, rel=1e-3)
+
+
+def test_offset_from_the_settled_level_counts():
+    time = np.arange(0, 30e-9, 1e-12)
+    assert clock_kick_lsb(time, held(time, []), KICK_EDGES, KICK_SPAN, HIGH - 0.5 * LSB, LSB) == pytest.approx(0.5)
+
+
+def test_kick_scales_with_the_lsb():
+    time = np.arange(0, 30e-9, 1e-12)
+    vdiff = held(time, [(15.05e-9, 1.0)])
+    assert clock_kick_lsb(time, vdiff, KICK_EDGES, KICK_SPAN, HIGH, 2 * LSB) == pytest.approx(0.5, rel=1e-3)
+
+
+@pytest.mark.parametrize("edges, span, lsb", [
+    ([], KICK_SPAN, LSB),
+    (None, KICK_SPAN, LSB),
+    ([10e-9, math.nan], KICK_SPAN, LSB),
+    ([27e-9], KICK_SPAN, LSB),
+    ([-1e-9], KICK_SPAN, LSB),
+    (KICK_EDGES, 0.0, LSB),
+    (KICK_EDGES, KICK_SPAN, 0.0),
+    (KICK_EDGES, KICK_SPAN, -LSB),
+])
+def test_kick_without_a_proper_window_fails(edges, span, lsb):
+    time = np.arange(0, 30e-9, 1e-12)
+    with pytest.raises(MeasurementError):
+        clock_kick_lsb(time, held(time, []), edges, span, HIGH, lsb)
+
+
+def test_kick_on_a_garbled_trace_fails():
+    time = np.arange(0, 30e-9, 1e-12)
+    vdiff = held(time, [])
+    vdiff[12000] = math.nan
+    with pytest.raises(MeasurementError):
+        clock_kick_lsb(time, vdiff, KICK_EDGES, KICK_SPAN, HIGH, LSB)
+    with pytest.raises(MeasurementError):
+        clock_kick_lsb(time, vdiff[:-1], KICK_EDGES, KICK_SPAN, HIGH, LSB)

@@ -60,6 +60,18 @@ def test_edge_near_nominal():
     assert clock_edge_near(TIME, clock, 1.9e-9, 0.9) == pytest.approx(2e-9, abs=2e-11)
 
 
+def test_falling_edge_near_nominal():
+    clock = np.where((TIME % 4e-9) < 2e-9, 0.0, 1.8)
+    assert clock_edge_near(TIME, clock, 4.1e-9, 0.9, falling=True) == pytest.approx(4e-9, abs=2e-11)
+    assert clock_edge_near(TIME, clock, 7.6e-9, 0.9, falling=True) == pytest.approx(8e-9, abs=2e-11)
+
+
+def test_rising_edge_is_not_taken_for_a_falling_one():
+    clock = np.where((TIME % 4e-9) < 2e-9, 0.0, 1.8)
+    with pytest.raises(MeasurementError, match="falling"):
+        clock_edge_near(TIME, clock, 6.1e-9, 0.9, falling=True)
+
+
 def test_edge_far_from_nominal_fails():
     clock = np.where((TIME % 4e-9) < 2e-9, 0.0, 1.8)
     with pytest.raises(MeasurementError):
