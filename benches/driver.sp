@@ -28,9 +28,9 @@ rd d_src d 50
 
 * DEVICE UNDER TEST
 xdriver d clk swp swn vddd vss driver
-* Start the output latch in the D = 0 state, because a plain operating point
+* Start the slave latch in the D = 0 state, because a plain operating point
 * can leave it balanced. Edge 1 then sets both latches from D.
-.ic v(swp)={vddd} v(swn)=0
+.ic v(xdriver.latch_p)=0 v(xdriver.latch_n)={vddd} v(swp)={vddd} v(swn)=0
 
 * SWITCH LOADS
 xloadp drain swp node node sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16

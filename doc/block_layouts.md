@@ -5,10 +5,10 @@ The bias, the switch driver and the loads are drawn in Magic from the PDK's devi
 | Block | Size | Area | Devices | Extracted wiring |
 |---|---|---|---|---|
 | bias | 76.35 um by 88.75 um | 6,776 um2 | 22 | 1,189 fF |
-| driver | 13.68 um by 9.64 um | 132 um2 | 26 | 40 fF |
+| driver | 13.68 um by 9.64 um | 132 um2 | 29 | 44 fF |
 | loads | 38.1 um by 36.9 um | 1,407 um2 | 11 | 36 fF |
 
-Sizes are the bounding boxes of the GDS, device counts are those that netgen matched after merging parallel devices, and the wiring is the extraction's total capacitance. The bias's figures come from `signoff run signoff/bias.toml -j 3` on 2026-12-21 at commit b0c0acf, the loads' from the run of their own configuration at commit 2e18458 (section Loads), and the driver's from the block configuration's run in the CI run that the README names.
+Sizes are the bounding boxes of the GDS, device counts are those that netgen matched after merging parallel devices, and the wiring is the extraction's total capacitance. Each row comes from its block configuration's own run on 2026-12-21 after the block was last drawn: `signoff run signoff/bias.toml -j 3` at commit b0c0acf, `signoff run signoff/driver.toml` at commit 6a57fc6 and `signoff run signoff/loads.toml -j 2` at commit 2e18458 (section Loads).
 
 ## Bias
 
@@ -58,7 +58,9 @@ The drawn figures come from `signoff sim signoff/bodsegdac.toml supply headroom 
 
 ![Drawn driver](driver_layout.png)
 
-The driver is exactly one cell pitch wide (13.68 um), so 21 of them abut in a row under the core. It has one NMOS row and one PMOS row of 13 columns with the four clock and latch tracks on met3 in the channel between them. The output latch takes the columns either side of the centre, and its SWP and SWN halves are mirror images about the centre line, so both switch gates see the same drive. Three copies placed side by side at the pitch gave no DRC error in Magic (a design run outside the project).
+The driver is exactly one cell pitch wide (13.68 um), so 21 of them abut in a row under the core. It has one NMOS row and one PMOS row of 13 columns with the four clock and master tracks on met3 in the channel between them, `master_b` between `clkb` and `clki`. The slave latch and the switch gate buffers take the columns either side of the centre, and their SWP and SWN halves are mirror images about the centre line, so both switch gates see the same drive. The buffers sit next to the centre, so that SWP and SWN rise straight to their pins. The two slave nodes cross the channel in met2 two tracks apart, and their shared pull-up node runs in met2 over the PMOS row.
+
+Three columns hold two devices each, one above the other. Column -5 has the master's input NMOS and PMOS pairs. The slave's clocked NMOS stand under the data NMOS in columns -3 and 3, and all three lower NMOS take `clkb` at their gates from below: columns -5 and -3 through the poly of `clki_n` and an li line under the VSS strips, column 3 down a met2 riser from its track. Three copies placed side by side at the pitch gave no DRC error in Magic (design run of 2026-12-21, outside the project).
 
 | Port | Layer | Place |
 |---|---|---|

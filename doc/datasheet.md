@@ -36,7 +36,7 @@ bodsegdac is an 8-bit, 100 MS/s current-steering DAC for SKY130 with a different
 | DIN and TEST setup to CLK rising | 2 ns | met with 0.478 ns of slack at the slow corner (flow bench of the CI run, doc/flow.md, routed layout, 5% derate) |
 | DIN and TEST hold after CLK rising | 0 ns | met with 0.138 ns of slack at the fast corner (same run) |
 | Latency | | DIN sampled at edge k reaches the outputs just after edge k+1 |
-| CLK rising to switch crossing, slow corner | 0.4 ns | 0.29 ns at 85 C (driver bench, schematic, `signoff sim signoff/bodsegdac.toml driver --corner slow --at temp=-40,85`, with the earlier 8 um switch as load, not repeated with the 4 um switch) |
+| CLK rising to switch crossing, slow corner | 0.4 ns | 0.30 ns at -40 and 85 C with the schematic driver. With the drawn driver extracted 0.47 ns at -40 C, over the budget, as the first drawn driver also was (0.44 ns at 85 C). Driver bench, `signoff sim signoff/bodsegdac.toml driver --corner slow --at temp=-40,85` with and without `--schematic`, 4 um switch as load, 2026-12-21, commit 6a57fc6 |
 | Full-scale settling to 0.5 LSB from the updating CLK edge, slow corner | 8 ns | 7.44 ns at 85 C, 6.72 ns at -40 C (settle bench, core, bias, driver and loads extracted, 100 ps step, CI run of commit 71b058c) |
 | The same at fast_high_rc (ff, VDDA 1.98 V, VDDD 1.62 V, 85 C, high resistors and capacitors) | 8 ns | 7.56 ns (same run) |
 
