@@ -21,7 +21,8 @@ set latch_p_y 5.2
 set latch_up_y 7.9
 
 # Stacked pairs share a column. The lower NMOS of each stack has its diffusion at 1.10 to
-# 1.52, so that its gate contact sits on the clkb line in li along the bottom.
+# 1.52, so that its gate contact sits on the clkb line in li along the bottom. The upper
+# PMOS starts where its poly clears the lower one's by 0.21 um.
 set stack_n_top 1.52
 set stack_p_bottom 7.23
 set clkb_line_y 0.825
@@ -29,9 +30,9 @@ set clkb_line_y 0.825
 cellname create driver
 load driver
 
-# Gate contacts are left out on the stacked side of a pair. The generator then centres a
-# cell that is no longer symmetric about its diffusion, by the offsets below (the PMOS
-# offsets include its n-well).
+# Gate contacts are left out on the stacked side of a pair. The generated cell is then
+# lopsided about its diffusion, and device centres the cell, so the offsets below put the
+# diffusion back where it is asked for (the PMOS offsets include the n-well).
 proc nmos {name x w {top {}} {contacts both}} {
     if {$top eq {}} {set top $::n_top}
     set y [expr {$top - $w / 2.0}]
@@ -149,7 +150,7 @@ rect m1 -$half_width 9.04 $half_width 9.52
 tap_row nsd nsc 9.08 9.44
 rect nwell -$half_width 4.5 $half_width $top_edge
 
-# sources to VSS, each strip up to the top of its device's diffusion
+# sources to VSS, each strip up to its device's diffusion
 foreach {x top} {-6.22 2.36 -5.22 1.10 -3.78 2.58 -3.22 3.0 -0.78 2.0 0.78 2.0 3.22 3.0 3.78 2.16 4.78 2.58} {
     strip $x 0.24 $top
 }
