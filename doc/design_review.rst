@@ -409,8 +409,8 @@ configuration is judged with all four drawn blocks extracted.
      - serious
      - The replica's source, cascode and switch drawn as single fingers, each kind the same way
        round; the model bench holds the outputs through 1 ohm and reads their levels
-       (doc/failures/replica-finger-orientation.md). ngspice still steps gmin at many points of
-       some DC sweeps with the bias extracted, for a reason not found.
+       (doc/failures/replica-finger-orientation.md). The stepping that remained came from the
+       kit's ngbehavior=hsa, which row X3 answers.
      - rows sfdr_model and model_agreement on all 30 samples; CI time and bench times in the
        README; tests of the model bench's extraction through a fixture resistance
    * - D2
@@ -422,3 +422,70 @@ configuration is judged with all four drawn blocks extracted.
        382 ns, and the model's wake-up delays follow.
      - project row supply_ripple (57.5 mV/V at slow); project row wake_up; the logic bench's check
        of the model's wake-up law
+
+Review of the drawn blocks
+--------------------------
+
+A reviewer ran the drawn bias, driver and loads where each is worst, on a copy of the project at
+commit ebc185e. The bias and the driver were changed and redrawn before the top cell places them.
+Figures name the run that gave them, with every block extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 9 30 21
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - supply_ripple reached 65.8 mV/V at sf, VDDA = VDDD = 1.62 V, -40 C, high resistors and
+       capacitors, which no configured corner ran. The same output conductance of the plain sink
+       under the replica moved full scale by 10.97 LSB there.
+     - serious
+     - The cascoded NMOS mirror of attempt 6 (doc/fullscale_supply.md), its cascode gate VCN
+       from its own branch and decoupled to VSS, with 16 pF of pfet gate from VBP to VDDA beside
+       the two VBP capacitors; the bias redrawn (doc/block_layouts.md,
+       doc/failures/bias-cascode-ripple-drawn.md). sf_cold_high_rc is a project corner.
+     - project rows fullscale_supply and supply_ripple at every corner including
+       sf_cold_high_rc: 0.75 LSB and 59.1 mV/V there, 0.56 LSB and 52.8 mV/V
+       at slow (design runs of 2026-12-21 at commit c2d257d)
+   * - X2
+     - A clock edge kicked a held code by up to +1.91 and -1.48 LSB (31.4 uA, fast, 85 C),
+       because the clocked devices of the output latch had their drains on SWP and SWN. At the
+       fast corner the falling edge set the settling figure.
+     - serious
+     - The output latch is a cross-coupled pair of OAI21 gates on inner nodes, and SWP and SWN
+       come from inverting buffers whose inputs only the latch drives, so no clocked or data
+       device has its drain on a switch gate. The driver is redrawn at the same pitch
+       (doc/driver_design.md, doc/failures/clock-kick.md).
+     - project rows clock_kick, clock_kick_nominal and clock_kick_half: 0.03 to 0.11 LSB at every corner
+       and at 31.4 uA (settle bench, 2026-12-21, commit a0ae983)
+   * - X3
+     - Under the kit's ngbehavior=hsa ngspice solved every DC sweep point afresh and stepped
+       gmin wherever that failed, which made every cascoded mirror too slow for CI and the
+       extracted bias's sweeps slow and dependent on device order (row D1).
+     - serious
+     - Every DC deck sources benches/sweep_mode.cmd, which unsets ngbehavior after the deck is
+       read, and steps its code sweep by half a slot, because at slow, -40 C a whole code's step
+       still failed at most points of the cascoded mirror. The model bench runs one deck again
+       (doc/failures/bias-cascode-dc-sweeps.md).
+     - gmin-stepped points and CPU times before and after in the failure note; the
+       stepped points of the CI run's DC sweeps, counted in the README
+   * - X4
+     - stack_margin was tightest at sf, 1.62 V, -40 C (80.5 mV, 54.7 mV at 31.4 uA), not at
+       slow, while the rows' reasons named slow.
+     - minor
+     - With the cascoded bias the full-current margin is least at slow, 85 C (75.3 mV), and no
+       crossing comes closer. At 31.4 uA sf, 1.62 V, -40 C is still the tightest (68.7 mV against
+       79.4 mV at slow). The rows' reasons say so.
+     - headroom and supply at the crossings of benches/crossed.toml, commit 65130ec
+       (doc/crossed_corners.md)
+   * - X5
+     - The load resistors alternated P and N, so the two sides' centroids were one unit apart.
+     - minor
+     - The eight units in common-centroid order P N N P P N N P, with the dummies kept
+       (doc/block_layouts.md).
+     - signoff/loads.toml: LVS, test_prediction and the planted mux-gate fault
+
