@@ -17,7 +17,7 @@ Each unit cell has its own driver, which turns one data bit into the two gate vo
 
 CLK enters an inverter (`clkb`, 0.64 and 1.26 um) and then a small one (`clki`). The pin sees only the first inverter. `clkb` clocks the slave and closes the master's NMOS, and `clki` only closes the master's PMOS and opens its keeper.
 
-The master latch is a clocked inverter from D into `master_b`, an inverter to `master`, and a clocked keeper back into `master_b`. At ff and 85 C `clkb` and `clki` cross mid-supply 42 ps and 65 ps after the CLK pin does, so the master is closed well before new data leaves the register.
+The master latch is a clocked inverter from D into `master_b`, an inverter to `master`, and a clocked keeper back into `master_b`. At ff and 85 C `clkb` and `clki` cross mid-supply 42 ps and 65 ps after the CLK pin does (driver bench, schematic, against 48 and 80 ps for the first driver), so the master is closed well before new data leaves the register.
 
 The slave latch is a pair of cross-coupled OAI21 gates with nodes `latch_p` and `latch_n`. `latch_p` is pulled high by a series pair, the PMOS gated by `clkb` (shared with the other side, since only one of the two data devices is on) and a 2.52 um PMOS gated by `master_b`, and held high by a minimum PMOS gated by `latch_n`. It is pulled low through a 1 um NMOS gated by `latch_n` in series with two NMOS in parallel, gated by `master_b` and by `clkb`. `latch_n` is the mirror image with `master`. While CLK is high the pull-up of the new side raises its node at once, and the other node can only fall through its keeper once the first is high, so the rising node always leads. While CLK is low the slave holds through the same devices, whatever the master does.
 
@@ -25,7 +25,7 @@ SWP is `latch_p` inverted by a 1 um NMOS and a 0.84 um PMOS, and SWN is `latch_n
 
 ## Results
 
-The driver bench is `benches/driver.sp`, run as `signoff sim signoff/bodsegdac.toml driver --schematic --corner CORNER` on 2026-12-21 (commit 6a57fc6, schematic; `--schematic` because the configuration lists the drawn driver). It loads each output with the cell's switch, a pfet_01v8_lvt of W 4 um in two fingers and L 0.35 um with its source and body at 0.55 V and its drain at 0.2 V, plus 5 fF of wire, and drives CLK and D through 50 ohm with 100 ps edges. The crossing figures are the worst of five updates in alternating directions. The idle current is the VDDD average from 200 ns to 300 ns with the clock stopped.
+The driver bench is `benches/driver.sp`, run as `signoff sim signoff/bodsegdac.toml driver --schematic --corner CORNER` on 2026-12-21 (commit 68d901e, schematic; `--schematic` because the configuration lists the drawn driver). It loads each output with the cell's switch, a pfet_01v8_lvt of W 4 um in two fingers and L 0.35 um with its source and body at 0.55 V and its drain at 0.2 V, plus 5 fF of wire, and drives CLK and D through 50 ohm with 100 ps edges. The crossing figures are the worst of five updates in alternating directions. The idle current is the VDDD average from 200 ns to 300 ns with the clock stopped.
 
 | Corner | crossing_v (V) | clk_to_cross_ns | early_capture | setup_fail | Idle current (nA) | CLK load (fF) |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -41,7 +41,7 @@ The same bench with the drawn driver extracted (the same command without `--sche
 
 The output resistance is taken after the idle window, with the clock stopped, from the step that 1 uA drawn from the low output or pushed into the high one makes. It is 0.81 kohm held low and 4.3 kohm held high at typical, 0.83 and 5.8 kohm at slow, 1.2 and 5.5 kohm at slow and 85 C, and 0.78 and 3.5 kohm at fast (same runs).
 
-In the whole circuit the settle bench, `signoff sim signoff/bodsegdac.toml settle --samples 0`, runs the drivers with the core, bias, driver and loads extracted (2026-12-21, commit 6a57fc6). The kick is the largest distance of held code 255 from its settled level after the rising and falling clock edges of its hold (rows clock_kick, clock_kick_nominal and clock_kick_half, 0.5 LSB at most). The crossing is that of cell 0's gates.
+In the whole circuit the settle bench, `signoff sim signoff/bodsegdac.toml settle --samples 0`, runs the drivers with the core, bias, driver and loads extracted (2026-12-21, commit 6a57fc6). The kick is the largest distance of held code 255 from its settled level after the rising and falling clock edges of its hold (rows clock_kick, clock_kick_nominal and clock_kick_half, 0.5 LSB at most). The crossing is that of cell 0's gates. The slow corner at 31.4 uA, which no row runs, comes from the same command with `--corner slow`.
 
 | Condition | clock_kick_lsb | settle_ns | crossing_v (V) |
 | --- | --- | --- | --- |
@@ -53,8 +53,12 @@ In the whole circuit the settle bench, `signoff sim signoff/bodsegdac.toml settl
 | fast_high_rc | 0.063 | 7.67 | 0.067 |
 | fast, -40 C, 31.4 uA | 0.106 | 4.21 | 0.126 |
 | fast, 85 C, 31.4 uA | 0.104 | 4.57 | 0.148 |
+| slow, -40 C, 31.4 uA | 0.039 | 7.03 | 0.013 |
+| slow, 85 C, 31.4 uA | 0.052 | 7.49 | 0.105 |
 
-The first driver kicked a held code by up to 2.40 LSB (fast, -40 C, 31.4 uA), and its cause, the attempts and the figures before and after are in doc/failures/clock-kick.md. Settling at the fast corner is now set by the output pole. At the slow corner and at fast_high_rc it is 0.11 to 0.38 ns longer than with the first driver. The step starts earlier, but after the gates have finished their swing, about 1 ns after the edge, X dips a second time and returns to its level with a time constant of about 1 ns, where with the first driver, whose rising gate took about 3 ns, it was back within 2 ns. A weaker buffer PMOS (0.42 um), which slows the rising gate, did not shorten the tail (7.65 ns at slow and 85 C, a design run on the extracted decks). X also rises above its level by up to 39 mV after the first dip (53 mV at 31.4 uA), where the first driver gave 17 mV (38 mV).
+The first driver kicked a held code by up to 2.40 LSB (fast, -40 C, 31.4 uA), and its cause, the attempts and the figures before and after are in doc/failures/clock-kick.md. Settling at the fast corner is now set by the output pole. At the slow corner and at fast_high_rc it is 0.11 to 0.38 ns longer than with the first driver, and 0.6 ns longer at slow and 31.4 uA, where no row judges it. The step starts earlier, but after the gates have finished their swing, about 1 ns after the edge, X dips a second time and returns to its level with a time constant of about 1 ns, where with the first driver, whose rising gate took about 3 ns, it was back within 2 ns. A weaker buffer PMOS (0.42 um), which slows the rising gate, did not shorten the tail (7.65 ns at slow and 85 C, a design run on the extracted decks). X also rises above its level by up to 39 mV after the first dip (53 mV at 31.4 uA), where the first driver gave 17 mV (38 mV).
+
+The other benches that run the drivers were run once as design runs on the same day and commit, with the blocks extracted. The dynamic bench gives SFDR of 58.05 dBc at typical and 55.15 dBc at fast_high_rc and a power of 2.73 mW at typical (`signoff sim signoff/bodsegdac.toml dynamic --corner typical,fast_high_rc --samples 0`). The function bench gives a settled code error of 0.044 LSB and the sleep bench 0.036 uA, of which 34 nA on VDDD, at typical (`signoff sim signoff/bodsegdac.toml function sleep --corner typical --samples 0`). The CI run that the README names gave 57.6 dBc, 54.3 dBc, 2.76 mW, 0.012 LSB and 0.027 uA (25 nA on VDDD). All stay within their rows, and the slow and fast corners of these benches were not run.
 
 Setup and hold were found in edited copies of the driver bench with the D edge moved, run by ngspice in the run folders of the runs above, which are not kept:
 
@@ -63,6 +67,6 @@ Setup and hold were found in edited copies of the driver bench with the D edge m
 
 ## Special cases
 
-- The slave latch is bistable, so the driver bench starts its outputs with `.ic` in the D = 0 state, and the first clock edge then loads both latches from D.
+- The slave latch is bistable, so the driver bench starts it and its outputs with `.ic` in the D = 0 state, and the first clock edge then loads both latches from D.
 - The internal nodes of the series stacks float when both devices are off. They settle by leakage alone, which takes about 100 ns when cold, so an idle current taken right after the last edge reads several times too high.
 - When new data reaches the master while CLK is low, the slave's shared pull-up node, left at VDDD, is switched onto the low latch node and lifts it for a moment. The inverter keeps this off its switch gate, and the settle bench sees at most 0.11 LSB at that edge (fast, 31.4 uA).

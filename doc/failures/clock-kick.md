@@ -39,5 +39,7 @@ Settle bench, `signoff sim signoff/bodsegdac.toml settle --samples 0`, core, bia
 | fast_high_rc | 0.36 LSB | 0.063 LSB | 7.56 ns | 7.67 ns | 49 mV | 67 mV |
 | fast, -40 C, 31.4 uA | 2.40 LSB | 0.106 LSB | 6.73 ns | 4.21 ns | 39 mV | 126 mV |
 | fast, 85 C, 31.4 uA | 1.92 LSB | 0.104 LSB | 6.60 ns | 4.57 ns | 76 mV | 148 mV |
+| slow, -40 C, 31.4 uA | 1.10 LSB | 0.039 LSB | 6.38 ns | 7.03 ns | 27 mV | 13 mV |
+| slow, 85 C, 31.4 uA | 1.04 LSB | 0.052 LSB | 6.87 ns | 7.49 ns | 30 mV | 105 mV |
 
-At the fast corner settling is now set by the output pole. At the slow corner and at fast_high_rc it is 0.11 to 0.38 ns longer than before. The output starts earlier, but X returns to its level more slowly once the gates have finished their swing (doc/driver_design.md). The rows settling and settling_fast_high_rc keep 0.38 and 0.33 ns of margin.
+The slow corner at 31.4 uA is no row's condition and comes from `signoff sim signoff/bodsegdac.toml settle --corner slow --samples 0` on the same day. At the fast corner settling is now set by the output pole. At the slow corner and at fast_high_rc it is 0.11 to 0.38 ns longer than before, and 0.6 ns longer at slow and 31.4 uA. The output starts earlier, but X returns to its level more slowly once the gates have finished their swing, and at half the current it recharges at half the rate (doc/driver_design.md). The rows settling and settling_fast_high_rc keep 0.38 and 0.33 ns of margin.
