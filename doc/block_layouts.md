@@ -60,7 +60,7 @@ The drawn figures come from `signoff sim signoff/bodsegdac.toml supply headroom 
 
 The driver is exactly one cell pitch wide (13.68 um), so 21 of them abut in a row under the core. It has one NMOS row and one PMOS row of 13 columns with the four clock and master tracks on met3 in the channel between them, `master_b` between `clkb` and `clki`. The slave latch and the switch gate buffers take the columns either side of the centre, and their SWP and SWN halves are mirror images about the centre line, so both switch gates see the same drive. The buffers sit next to the centre, so that SWP and SWN rise straight to their pins. The two slave nodes cross the channel in met2 two tracks apart, and their shared pull-up node runs in met2 over the PMOS row.
 
-Three columns hold two devices each, one above the other. Column -5 has the master's input NMOS and PMOS pairs. The slave's clocked NMOS stand under the data NMOS in columns -3 and 3, and all three lower NMOS take `clkb` at their gates from below: columns -5 and -3 through the poly of `clki_n` and an li line under the VSS strips, column 3 down a met2 riser from its track. Three copies placed side by side at the pitch gave no DRC error in Magic (design run of 2026-12-21, outside the project).
+Three columns hold stacked pairs, one device above the other. Column -5 has both the master's input NMOS pair and its PMOS pair. The slave's clocked NMOS stand under the data NMOS in columns -3 and 3, and all three lower NMOS take `clkb` at their gates from below: columns -5 and -3 through the poly of `clki_n` and an li line under the VSS strips, column 3 down a met2 riser from its track. Three copies placed side by side at the pitch gave no DRC error in Magic (design run of 2026-12-21, outside the project).
 
 | Port | Layer | Place |
 |---|---|---|
