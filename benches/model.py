@@ -2,6 +2,7 @@
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from decimal import Decimal
 from pathlib import Path
 
@@ -28,7 +29,7 @@ MID_SCALE = 128
 
 SCALES = {"t": 12, "g": 9, "meg": 6, "k": 3, "m": -3, "u": -6, "n": -9, "p": -12, "f": -15}
 
-SPICE_OUTPUTS = ["model_codes.txt", "model_held_low.txt", "model_held_high.txt"] + [
+SPICE_OUTPUTS = ["model_codes.txt", "model_codes_low.txt", "model_codes_high.txt", "model_held_low.txt", "model_held_high.txt"] + [
     f"model_pole_{side}{code}.txt" for side in "pn" for code in POLE_CODES]
 
 
@@ -45,17 +46,63 @@ def spice_number(text):
 
 
 # TRANSISTORS
-# One deck, so the block measurements and the 256-code sweep see the same mismatch draws.
+# One netlist, so the block measurements and the 256-code sweep see the same mismatch draws. Its
+# control block is split into three decks that run side by side: the lower and upper halves of the
+# code sweep, and the held sweeps with the AC runs. Planted faults run their model runs one at a
+# time, so the split shortens them about threefold. Every deck draws the same mismatch, as the one
+# deck did after each reset, and the upper half starts from its own operating point at code 128.
+SPLIT = "* CELLS WITH THE OUTPUTS HELD AT 0 V"
+CODE_SWEEP = "dc vslot 0 255 0.5"
+CODE_FILE = "model_codes.txt"
+HALVES = (("dc vslot 0 127 0.5", "model_codes_low.txt"), ("dc vslot 128 255 0.5", "model_codes_high.txt"))
+
+
+def model_decks(template, includes, ibias):
+    """The decks of the two halves of the code sweep and the deck of the held sweeps and AC runs."""
+    try:
+        start = template.index(".control") + 1
+        split = template.index(SPLIT)
+        end = template.index(".endc")
+    except ValueError:
+        raise SimulationError(f"the model deck lacks .control, {SPLIT!r} or .endc") from None
+    if not start < split < end:
+        raise SimulationError("the model deck's held sweeps are not inside its control block")
+    codes = template[start:split]
+    if CODE_SWEEP not in codes or not any(CODE_FILE in line for line in codes):
+        raise SimulationError(f"the model deck's code sweep is not {CODE_SWEEP!r} into {CODE_FILE}")
+    head = [template[0]] + [f".include {path}" for path in includes] + [f".param ibias = {ibias}"]
+    circuit = template[1:start]
+    settings = [line for line in codes if line.startswith("set ")]
+    halves = [head + circuit + [line.replace(CODE_SWEEP, sweep).replace(CODE_FILE, name) for line in codes]
+              + template[end:] for sweep, name in HALVES]
+    return halves + [head + circuit + settings + template[split:]]
+
+
+def write_codes(path, halves):
+    """The two halves of the code sweep as one wrdata file, in slot order."""
+    names = ["v-sweep", "v(outp)", "v(outn)"]
+    columns = [np.concatenate([np.asarray(half[name], dtype=float) for half in halves]) for name in names]
+    np.savetxt(path, np.column_stack(columns), fmt="%.10e", header=" ".join(names), comments="")
+
+
 def simulate_core(folder, ibias):
     template = (ROOT / "benches" / "model.sp").read_text().splitlines()
     includes = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], ROOT / "benches" / "wire_loads.sp",
                 ROOT / "build" / "stimulus" / "model.sp"]
-    deck = [template[0]] + [f".include {path}" for path in includes] + [f".param ibias = {ibias}"] + template[1:]
-    (folder / "model.sp").write_text("\n".join(deck) + "\n")
+    decks = model_decks(template, includes, ibias)
+    names = [("model_codes_low.sp", "ngspice_codes_low.log"), ("model_codes_high.sp", "ngspice_codes_high.log"),
+             ("model.sp", "ngspice.log")]
+    for (deck_name, _), deck in zip(names, decks):
+        (folder / deck_name).write_text("\n".join(deck) + "\n")
     for name in SPICE_OUTPUTS:
         (folder / name).unlink(missing_ok=True)
 
-    run(["ngspice", "-b", "model.sp"], folder, "ngspice.log", minutes=10)
+    with ThreadPoolExecutor(len(names)) as pool:
+        runs = [pool.submit(run, ["ngspice", "-b", deck], folder, log, 10) for deck, log in names]
+        for done in runs:
+            done.result()
+    halves = [read_wrdata(folder / name) for _, name in HALVES]
+    write_codes(folder / CODE_FILE, halves)
 
     codes = read_wrdata(folder / "model_codes.txt")
     levels = at_slots(codes["v-sweep"], codes["v(outp)"] - codes["v(outn)"], range(256), skip_between=True)

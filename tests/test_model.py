@@ -196,3 +196,39 @@ def test_pole_codes_match_the_deck():
     loops = re.findall(r"^\s*foreach code ([\d ]+)$", deck, re.MULTILINE)
     assert [tuple(int(code) for code in loop.split()) for loop in loops] == [model.POLE_CODES]
     assert model.MID_SCALE in model.POLE_CODES
+
+
+def test_model_decks_split_the_control_block():
+    template = (ROOT / "benches" / "model.sp").read_text().splitlines()
+    low, high, held = model.model_decks(template, ["header.spice", "cells.spice"], "62.75u")
+    for deck in (low, high, held):
+        assert deck[1:4] == [".include header.spice", ".include cells.spice", ".param ibias = 62.75u"]
+        assert "set wr_vecnames" in deck and deck[-2:] == [".endc", ".end"]
+        assert any(line.startswith("xcore ") for line in deck)
+        # the circuit is the same in all three, so all draw the same mismatch
+        assert deck[:deck.index(".control")] == held[:held.index(".control")]
+    assert "dc vslot 0 127 0.5" in low and "wrdata model_codes_low.txt v(OUTP) v(OUTN)" in low
+    assert "dc vslot 128 255 0.5" in high and "wrdata model_codes_high.txt v(OUTP) v(OUTN)" in high
+    for deck in (low, high):
+        assert not any("vslot 256" in line or "alterparam" in line for line in deck)
+    assert "dc vslot 256 295 0.5" in held and "alterparam rhold = 1" in held
+    assert not any(line.startswith("dc vslot 0 ") or line.startswith("dc vslot 128 ") for line in held)
+
+
+def test_code_halves_join_in_slot_order(tmp_path):
+    from analysis.traces import Vectors
+    halves = [Vectors({"v-sweep": np.arange(0.0, 128.0), "v(outp)": np.arange(128) * 2e-3,
+                       "v(outn)": 0.5 - np.arange(128) * 2e-3}),
+              Vectors({"v-sweep": np.arange(128.0, 256.0), "v(outp)": np.arange(128, 256) * 2e-3,
+                       "v(outn)": 0.5 - np.arange(128, 256) * 2e-3})]
+    model.write_codes(tmp_path / "codes.txt", halves)
+    codes = model.read_wrdata(tmp_path / "codes.txt")
+    levels = model.at_slots(codes["v-sweep"], codes["v(outp)"] - codes["v(outn)"], range(256))
+    assert levels == pytest.approx(np.arange(256) * 4e-3 - 0.5, abs=1e-12)
+
+
+def test_model_deck_without_its_split_fails():
+    template = [line for line in (ROOT / "benches" / "model.sp").read_text().splitlines()
+                if line != model.SPLIT]
+    with pytest.raises(model.SimulationError, match="lacks"):
+        model.model_decks(template, [], "62.75u")
