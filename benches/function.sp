@@ -25,6 +25,17 @@ rclk CLK_source CLK 50
 * DAC
 xdut VDDA VDDD VSS IBIAS CLK RST_N EN DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 TEST OUTP OUTN TPAD bodsegdac
 
+* DRIVERS AT CODE 0
+* The slave latch of each driver starts at the state that reset loads, because an operating point
+* can leave it halfway. Both switches are then partly on, and when the latches resolve at the first
+* edges the cells' sources kick VBP, which recovers over about 200 ns and takes the early codes
+* 1.6 LSB off the line at the slow corner.
+.ic v(xdut.xdriver0.latch_p)=0 v(xdut.xdriver0.latch_n)={vddd} v(xdut.xdriver1.latch_p)=0 v(xdut.xdriver1.latch_n)={vddd} v(xdut.xdriver2.latch_p)=0 v(xdut.xdriver2.latch_n)={vddd} v(xdut.xdriver3.latch_p)=0 v(xdut.xdriver3.latch_n)={vddd}
++ v(xdut.xdriver4.latch_p)=0 v(xdut.xdriver4.latch_n)={vddd} v(xdut.xdriver5.latch_p)=0 v(xdut.xdriver5.latch_n)={vddd} v(xdut.xdriver6.latch_p)=0 v(xdut.xdriver6.latch_n)={vddd} v(xdut.xdriver7.latch_p)=0 v(xdut.xdriver7.latch_n)={vddd}
++ v(xdut.xdriver8.latch_p)=0 v(xdut.xdriver8.latch_n)={vddd} v(xdut.xdriver9.latch_p)=0 v(xdut.xdriver9.latch_n)={vddd} v(xdut.xdriver10.latch_p)=0 v(xdut.xdriver10.latch_n)={vddd} v(xdut.xdriver11.latch_p)=0 v(xdut.xdriver11.latch_n)={vddd}
++ v(xdut.xdriver12.latch_p)=0 v(xdut.xdriver12.latch_n)={vddd} v(xdut.xdriver13.latch_p)=0 v(xdut.xdriver13.latch_n)={vddd} v(xdut.xdriver14.latch_p)=0 v(xdut.xdriver14.latch_n)={vddd} v(xdut.xdriver15.latch_p)=0 v(xdut.xdriver15.latch_n)={vddd}
++ v(xdut.xdriver16.latch_p)=0 v(xdut.xdriver16.latch_n)={vddd} v(xdut.xdriver17.latch_p)=0 v(xdut.xdriver17.latch_n)={vddd} v(xdut.xdriver18.latch_p)=0 v(xdut.xdriver18.latch_n)={vddd}
+
 .control
 save v(OUTP) v(OUTN) v(CLK) i(vtester)
 tran 5n $&record 0 $&step

@@ -33,18 +33,15 @@ rdata DATA_source DATA 50
 * DAC
 xdut VDDA VDDD VSS IBIAS CLK RST_N EN DATA DATA DATA DATA DATA DATA DATA DATA DATA OUTP OUTN TPAD bodsegdac
 
-* SWITCH GATES AT CODE 0
-* The operating point starts every switch gate at the level that code 0 loads. An output latch left
+* DRIVERS AT CODE 0
+* The operating point starts each driver's slave latch at the state that code 0 loads. A latch left
 * halfway holds both switches partly on and its X node at 0.14 V, and once the clock edges turn one
 * switch off, X leaks away through it for microseconds while VDDA draws a tail (seen at VDDD 1.62 V).
-.ic v(xdut.swp0)={vddd} v(xdut.swp1)={vddd} v(xdut.swp2)={vddd} v(xdut.swp3)={vddd} v(xdut.swp4)={vddd}
-+ v(xdut.swp5)={vddd} v(xdut.swp6)={vddd} v(xdut.swp7)={vddd} v(xdut.swp8)={vddd} v(xdut.swp9)={vddd}
-+ v(xdut.swp10)={vddd} v(xdut.swp11)={vddd} v(xdut.swp12)={vddd} v(xdut.swp13)={vddd} v(xdut.swp14)={vddd}
-+ v(xdut.swp15)={vddd} v(xdut.swp16)={vddd} v(xdut.swp17)={vddd} v(xdut.swp18)={vddd}
-.ic v(xdut.swn0)=0 v(xdut.swn1)=0 v(xdut.swn2)=0 v(xdut.swn3)=0 v(xdut.swn4)=0
-+ v(xdut.swn5)=0 v(xdut.swn6)=0 v(xdut.swn7)=0 v(xdut.swn8)=0 v(xdut.swn9)=0
-+ v(xdut.swn10)=0 v(xdut.swn11)=0 v(xdut.swn12)=0 v(xdut.swn13)=0 v(xdut.swn14)=0
-+ v(xdut.swn15)=0 v(xdut.swn16)=0 v(xdut.swn17)=0 v(xdut.swn18)=0
+.ic v(xdut.xdriver0.latch_p)=0 v(xdut.xdriver0.latch_n)={vddd} v(xdut.xdriver1.latch_p)=0 v(xdut.xdriver1.latch_n)={vddd} v(xdut.xdriver2.latch_p)=0 v(xdut.xdriver2.latch_n)={vddd} v(xdut.xdriver3.latch_p)=0 v(xdut.xdriver3.latch_n)={vddd}
++ v(xdut.xdriver4.latch_p)=0 v(xdut.xdriver4.latch_n)={vddd} v(xdut.xdriver5.latch_p)=0 v(xdut.xdriver5.latch_n)={vddd} v(xdut.xdriver6.latch_p)=0 v(xdut.xdriver6.latch_n)={vddd} v(xdut.xdriver7.latch_p)=0 v(xdut.xdriver7.latch_n)={vddd}
++ v(xdut.xdriver8.latch_p)=0 v(xdut.xdriver8.latch_n)={vddd} v(xdut.xdriver9.latch_p)=0 v(xdut.xdriver9.latch_n)={vddd} v(xdut.xdriver10.latch_p)=0 v(xdut.xdriver10.latch_n)={vddd} v(xdut.xdriver11.latch_p)=0 v(xdut.xdriver11.latch_n)={vddd}
++ v(xdut.xdriver12.latch_p)=0 v(xdut.xdriver12.latch_n)={vddd} v(xdut.xdriver13.latch_p)=0 v(xdut.xdriver13.latch_n)={vddd} v(xdut.xdriver14.latch_p)=0 v(xdut.xdriver14.latch_n)={vddd} v(xdut.xdriver15.latch_p)=0 v(xdut.xdriver15.latch_n)={vddd}
++ v(xdut.xdriver16.latch_p)=0 v(xdut.xdriver16.latch_n)={vddd} v(xdut.xdriver17.latch_p)=0 v(xdut.xdriver17.latch_n)={vddd} v(xdut.xdriver18.latch_p)=0 v(xdut.xdriver18.latch_n)={vddd}
 
 * Gear integration, because the trapezoidal rule leaves the supply currents ringing from step to step
 * by microamperes, far above the nanoamperes being measured.
