@@ -1,6 +1,6 @@
 # bodsegdac
 
-bodsegdac is an 8-bit, 100 MS/s segmented current-steering DAC for SKY130, built as a hard macro for a microcontroller that drives a waveform-generator output. The 4 MSBs switch 15 unary unit cells and the 4 LSBs switch four equal cells into an R-2R ladder on each output, so all 19 cells carry the same 62.75 uA (16 LSB) and match as one device. Full scale is 1 mA into 393 ohm and 2 pF a side. A production test reads the 19 cell currents through an on-chip test mux, on both outputs, instead of measuring 256 codes. EN puts the IP to sleep (0.027 uA at typical) and wakes it within 382 ns, and IBIAS may be set anywhere from 31.4 uA to 62.75 uA for 0.5 mA to 1 mA of full scale.
+bodsegdac is an 8-bit, 100 MS/s segmented current-steering DAC for SKY130, built as a hard macro for a microcontroller that drives a waveform-generator output. The 4 MSBs switch 15 unary unit cells and the 4 LSBs switch four equal cells into an R-2R ladder on each output, so all 19 cells carry the same 62.75 uA (16 LSB) and match as one device. Full scale is 1 mA into 393 ohm and 2 pF a side. A production test reads the 19 cell currents through an on-chip test mux, on both outputs, instead of measuring 256 codes. EN puts the IP to sleep (0.036 uA at typical) and wakes it within 685 ns, and IBIAS may be set anywhere from 31.4 uA to 62.75 uA for 0.5 mA to 1 mA of full scale.
 
 ```
  DIN[7:0] TEST ──► logic ──CELL[18:0]──► driver x19 ──SWP/SWN──► core ──────────► OUTP/OUTN ──► loads ──► TPAD
@@ -10,7 +10,7 @@ bodsegdac is an 8-bit, 100 MS/s segmented current-steering DAC for SKY130, built
  IBIAS EN ──► bias ──VBP/VBC───────────────────────────────────────►
 ```
 
-Every block is transistors on the kit's devices: the unit cells, ladders, bias, drivers and loads are hand-written SPICE in circuits/, and the code path is SystemVerilog synthesised by Yosys to sky130_fd_sc_hd and simulated on the kit's cell netlists. The core (the 19 cells with their dummies and both ladders), the bias, the switch driver and the loads are drawn by short Magic scripts in layout/, each signed off alone from its extraction, and every bench simulates their extractions. The logic enters the benches as its gate netlist, and the wiring between the blocks, which the top cell will draw, is still estimated in one include that only the benches read (benches/wire_loads.sp). The bias holds VBP and VBC from a replica of the unit cell and an lvt diode, and with EN low it pulls the NMOS mirror off and both bias lines to VDDA. The code path is also placed and routed by the kit's stock OpenROAD flow (flow/). A real-number SystemVerilog model (model/) takes its cell, ladder and load values, and each output's capacitance as a function of its level, from ngspice runs of the extracted blocks at each corner and mismatch sample, and carries the long records.
+Every block is transistors on the kit's devices: the unit cells, ladders, bias, drivers and loads are hand-written SPICE in circuits/, and the code path is SystemVerilog synthesised by Yosys to sky130_fd_sc_hd and simulated on the kit's cell netlists. The core (the 19 cells with their dummies and both ladders), the bias, the switch driver and the loads are drawn by short Magic scripts in layout/, each signed off alone from its extraction, and every bench simulates their extractions. The logic enters the benches as its gate netlist, and the wiring between the blocks, which the top cell will draw, is still estimated in one include that only the benches read (benches/wire_loads.sp). The bias holds VBP and VBC from a replica of the unit cell and an lvt diode, fed through a cascoded NMOS mirror, and with EN low it pulls the mirror off and both bias lines to VDDA. The code path is also placed and routed by the kit's stock OpenROAD flow (flow/). A real-number SystemVerilog model (model/) takes its cell, ladder and load values, and each output's capacitance as a function of its level, from ngspice runs of the extracted blocks at each corner and mismatch sample, and carries the long records.
 
 The benches share one include for the supplies, the bias reference, the tester and the time step (benches/fixture.sp). Every transient limits its step to 100 ps, not the 20 ps first asked for, because on 20 ps the transients alone took CI past 30 minutes on 8 cores. The 20 ps step gave the same settling within 0.01 ns, and SFDR moves by up to 0.28 dB between any two steps from 5 ns to 20 ps (doc/failures/coarse-time-step.md). The dynamic and settle benches drive the drivers' inputs from the bench through a gate's output resistance, with the code path's timing, because the code path is judged by the function and logic benches. The power row's figure therefore leaves out the code path's own draw from VDDD.
 
@@ -61,9 +61,11 @@ All figures come from the clean-clone run of `bash .ci/run` on 2026-12-21 (commi
 
 signoff/core.toml, bias.toml, driver.toml and loads.toml judge each drawn block alone in the same run: zero DRC errors in the kit's KLayout deck and in Magic's rules, an LVS match, capacitance extraction, and one row of the specification on the extracted block. The core matches 118 devices and 44 ports and gives INL of 0.0016, 0.0012 and 0.0016 LSB at typical, slow and fast; the bias matches 17 devices and gives INL of 0.0013 to 0.0016 LSB at typical, slow and fast; the driver matches 26 devices and settles in 7.38 ns at slow, 85 C (6.66 ns at -40 C); the loads match 11 devices and predict the INL within 0.053 LSB over 30 samples (doc/block_layouts.md).
 
-Drawing the bias changed two things in the whole circuit. Its wiring raised the 10 MHz ripple gain at slow from 53.7 to 61.9 mV/V, past the 60 mV/V of supply_ripple, so a second 1.8 pF capacitor now holds VBP to VDDA (doc/failures/bias-ripple-extracted.md); that also slows waking from 313 to 382 ns. And its replica, drawn with shared diffusions like the cell, was extracted with fingers written both ways round, which made ngspice step gmin through the DC sweeps, took CI to 39 minutes and let held sweep points of the model bench end on wrong solutions. The replica is now drawn as single fingers, and the model bench holds the outputs through 1 ohm and reads their levels (doc/failures/replica-finger-orientation.md). ngspice still steps gmin at many points of some DC sweeps with the bias extracted, for a reason not found, which the bench times below pay for.
+The bias and the driver are final since this release, ahead of the top cell. The bias mirror is cascoded, with its cascode gate VCN from its own branch and decoupled to VSS, and 16 pF of gate capacitance beside the two MIM capacitors holds VBP to VDDA. Full scale now moves by 0.75 LSB at most as VDDA goes from 1.62 V to 1.98 V, against 10.06 LSB with the plain mirror, and the 10 MHz ripple gain is 59.1 mV/V at worst, at the project corner sf_cold_high_rc (sf, 1.62 V, -40 C, high resistors and capacitors), where the review found 65.8 mV/V (doc/fullscale_supply.md, doc/failures/bias-cascode-ripple-drawn.md). The extra charge on VBP slows waking from 382 to 685 ns. The driver buffers its switch gates from a slave latch of its own, so a clock edge moves a held code by 0.11 LSB at most, where it moved it by up to 2.4 LSB (doc/failures/clock-kick.md). The load resistors stand in common-centroid order.
 
-The switch pair is 4 um wide since this release, which holds X 0.30 V over the full-scale output at fast_high_rc, where the 8 um pair left 0.17 V and lost SFDR to its triode channel (doc/failures/switch-headroom.md). That costs stack margin: 91.1 mV at slow, -40 C against 151 mV before, and 65.2 mV at 31.4 uA against 106 mV. With the bias as a schematic it also took the supply ripple gain at slow from 57.7 to 59.9 mV/V; with the bias drawn and its second VBP capacitor it is 57.5 mV/V.
+The cascoded mirror had been set aside because every DC sweep with it stepped gmin at nearly every code. The cause was not the circuit: under the kit's ngbehavior=hsa, which signoff sets, ngspice solves every point of a DC sweep afresh. Every DC deck now sources benches/sweep_mode.cmd, which unsets it once the deck is read, and steps its code sweep by half a slot, which the slow corner at -40 C needs as well (doc/failures/bias-cascode-dc-sweeps.md). The static bench at fast went from 163 stepped points and 51 s of CPU to 1 point and 5 s.
+
+The switch pair is 4 um wide, which holds X 0.30 V over the full-scale output at fast_high_rc, where the 8 um pair left 0.17 V and lost SFDR to its triode channel (doc/failures/switch-headroom.md). With the cascoded bias the least stack margin is 75.3 mV at slow, 85 C, and 79.4 mV at 31.4 uA at slow, -40 C (68.7 mV at sf, 1.62 V, -40 C, doc/crossed_corners.md).
 
 Planted faults, each a patch in tests/faults/ applied to a copy:
 
@@ -72,17 +74,17 @@ Planted faults, each a patch in tests/faults/ applied to a copy:
 | fault_missing_via: a via left out between a cell's drain and its output rail (layout) | core LVS | caught |
 | fault_ladder_shunt: the N3 shunt of the P ladder drawn as R (layout) | inl | caught, 1.41 LSB |
 | fault_ladder_shunt_open: the same shunt left without its contacts (layout) | sfdr_model | caught, 47.6 to 49.7 dBc, all 30 runs under 50 dBc |
-| fault_thermometer_compare: the thermometer decoded with > in place of >= (RTL) | logic_bench | caught, 1392 failures |
-| fault_bias_enable: the VBC pull-up's gate on ENB in place of EN at VDDA's level (layout and schematic) | stack_margin_half | caught, -148.8 mV at slow, 85 C |
+| fault_thermometer_compare: the thermometer decoded with > in place of >= (RTL) | logic_bench | caught, 1580 failures |
+| fault_bias_enable: the VBC pull-up's gate on ENB in place of EN at VDDA's level (layout and schematic) | stack_margin_half | caught, -41.4 mV at slow, 85 C |
 | fault_bias_mim_plates: the second VBP capacitor's plates swapped (layout) | bias LVS | caught |
 | fault_driver_clock_via: the via from the CLK strip to the clock buffer's input left out (layout) | driver LVS | caught |
 | fault_loads_mux_gate: the OUTP mux switch's gate on TMUX_N (layout) | loads LVS | caught |
-| fault_well_tie: the switch-pair n-well on VDDA instead of X (layout and schematic) | stack_margin | not caught, 50.7 mV at slow, 85 C; open item (doc/failures/well-tie-not-caught.md) |
-| fault_ladder_shunt_model: the slip of fault_ladder_shunt | sfdr_model | not caught, 53.1 to 53.9 dBc; open item (doc/failures/ladder-shunt-model-not-caught.md) |
+| fault_well_tie: the switch-pair n-well on VDDA instead of X (layout and schematic) | stack_margin | caught, 18.0 mV at slow, 85 C, since the bias is cascoded (doc/failures/well-tie-not-caught.md) |
+| fault_ladder_shunt_model: the slip of fault_ladder_shunt | sfdr_model | not caught, 53.1 to 53.8 dBc; open item (doc/failures/ladder-shunt-model-not-caught.md) |
 
-The two misses and the unmet rows own_capacitance and fullscale_supply stand in signoff/pending, which CI prints, with the rows of the blocks that are not drawn yet, so the verdict of signoff/bodsegdac.toml is SIGNOFF OPEN. The bias's pull-up is sized for sleep, so with fault_bias_enable at full current the VBC sink holds VBC down against it and INL only rises to 0.10 LSB (fast, design run on a patched copy, doc/failures/bias-enable-fault-on-inl.md). At 31.4 uA the sink is half as strong and the cascodes lose their margin, which is why that fault is aimed at stack_margin_half. Full scale follows VDDA through the output conductance of the mirror under the bias replica. Six cascoded mirrors have been tried. The last one holds full scale within 0.48 LSB and the 10 MHz ripple gain within 53.5 mV/V at every corner in design runs, but under the kit's ngbehavior=hsa its DC sweeps step gmin at nearly every code at 85 C, which would take CI well past 30 minutes, so the mirror stays plain and fullscale_supply stays open (doc/fullscale_supply.md, doc/failures/bias-cascode-dc-sweeps.md). The stretch row settling_6ns is missed at the slow corner, where the loads alone need 6.5 ns.
+The one miss and the unmet row own_capacitance stand in signoff/pending, which CI prints, with the rows of the blocks that are not drawn yet, so the verdict of signoff/bodsegdac.toml is SIGNOFF OPEN. The bias's pull-up is sized for sleep, so with fault_bias_enable at full current the VBC sink holds VBC down against it and INL only rises to 0.10 LSB (fast, design run on a patched copy with the plain mirror, doc/failures/bias-enable-fault-on-inl.md). At 31.4 uA the sink is half as strong and the cascodes lose their margin, which is why that fault is aimed at stack_margin_half. The stretch row settling_6ns is missed at the slow corner, where the loads alone need 6.5 ns.
 
-The same run printed more figures that no row judges. The prediction from both sides' readings misses the 256-code INL by 0.0068 LSB at worst over the 30 samples. The switch gates cross at 19 mV (-40 C) and 30 mV (85 C) above VSS at the slow corner and at 49 mV at fast_high_rc, X rises by 16 mV at most, and it dips by 136 to 175 mV while both switches conduct. The dynamic bench's power leaves out the code path's own draw from VDDD, about 0.06 mW at typical (2.712 mW in the whole-circuit dynamic run of the CI run of commit cc0cf9a against 2.653 mW in a bench-driven design run of the same circuit on 2026-12-20, both with the core extracted and the other blocks as schematics), and the IBIAS pin carries 0.113 mW of it. One unary cell reads 41.6 to 44.8 uA at TPAD through the mux and the tester's 100 ohm, on either side, in the function bench. Asleep, VDDA draws 1.7 nA at typical and 3.3 nA at fast, and the rest is the logic's leakage on VDDD. The model bench puts our own capacitance on each output at 145 to 175 fF at mid-scale and 168 to 303 fF at worst over the five levels, over the three locked corners and their samples, the output pole at 0.68 to 1.04 ns and the full-scale current at 0.948 to 1.043 mA.
+The same run printed more figures that no row judges. The prediction from both sides' readings misses the 256-code INL by 0.0070 LSB at worst over the 30 samples. The switch gates cross at 48 mV (-40 C) and 111 mV (85 C) above VSS at the slow corner and at 67 mV at fast_high_rc, X rises by 53 mV at most (fast, -40 C, 31.4 uA), and it dips by 133 to 295 mV while both switches conduct. The dynamic bench's power leaves out the code path's own draw from VDDD, about 0.06 mW at typical (2.712 mW in the whole-circuit dynamic run of the CI run of commit cc0cf9a against 2.653 mW in a bench-driven design run of the same circuit on 2026-12-20, both with the core extracted and the other blocks as schematics), and the IBIAS pin carries 0.113 mW of it. One unary cell reads 41.4 to 46.4 uA at TPAD through the mux and the tester's 100 ohm, on either side, in the function bench. Asleep at the fast corner, the 19 drivers' leakage is most of the VDDD current (doc/datasheet.md, section Power-down). The model bench puts our own capacitance on each output at 146 to 189 fF at mid-scale and 173 to 363 fF at worst over the five levels, over its 34 runs, the output pole at 0.68 to 1.13 ns and the full-scale current at 1.003 to 1.034 mA.
 
 ### Bench times
 
@@ -110,7 +112,7 @@ The DC sweeps take two to four times as long as with the bias as a schematic, be
 | Target | What it runs | Result, 2026-12-20 |
 |---|---|---|
 | `make static-agreement` | the 256-code transient through the drivers against the DC sweep, typical and slow | INL agrees within 0.014 LSB (typical) and 0.042 LSB (slow) at every code, extracted core (doc/failures/static-dc-sweep.md) |
-| `make crossed` | each block's shortest bench at nine crossed corners and fast_high_rc | nothing fails; settling 7.455 ns at fast_high_rc; stack margin 81.8 mV (56.0 mV at 31.4 uA) at sf, 1.62 V, -40 C; run of 2026-12-21 on the 100 ps step, extracted core (doc/crossed_corners.md) |
+| `make crossed` | each block's shortest bench at nine crossed corners and fast_high_rc | nothing fails; settling 7.455 ns at fast_high_rc; stack margin 81.8 mV (56.0 mV at 31.4 uA) at sf, 1.62 V, -40 C; run of 2026-12-21 on the 100 ps step, extracted core. Headroom and supply alone were run again at the crossings with every block drawn at commit 65130ec: least stack margin 79.7 mV (68.7 mV at 31.4 uA), full scale 0.75 LSB, ripple 59.1 mV/V (doc/crossed_corners.md) |
 | `make yield` | 300 static samples at typical | INL worst 0.50, mean 0.24, sigma 0.072 LSB; DNL worst 0.32, mean 0.18, sigma 0.044 LSB, extracted core (doc/datasheet.md) |
 | `make model-records` | the model bench on 300 samples at typical, with a 4096-sample spectrum | model INL against the transistors 0.0026 LSB at worst; model SFDR 55.3 dBc (128 samples) and 56.4 dBc (4096 samples) at worst, extracted core (doc/datasheet.md) |
 | `make half-scale` | the dynamic bench at typical with IBIAS at 31.4 uA | SFDR 57.3 dBc, power 1.50 mW, extracted core (doc/datasheet.md) |
@@ -118,7 +120,7 @@ The DC sweeps take two to four times as long as with the bias as a schematic, be
 | `make sfdr-agreement` | the dynamic and model benches at typical, slow, fast and fast_high_rc | transistors 54.56 to 58.27 dBc, the model 0.06 to 3.78 dB above them, run of 2026-12-21 at commit ac9bf12, extracted core (doc/datasheet.md) |
 | `make step-20ps` | the settle, dynamic and function benches on a 20 ps step at the four corners | not run as a whole; the 20 ps figures of doc/failures/coarse-time-step.md come from the same `signoff sim` calls, one bench and corner at a time, on 2026-12-21 |
 
-Every record in this table was run with only the core drawn, the bias, driver and loads as schematics, and none has been repeated with them drawn. The yield, agreement and model records and the plots were also run before the switch pair was narrowed and the time step limited. They were also run before the mux enables were registered again, the 1 Tohm shunts were added and the bias was reworked with EN. The enables do not enter the DC sweeps, and the shunts moved the INL of the sample checked by 0.0002 LSB. The bias sets a common gain, so its rework moved the rows of mismatch by 0.01 LSB at most in the CI run (inl_mismatch_slow from 0.39 to 0.38 LSB). None of these records has been repeated since.
+Every record in this table was run with only the core drawn, the bias, driver and loads as schematics, and none has been repeated with them drawn. The yield, agreement and model records and the plots were also run before the switch pair was narrowed and the time step limited. They were also run before the mux enables were registered again, the 1 Tohm shunts were added and the bias was reworked with EN. The enables do not enter the DC sweeps, and the shunts moved the INL of the sample checked by 0.0002 LSB. The bias sets a common gain, so its rework moved the rows of mismatch by 0.01 LSB at most in the CI run (inl_mismatch_slow from 0.39 to 0.38 LSB). None of these records has been repeated since, so none reflects the cascoded bias mirror, the buffered driver or the half-slot DC sweeps, apart from the headroom and supply runs at the crossed corners listed in doc/crossed_corners.md.
 
 ## Running
 

@@ -52,14 +52,16 @@ EN low puts the IP to sleep without a clock. Inside the bias, two inverters on V
 
 | Parameter | Limit | Measured | Conditions and run |
 |---|---|---|---|
-| Sleep current, VDDA plus VDDD | 1 uA at typical | 0.027 uA (1.7 nA VDDA, 25 nA VDDD) | sleep bench, whole circuit (core, bias, driver and loads extracted, gate netlist), EN low and CLK stopped, reference left on, mean of the second half of a 500 ns record whose two halves must agree within 10%, CI run of commit 71b058c |
-| Sleep current at the fast corner | none | 1.90 uA at VDDD 1.62 V, 3.86 uA at 1.98 V (3.3 nA of it from VDDA, the rest the logic's leakage) | same |
-| Wake-up, EN rising to the last exit from the 0.5 LSB band at code 255 | 1 us at slow, -40 and 85 C | 382 ns (85 C), 377 ns (-40 C) | wake bench, core, bias and loads extracted, reference switched on with EN, 1.2 us record, same run |
-| Wake-up at IBIAS 31.4 uA | none | 637 ns (-40 C), 623 ns (85 C) | same |
+| Sleep current, VDDA plus VDDD | 1 uA at typical | 0.036 uA (1.9 nA VDDA, 34 nA VDDD) | sleep bench, whole circuit (core, bias, driver and loads extracted, gate netlist), EN low and CLK stopped, reference left on, mean of the second half of a 500 ns record whose two halves must agree within 10%, CI run of commit 1a50ee5 |
+| Sleep current at the fast corner | none | 2.65 uA at VDDD 1.62 V, 5.25 uA at 1.98 V (8.6 nA of it from VDDA) | same |
+| Wake-up, EN rising to the last exit from the 0.5 LSB band at code 255 | 1 us at slow, -40 and 85 C | 685 ns (85 C), 669 ns (-40 C) | wake bench, core, bias and loads extracted, reference switched on with EN, 2.1 us record, same run |
+| Wake-up at IBIAS 31.4 uA | none | 1108 ns (-40 C), 1097 ns (85 C) | same |
 
-The sleep bench holds EN low from the start, so its operating point is the analog path's sleep state, and the reset and three clock edges define every latch before CLK stops. The VDDA share, 1.7 nA at typical, agrees with an operating point of the static bench's circuit with EN low, and the halves of each supply's window agree within 0.5% in the CI run. A record that lets EN fall during the run is not used, because VBP then lifts each cell's source node above VDDA through the source's gate and the node leaks back for tens of microseconds (doc/failures/sleep-charging-tail.md).
+The sleep bench holds EN low from the start, so its operating point is the analog path's sleep state, and each driver's slave latch starts at the state that code 0 loads, which the reset and three clock edges then confirm before CLK stops. A record that lets EN fall during the run is not used, because VBP then lifts each cell's source node above VDDA through the source's gate and the node leaks back for tens of microseconds (doc/failures/sleep-charging-tail.md).
 
-Waking is set by the replica's sink pulling VBP down from VDDA, against the source gates and VBP's decoupling while the sources are off (about 6.6 pF from the slew of VBP in the wake bench at slow, 85 C, before VBP had its second 1.8 pF capacitor), then by the replica loop's settling. The second capacitor, added for the ripple gain with the bias drawn, took the slowest wake-up from 313 ns to 382 ns. The behavioural model holds its outputs at 0 for a wake-up delay that follows IBIAS, a settling time plus a charge drawn at IBIAS through 390 ns at 62.75 uA and 640 ns at 31.4 uA (the slow corner's 382 ns and 637 ns from the wake bench in the CI run of commit 71b058c, rounded up). The model refuses an IBIAS outside that range (doc/model.md).
+At the fast corner most of the sleep current is the 19 drivers' own leakage on VDDD, not the code path's. The driver bench's idle current with CLK stopped low (`signoff sim signoff/bodsegdac.toml driver --corner fast --at vddd=1.62,1.98 --samples 0`, 2026-12-21, commit a0ae983, driver extracted) is 118 nA a driver at 1.62 V and 231 nA at 1.98 V, so the 19 drivers draw about 2.25 uA of the 2.64 uA on VDDD and 4.39 uA of the 5.25 uA, and the code path's gates the rest, about 0.39 and 0.86 uA. The buffers that keep the clock off the switch gates (doc/failures/clock-kick.md) raised the drivers' share from 1.50 and 3.00 uA.
+
+Waking is set by the replica's sink pulling VBP down from VDDA, against the source gates, the two VBP capacitors and the 16 pF of gate capacitance that holds VBP to VDDA, then by the replica loop's settling, whose time constant on VBP is about 35 ns at slow, -40 C (function bench deck of the CI run of commit 883b0eb, run again with VBP saved). The behavioural model holds its outputs at 0 for a wake-up delay that follows IBIAS, a settling time plus a charge drawn at IBIAS through 690 ns at 62.75 uA and 1110 ns at 31.4 uA (the slow corner's 685 ns and 1108 ns from the wake bench, rounded up). The model refuses an IBIAS outside that range (doc/model.md). The wake bench also shows that the mirror's cascode gate VCN comes up with EN at slow and fast, -40 and 85 C, both currents, so the bias never rests in a zero-current state (doc/fullscale_supply.md).
 
 ## Full scale and supply
 
@@ -90,7 +92,7 @@ At 31.4 uA the source's VSD shrinks with the square root of the current, like it
 | SFDR, 10.16 MHz | none | 57.3 dBc | `make half-scale` on 2026-12-20, extracted core, before the switch pair was narrowed, not repeated |
 | Power, both supplies and the bias current | none | 1.50 mW | same |
 
-Full scale follows VDDA, because the sink under the replica has VBP as its drain and VBP moves with VDDA. From 1.62 V to 1.98 V at a fixed IBIAS full scale moves 7.9 LSB at typical, 10.06 LSB at slow, 6.7 LSB at fast and 6.7 LSB at fast_high_rc (supply bench, core, bias and loads extracted, CI run of commit 71b058c), against the 1 LSB of the project row fullscale_supply, which is unmet and open (doc/fullscale_supply.md). A chip whose VDDA moves across its range sees this as a gain change of up to 10 LSB, about 4%. Ripple on VDDA at 10 MHz reaches the differential output at code 255 with a gain of 36.6 mV/V at typical, 57.5 mV/V at slow, 31.7 mV/V at fast and 40.5 mV/V at fast_high_rc (supply bench, same run), against the 60 mV/V of the project row supply_ripple, which the slow corner meets by 2.5 mV/V. With the bias as a schematic it was 57.7 mV/V at slow before the switch pair was narrowed and 59.9 mV/V after. Drawing the bias raised it to 61.9 mV/V, and a second 1.8 pF capacitor from VBP to VDDA brought it to 57.5 mV/V (doc/failures/bias-ripple-extracted.md). A cascoded mirror that holds full scale within 0.48 LSB and the ripple within 53.5 mV/V has been designed (doc/fullscale_supply.md, attempt 6), but its DC sweeps make CI too slow (doc/failures/bias-cascode-dc-sweeps.md).
+Full scale hardly follows VDDA, because the sink under the replica, whose drain VBP moves with VDDA, is cascoded, with its cascode gate VCN from its own branch and decoupled to VSS. From 1.62 V to 1.98 V at a fixed IBIAS full scale moves 0.47 LSB at typical, 0.56 LSB at slow, 0.44 LSB at fast, 0.46 LSB at fast_high_rc and 0.75 LSB at sf_cold_high_rc (sf, 1.62 V, -40 C, high resistors and capacitors), against the 1 LSB of the project row fullscale_supply (supply bench, core, bias and loads extracted, CI run of commit 1a50ee5). The plain mirror before it moved full scale by up to 10.06 LSB. Ripple on VDDA at 10 MHz reaches the differential output at code 255 with a gain of 30.2 mV/V at typical, 52.8 mV/V at slow, 23.9 mV/V at fast, 30.8 mV/V at fast_high_rc and 59.1 mV/V at sf_cold_high_rc, against the 60 mV/V of the project row supply_ripple. The margin at sf_cold_high_rc is 0.9 mV/V. The drawn devices alone, without their wiring, give 54.7 mV/V there, and the drawing was arranged to keep VBP's capacitance to VSS at 14.8 fF (doc/failures/bias-cascode-ripple-drawn.md, doc/fullscale_supply.md).
 
 ## Production test
 

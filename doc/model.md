@@ -65,7 +65,7 @@ A second model at IBIAS = 31.4 uA runs on the same inputs. It must read 0 until 
 
 ## Parameters from the transistors
 
-The model bench (benches/model.py, a command bench) writes one ngspice deck for each corner and sample. It contains the static bench's circuit (extracted core, bias and loads, with the estimated wiring between them, each switch gate held at the driver's static level) with the instances in the same order, plus an output fixture, the 2 pF load capacitors and two AC probes. Because the kit draws mismatch instance by instance in netlist order, the measurements and the 256-code sweep must share this one netlist. Its DC sweeps start each point from the one before (doc/failures/bias-cascode-dc-sweeps.md), so one deck at fast takes about 10 s of CPU. The bench takes IBIAS from the row's setting (SIGNOFF_IBIAS, 62.75u when none is given) for both the deck and the model.
+The model bench (benches/model.py, a command bench) writes one ngspice deck for each corner and sample. It contains the static bench's circuit (extracted core, bias and loads, with the estimated wiring between them, each switch gate held at the driver's static level) with the instances in the same order, plus an output fixture, the 2 pF load capacitors and two AC probes. Because the kit draws mismatch instance by instance in netlist order, the measurements and the 256-code sweep must share this one netlist. The bench writes it three times, with the lower and upper halves of the 256-code sweep in two decks and the held sweeps and AC runs in the third, and runs the three side by side. All draw the same mismatch, as one deck did after each reset, and the upper half starts from its own operating point at code 128. Each sweep starts its points from the one before and steps by half a slot (doc/failures/bias-cascode-dc-sweeps.md), so the three decks take about 10 s of CPU at fast together. The split matters for the planted faults, which run their model runs one at a time. The bench takes IBIAS from the row's setting (SIGNOFF_IBIAS, 62.75u when none is given) for both the deck and the model.
 
 | Step in the deck | What is measured | Parameters |
 |---|---|---|

@@ -27,9 +27,15 @@ We ran each DC bench at the fast corner (1.98 V, 85 C), where the extracted bias
 
 Every row figure of those runs is unchanged at the digits printed, apart from the model bench's model_agreement (0.0022 to 0.0026 LSB). The remaining stepped points of the model deck come from its five operating points before the AC runs, which start fresh in either mode.
 
+## The slow corner at -40 C
+
+With the cascoded mirror drawn, the static bench at slow, -40 C still stepped gmin at 156 of its 256 codes and took 144 s of CPU, even with the sweep starting from the point before (2026-12-21, commit df80fb9). Under hsa it stepped at 153, and without hsa altogether at 36 of the first 64 codes, so this is a second cause. Newton from the previous code converged, but only after 200 to 500 iterations (itl2 of 500 took the first 64 codes from 37 stepped points to 11, at three times the CPU), and tolerances, gmin, pivoting, Sparse in place of KLU and rshunt changed nothing. With the cascodes' gates tied to VDDA the same deck stepped at no point, and the count moved without a pattern between 4 and 41 as the VCN branch was resized, so the mirror's moderate-inversion stack at -40 C is what Newton meets.
+
+Each whole code turns many switch gates over at once through their drivers' output resistance. Stepping the sweep by half a slot passes every gate through its halfway level, so each whole code starts from a near solution. The first 64 codes then stepped at 1 point in 4.6 s of CPU, against 37 points and 30 s, and the whole static deck at slow, -40 C at 1 point in about 11 s. The static, testmode, model and rail decks step every code sweep by half a slot, and the measurements read the whole slots only (at_slots with skip_between). The headroom and supply decks sweep two codes or VDDA and are unchanged.
+
 ## What the stepping had forced
 
 - The cascoded mirror of attempt 6 in doc/fullscale_supply.md is adopted, with the replica's switch at the cell's 4 um.
-- The model bench runs one deck again. Split in three, its decks took 10.3 s of CPU at fast against about 10 s for one deck, so the split bought only wall time and a second operating point at code 128.
+- The model bench keeps its three decks side by side. One deck took the same CPU, but planted faults run their model runs one at a time, and with one deck the faults of a CI run took 9.7 minutes and the run 31.3 minutes (commit 883b0eb).
 - The model bench still holds the outputs through 1 ohm and reads their levels (doc/model.md). That reading is exact whatever the solver does, and costs nothing.
 - CI still runs the block configurations and the tests at a lower priority than signoff/bodsegdac.toml, because its planted faults run their benches one at a time and leave cores idle.
