@@ -37,7 +37,7 @@ bodsegdac is an 8-bit, 100 MS/s current-steering DAC for SKY130 with a different
 | DIN and TEST hold after CLK rising | 0 ns | met with 0.138 ns of slack at the fast corner (same run) |
 | Latency | | DIN sampled at edge k reaches the outputs just after edge k+1 |
 | CLK rising to switch crossing, slow corner | 0.4 ns | 0.30 ns at -40 and 85 C with the schematic driver. With the drawn driver extracted 0.47 ns at -40 C, over the budget, as the first drawn driver also was (0.44 ns at 85 C). Driver bench, `signoff sim signoff/bodsegdac.toml driver --corner slow --at temp=-40,85` with and without `--schematic`, 4 um switch as load, 2026-12-21, commit 6a57fc6 |
-| Full-scale settling to 0.5 LSB from the updating CLK edge, slow corner | 8 ns | 7.44 ns at 85 C, 6.72 ns at -40 C (settle bench, core, bias, driver and loads extracted, 100 ps step, CI run of commit 71b058c) |
+| Full-scale settling to 0.5 LSB from the updating CLK edge, slow corner | 8 ns | 7.61 ns at 85 C, 7.07 ns at -40 C (settle bench, core, bias, driver and loads extracted, 100 ps step, CI run of commit 1a50ee5) |
 | The same at fast_high_rc (ff, VDDA 1.98 V, VDDD 1.62 V, 85 C, high resistors and capacitors) | 8 ns | 7.56 ns (same run) |
 
 The test mux enables are registered once more than the cell code, so they change at the same edge as the cells.
@@ -65,29 +65,29 @@ Waking is set by the replica's sink pulling VBP down from VDDA, against the sour
 
 ## Full scale and supply
 
-Full scale is nominally 255/16 times IBIAS, set through a 1:1 mirror into a replica of the unit cell. The headroom bench of the CI run of commit 71b058c (core, bias and loads extracted) gives the full-scale current from the cells' VDDA current at code 255:
+Full scale is nominally 255/16 times IBIAS, set through a cascoded 1:1 mirror into a replica of the unit cell. The headroom bench of the CI run of commit 1a50ee5 (core, bias and loads extracted) gives the full-scale current from the cells' VDDA current at code 255:
 
 | IBIAS | Slow, -40 C | Slow, 85 C |
 |---|---|---|
-| 62.75 uA | 0.964 mA | 0.992 mA |
-| 31.4 uA | 0.493 mA | 0.510 mA |
+| 62.75 uA | 1.013 mA | 1.016 mA |
+| 31.4 uA | 0.515 mA | 0.517 mA |
 
-The bias draws its own current from VDDA in two branches, the replica of the unit cell that sets VBP and the lvt diode that sets VBC, each carrying the mirror's copy of IBIAS. The pin current itself comes from the chip's reference and returns to VSS through the mirror's input diode. From `signoff sim signoff/bodsegdac.toml headroom --corner typical --samples 0 --at temp=27` on 2026-12-20 (commit cc0cf9a, extracted core, schematic bias and loads, code 255, VDDA 1.8 V). The VBC diode has since gone from W 1.75 um to 2.2 um and the run was not repeated, so the VBC branch may differ by about 1%, as it does at slow and -40 C (61.4 uA then, 61.8 uA in the CI run of commit be1ac00):
+The bias draws its own current from VDDA in three branches: the replica of the unit cell that sets VBP and the lvt diode that sets VBC, each carrying the mirror's copy of IBIAS, and the branch that sets the mirror's cascode gate VCN, a quarter of the VBC branch's density (about 13 uA at 62.75 uA by design). The pin current itself comes from the chip's reference and returns to VSS through the mirror's input. The headroom bench prints the first two, at slow, -40 C and 1.62 V in the same run:
 
 | Branch | Supply | 62.75 uA | 31.4 uA |
 |---|---|---|---|
-| replica (VBP) | VDDA | 63.0 uA | 32.4 uA |
-| lvt diode (VBC) | VDDA | 63.5 uA | 33.0 uA |
-| bias total from VDDA | VDDA | 126.5 uA, 0.228 mW | 65.4 uA, 0.118 mW |
+| replica (VBP) | VDDA | 63.7 uA | 32.4 uA |
+| lvt diode (VBC) | VDDA | 67.4 uA | 35.8 uA |
+| both, from VDDA | VDDA | 131.1 uA, 0.212 mW | 68.2 uA, 0.110 mW |
 | IBIAS pin | reference | 62.75 uA, 0.113 mW at 1.8 V | 31.4 uA, 0.057 mW |
 
-The power row counts both supplies and the pin current, so the bias accounts for 0.228 mW of VDDA plus the pin's 0.113 mW at typical and full scale. The enable inverters draw only leakage in either mode.
+The power row counts both supplies and the pin current, so the bias's whole draw is in it. The enable inverters draw only leakage in either mode.
 
-At 31.4 uA the source's VSD shrinks with the square root of the current, like its VDS(sat), because VBC comes from an lvt diode of W/L 4.4 against the cascode's 32. The stack margin at slow is 65.2 mV (-40 C) and 103.8 mV (85 C) at 31.4 uA, and 91.1 mV and 110.8 mV at 62.75 uA (CI run of commit 71b058c; the replica's saturation voltages come from a schematic copy of it at the extracted replica's terminal voltages). It was 106, 159, 151 and 173 mV before the switch pair was narrowed (doc/failures/switch-headroom.md).
+At 31.4 uA the source's VSD shrinks with the square root of the current, like its VDS(sat), because VBC comes from an lvt diode of W/L 4.4 against the cascode's 32. The stack margin at slow is 79.4 mV (-40 C) and 120.0 mV (85 C) at 31.4 uA, and 102.8 mV and 75.3 mV at 62.75 uA (CI run of commit 1a50ee5; the replica's saturation voltages come from a schematic copy of it at the extracted replica's terminal voltages). The mirror's sink and cascode under the replica keep 61.3 and 69.1 mV over VDS(sat) at slow, -40 C, and 49.7 and 171.2 mV at 31.4 uA.
 
 | Figure at IBIAS 31.4 uA, typical | Limit | Measured | Run |
 |---|---|---|---|
-| INL, 30 mismatch samples | 0.9 LSB | 0.51 LSB (sample 11) | static bench, core, bias and loads extracted, CI run of commit 71b058c |
+| INL, 30 mismatch samples | 0.9 LSB | 0.51 LSB (sample 11) | static bench, core, bias and loads extracted, CI run of commit 1a50ee5 |
 | DNL, 30 mismatch samples | 0.6 LSB | 0.31 LSB (sample 2) | same |
 | SFDR, 10.16 MHz | none | 57.3 dBc | `make half-scale` on 2026-12-20, extracted core, before the switch pair was narrowed, not repeated |
 | Power, both supplies and the bias current | none | 1.50 mW | same |

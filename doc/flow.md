@@ -18,7 +18,7 @@ Every delay is referenced to the CLK pin, and the clock is propagated through th
 | EN to TMUX_P, TMUX_N, TPAD_PULL | false path | the mode changes asynchronously and the IP takes about 0.3 us to wake |
 | Input transition | 0.1 ns, every input | the benches' 100 ps source edges |
 | Output delay, max | 0.5 ns | driver master setup before the next CLK rising |
-| Output delay, min | -0.1 ns | the driver's master closes 55 to 82 ps after the CLK pin at ff and 85 C (doc/driver_design.md), rounded up |
+| Output delay, min | -0.1 ns | the driver's master closes 55 to 82 ps after the CLK pin at ff and 85 C in the first driver, and 42 to 65 ps in the buffered one (doc/driver_design.md), rounded up |
 | Load on CELL[18:0] | 9.7 fF | driver D input 1.66 fF, wire 8 fF |
 | Load on TMUX_P, TMUX_N | 23 fF | mux nfet gate (w 10 um) 13.0 fF, wire 10 fF |
 | Load on TPAD_PULL | 12.6 fF | pull-down nfet gate (w 2 um) 2.6 fF, wire 10 fF |
