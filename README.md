@@ -16,50 +16,53 @@ The benches share one include for the supplies, the bias reference, the tester a
 
 ## Results
 
-All figures come from the clean-clone run of `bash .ci/run` on 2026-12-21 (commit e46b69d, empty HOME, 28.3 minutes on 8 cores, 451 tests passed, SIGNOFF PASS for the core, bias, driver and loads, SIGNOFF OPEN for the whole, exit 0). Its row figures equal, value for value, those of the run of commit 71b058c (31.0 minutes), the first with every block drawn, which the datasheet and the notes in doc/ cite. The core, the bias, the driver and the loads are simulated from their extractions (capacitance only), the code path from its gate netlist, and the wiring between the blocks from the estimates of benches/wire_loads.sp. Rows that run the code path are therefore reported by signoff as met on the schematic. Corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high resistors and capacitors), fast (ff, 1.98 V, 85 C, low resistors and capacitors) and the project corner fast_high_rc (ff, VDDA 1.98 V, VDDD 1.62 V, 85 C, high resistors and capacitors). Rows without a corner of their own run at all four. Mismatch runs use 30 fixed seeds, and the model's rows 10 at each corner. IBIAS is 62.75 uA unless a row says 31.4 uA.
+All figures come from the clean-clone run of `bash .ci/run` on 2026-12-21 (commit 1a50ee5, empty HOME, 26.9 minutes on 8 cores, 471 tests passed, SIGNOFF PASS for the core, bias, driver and loads, SIGNOFF OPEN for the whole, exit 0). Later commits change only documents. The core, the bias, the driver and the loads are simulated from their extractions (capacitance only), the code path from its gate netlist, and the wiring between the blocks from the estimates of benches/wire_loads.sp. Rows that run the code path are therefore reported by signoff as met on the schematic. Corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high resistors and capacitors), fast (ff, 1.98 V, 85 C, low resistors and capacitors) and the project corners fast_high_rc (ff, VDDA 1.98 V, VDDD 1.62 V, 85 C, high resistors and capacitors) and sf_cold_high_rc (sf, 1.62 V, -40 C, high resistors and capacitors). Rows without a corner of their own run at all five. Mismatch runs use 30 fixed seeds, and the model's rows 10 at each corner. IBIAS is 62.75 uA unless a row says 31.4 uA.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| function_typical: settled code error, whole circuit at 100 MS/s | 1 LSB | 0.012 LSB | typical |
-| function: the same at every corner | 1 LSB | 0.089 LSB | fast_high_rc |
-| inl: differential endpoint INL | 0.9 LSB | 0.0033 LSB | fast_high_rc |
+| function_typical: settled code error, whole circuit at 100 MS/s | 1 LSB | 0.010 LSB | typical |
+| function: the same at every corner | 1 LSB | 0.086 LSB | fast_high_rc |
+| inl: differential endpoint INL | 0.9 LSB | 0.0028 LSB | fast_high_rc |
 | inl_mismatch | 0.9 LSB | 0.39 LSB | typical, sample 11 of 30 |
-| dnl | 0.6 LSB | 0.0018 LSB | typical |
+| dnl | 0.6 LSB | 0.0016 LSB | fast_high_rc |
 | dnl_mismatch | 0.6 LSB | 0.24 LSB | typical, sample 2 of 30 |
-| settling: full-scale step to 0.5 LSB from the CLK edge | 8 ns | 7.44 ns | slow, 85 C (6.72 ns at -40 C) |
-| settling_6ns (stretch) | 6 ns | 7.44 ns, missed | slow, 85 C |
-| sfdr: 10.16 MHz full-scale sine | 45 dBc | 57.6 dBc | typical |
-| power: both supplies and the bias current, same sine, code path left out | 5.5 mW | 2.76 mW | typical |
-| sfdr_model: the model, 10.16 MHz | 50 dBc | 57.1 dBc | slow, sample 3 of 10 |
-| sfdr_model_24m (stretch): the model, 24.22 MHz | 56 dBc | 56.0 dBc | slow, sample 3 of 10 |
-| model_agreement: model INL against the transistors, code by code | 0.1 LSB | 0.0048 LSB | slow, sample 5 of 10 |
+| settling: full-scale step to 0.5 LSB from the CLK edge | 8 ns | 7.61 ns | slow, 85 C (7.07 ns at -40 C) |
+| settling_6ns (stretch) | 6 ns | 7.61 ns, missed | slow, 85 C |
+| sfdr: 10.16 MHz full-scale sine | 45 dBc | 57.9 dBc | typical |
+| power: both supplies and the bias current, same sine, code path left out | 5.5 mW | 2.79 mW | typical |
+| sfdr_model: the model, 10.16 MHz | 50 dBc | 57.2 dBc | slow, sample 3 of 10 |
+| sfdr_model_24m (stretch): the model, 24.22 MHz | 56 dBc | 56.1 dBc | slow, sample 3 of 10 |
+| model_agreement: model INL against the transistors, code by code | 0.1 LSB | 0.0040 LSB | slow, sample 2 of 10 |
 | test_prediction: INL from the 19 P-side readings against the 256-code INL | 0.15 LSB | 0.056 LSB | typical, sample 12 of 30 |
 | logic_bench: failures of the RTL and its gate netlist against the model | 0 | 0 | Icarus |
 | logic_reset: unknown outputs after reset | 0 | 0 | Icarus, RTL and gate netlist |
 | flow_setup: worst setup slack, slow and fast, 5% derate | 0 ns | 0.478 ns | slow |
 | flow_hold: worst hold slack, same | 0 ns | 0.138 ns | fast |
 | flow_violations: routing, antenna, DRC, slew and capacitance | 0 | 0 | routed layout |
-| area_core (stretch, no limit) | | 18,394 um2 | drawn core |
-| area_logic (stretch, no limit) | | 2,734 um2 | placed core of the code path |
-| sfdr_corners (project row): transistor SFDR, 10.16 MHz | 50 dBc | 54.3 dBc | fast_high_rc (57.4 fast, 56.6 slow) |
-| switch_headroom (stretch, no limit): least X less OUTP of the on switches at code 255 | | 297 mV | fast_high_rc |
-| own_capacitance (project row): each output's own capacitance at mid-scale | 150 fF | 189.7 fF, missed; open item | fast_high_rc (151.9 typical, 146.1 slow, 174.1 fast) |
-| settling_fast_high_rc (project row) | 8 ns | 7.56 ns | fast_high_rc |
-| stack_margin (project row): VSD less VDS(sat) of every source and cascode | 50 mV min | 91.1 mV | slow, -40 C (110.8 mV at 85 C) |
-| inl_mismatch_slow (project row) | 0.9 LSB | 0.45 LSB | slow, -40 C, sample 11 of 30 |
+| area_core (stretch, no limit) |  | 18,394 um2 | drawn core |
+| area_logic (stretch, no limit) |  | 2,734 um2 | placed core of the code path |
+| sfdr_corners (project row): transistor SFDR, 10.16 MHz | 50 dBc | 55.0 dBc | fast_high_rc (56.7 fast, 58.1 slow) |
+| switch_headroom (stretch, no limit): least X less OUTP of the on switches at code 255 |  | 297 mV | fast_high_rc |
+| own_capacitance (project row): each output's own capacitance at mid-scale | 150 fF | 189.2 fF, missed; open item | fast_high_rc (151.7 typical, 146.2 slow, 173.6 fast) |
+| settling_fast_high_rc (project row) | 8 ns | 7.64 ns | fast_high_rc |
+| clock_kick (project row): largest move of held code 255 at a clock edge | 0.5 LSB | 0.059 LSB | slow, 85 C (slow and fast, -40 and 85 C) |
+| clock_kick_nominal (project row): the same at typical and the project corners | 0.5 LSB | 0.066 LSB | fast_high_rc |
+| clock_kick_half (project row): the same at 31.4 uA | 0.5 LSB | 0.106 LSB | fast, -40 C |
+| stack_margin (project row): VSD less VDS(sat) of every source and cascode | 50 mV min | 75.3 mV | slow, 85 C (102.8 mV at -40 C) |
+| inl_mismatch_slow (project row) | 0.9 LSB | 0.44 LSB | slow, -40 C, sample 11 of 30 |
 | dnl_mismatch_slow (project row) | 0.6 LSB | 0.27 LSB | slow, -40 C, sample 2 of 30 |
-| inl_slow_hot (project row) | 0.9 LSB | 0.0053 LSB | slow, 85 C |
-| fullscale_supply (project row): change of full scale from VDDA 1.62 V to 1.98 V | 1 LSB | 10.06 LSB, missed; open item | slow (7.92 typical, 6.72 fast, 6.74 fast_high_rc) |
-| supply_ripple (project row): 10 MHz ripple gain from VDDA to the differential output, code 255 | 60 mV/V | 57.5 mV/V | slow (36.6 typical, 31.7 fast, 40.5 fast_high_rc) |
-| stack_margin_half (project row): as stack_margin at 31.4 uA | 50 mV min | 65.2 mV | slow, -40 C |
-| sleep_current (project row): VDDA plus VDDD, EN low, CLK stopped, settled window | 1 uA | 0.027 uA | typical |
-| sleep_current_fast (stretch, no limit) | | 3.86 uA | fast, VDDD 1.98 V (1.90 uA at 1.62 V) |
-| wake_up (project row): EN rising to the last exit from the 0.5 LSB band, code 255 | 1000 ns | 382 ns | slow, 85 C (377 ns at -40 C) |
-| wake_up_half (stretch, no limit): the same at 31.4 uA | | 637 ns | slow, -40 C |
+| inl_slow_hot (project row) | 0.9 LSB | 0.0059 LSB | slow, 85 C |
+| fullscale_supply (project row): change of full scale from VDDA 1.62 V to 1.98 V | 1 LSB | 0.75 LSB | sf_cold_high_rc (0.47 typical, 0.56 slow, 0.44 fast, 0.46 fast_high_rc) |
+| supply_ripple (project row): 10 MHz ripple gain from VDDA to the differential output, code 255 | 60 mV/V | 59.1 mV/V | sf_cold_high_rc (30.2 typical, 52.8 slow, 23.9 fast, 30.8 fast_high_rc) |
+| stack_margin_half (project row): as stack_margin at 31.4 uA | 50 mV min | 79.4 mV | slow, -40 C |
+| sleep_current (project row): VDDA plus VDDD, EN low, CLK stopped, settled window | 1 uA | 0.036 uA | typical |
+| sleep_current_fast (stretch, no limit) |  | 5.26 uA | fast, VDDD 1.98 V (2.65 uA at 1.62 V) |
+| wake_up (project row): EN rising to the last exit from the 0.5 LSB band, code 255 | 1000 ns | 685 ns | slow, 85 C (669 ns at -40 C) |
+| wake_up_half (stretch, no limit): the same at 31.4 uA |  | 1108 ns | slow, -40 C |
 | inl_mismatch_half (project row): INL at 31.4 uA | 0.9 LSB | 0.51 LSB | typical, sample 11 of 30 |
 | dnl_mismatch_half (project row): DNL at 31.4 uA | 0.6 LSB | 0.31 LSB | typical, sample 2 of 30 |
 
-signoff/core.toml, bias.toml, driver.toml and loads.toml judge each drawn block alone in the same run: zero DRC errors in the kit's KLayout deck and in Magic's rules, an LVS match, capacitance extraction, and one row of the specification on the extracted block. The core matches 118 devices and 44 ports and gives INL of 0.0016, 0.0012 and 0.0016 LSB at typical, slow and fast; the bias matches 17 devices and gives INL of 0.0013 to 0.0016 LSB at typical, slow and fast; the driver matches 26 devices and settles in 7.38 ns at slow, 85 C (6.66 ns at -40 C); the loads match 11 devices and predict the INL within 0.053 LSB over 30 samples (doc/block_layouts.md).
+signoff/core.toml, bias.toml, driver.toml and loads.toml judge each drawn block alone in the same run: zero DRC errors in the kit's KLayout deck and in Magic's rules, an LVS match, capacitance extraction, and one row of the specification on the extracted block. The core matches 118 devices and 44 ports and gives INL of 0.0014 LSB at typical, slow and fast; the bias matches 22 devices and gives the same INL; the driver matches 29 devices and settles in 7.56 ns at slow, 85 C (7.03 ns at -40 C); the loads match 11 devices and predict the INL within 0.054 LSB over 30 samples (doc/block_layouts.md).
 
 The bias and the driver are final since this release, ahead of the top cell. The bias mirror is cascoded, with its cascode gate VCN from its own branch and decoupled to VSS, and 16 pF of gate capacitance beside the two MIM capacitors holds VBP to VDDA. Full scale now moves by 0.75 LSB at most as VDDA goes from 1.62 V to 1.98 V, against 10.06 LSB with the plain mirror, and the 10 MHz ripple gain is 59.1 mV/V at worst, at the project corner sf_cold_high_rc (sf, 1.62 V, -40 C, high resistors and capacitors), where the review found 65.8 mV/V (doc/fullscale_supply.md, doc/failures/bias-cascode-ripple-drawn.md). The extra charge on VBP slows waking from 382 to 685 ns. The driver buffers its switch gates from a slave latch of its own, so a clock edge moves a held code by 0.11 LSB at most, where it moved it by up to 2.4 LSB (doc/failures/clock-kick.md). The load resistors stand in common-centroid order.
 
@@ -88,24 +91,24 @@ The same run printed more figures that no row judges. The prediction from both s
 
 ### Bench times
 
-From the file times in the run folders of the CI run of commit e46b69d, which count from when signoff writes a run's folder and so include some waiting for a free core. signoff/bodsegdac.toml ran its rows 8 at a time in 21.2 minutes and its planted faults in 6.9 minutes, each fault's runs one at a time; the block configurations and the tests ran beside it at a lower priority.
+From the file times in the run folders of the CI run of commit 1a50ee5, which count from when signoff writes a run's folder and so include some waiting for a free core. signoff/bodsegdac.toml ran its rows 8 at a time in 19.8 minutes and its planted faults in 6.9 minutes, each fault's runs one at a time; the block configurations and the tests ran beside it at a lower priority.
 
 | Bench | Runs | Time a run |
 |---|---|---|
-| static (DC sweep of 256 codes) | 125 | 23 s median, 76 s at most |
-| testmode (DC sweep of 40 readings and 256 codes) | 30 | 13 s median, 24 s at most |
+| static (DC sweep of 256 codes in half slots) | 126 | 11 s median, 20 s at most |
+| testmode (DC sweep of 40 readings and 256 codes in half slots) | 30 | 12 s median, 16 s at most |
 | headroom | 5 | 4 s at most |
-| supply (VDDA sweep at codes 0 and 255, one AC point) | 4 | 7 s at most |
-| wake (1.2 us transient of bias, core and loads) | 4 | 41 s at most |
-| sleep (500 ns transient of the whole circuit) | 3 | 2.8 min at most |
-| model (three decks side by side in ngspice, model in Icarus) | 34 | 22 s median, 72 s at most |
-| logic (RTL and gate netlist, bench and reset test) | 1 | 3 s |
-| flow (OpenROAD, 2 threads) | 1 | 2.7 min |
-| settle (bench-driven drivers) | 3 | 55 s at most |
-| function (whole circuit) | 4 | 7.7 min median, 8.1 min at most |
-| dynamic (bench-driven drivers) | 4 | 8.1 min median, 9.5 min at most |
+| supply (VDDA sweep at codes 0 and 255, one AC point) | 5 | 7 s at most |
+| wake (2.1 us transient of bias, core and loads) | 4 | 2.0 min at most |
+| sleep (500 ns transient of the whole circuit) | 3 | 3.4 min at most |
+| model (three decks side by side in ngspice, model in Icarus) | 34 | 19 s median, 27 s at most |
+| logic (RTL and gate netlist, bench and reset test) | 1 | 4 s |
+| flow (OpenROAD, 2 threads) | 1 | 3.3 min |
+| settle (bench-driven drivers) | 9 | 57 s median, 64 s at most |
+| function (whole circuit) | 5 | 9.0 min median, 9.1 min at most |
+| dynamic (bench-driven drivers) | 4 | 9.6 min median, 10.8 min at most |
 
-The DC sweeps take two to four times as long as with the bias as a schematic, because ngspice steps gmin at many of their points with the bias extracted (doc/failures/replica-finger-orientation.md).
+Every DC sweep starts its points from the one before and steps its codes by half a slot (doc/failures/bias-cascode-dc-sweeps.md). In the same run's ngspice logs the static runs stepped gmin at 3 points at most (median 2), the testmode runs at 3 at most, each half of the model bench's code sweep at 3 at most (median 1), its two held sweeps at about 3 each, the headroom runs at 1 and the supply runs at 4. The model bench's third deck also steps gmin at its five operating points before the AC runs, which start afresh in any mode (15 of its 21 steps in typical, sample 4).
 
 ### Records outside CI
 

@@ -115,48 +115,51 @@ The mux resistance scales every reading of a side alike, which the endpoint fit 
 
 ## Results
 
-Every row of the specification and the project's rows from the clean-clone CI run of 2026-12-21 (commit 71b058c) that the README names, with the core, bias, driver and loads extracted, the code path as its gate netlist, the wiring between the blocks estimated, and every transient on a 100 ps step. A margin is the distance from the worst figure to the limit. "Drawn blocks" in the source column means the core, bias, driver and loads extracted; a bench that leaves a block out says so.
+Every row of the specification and the project's rows from the clean-clone CI run of 2026-12-21 (commit 1a50ee5) that the README names, with the core, bias, driver and loads extracted, the code path as its gate netlist, the wiring between the blocks estimated, and every transient on a 100 ps step. A margin is the distance from the worst figure to the limit. "Drawn blocks" in the source column means the core, bias, driver and loads extracted; a bench that leaves a block out says so.
 
 | Row | Limit | Worst | Margin | Where | Source |
 |---|---|---|---|---|---|
-| function_typical | 1 LSB | 0.012 LSB | 0.99 LSB | typical | drawn blocks and gate netlist |
-| function | 1 LSB | 0.089 LSB | 0.91 LSB | fast_high_rc | same |
-| inl | 0.9 LSB | 0.0033 LSB | 0.90 LSB | fast_high_rc | drawn blocks, switch gates at the drivers' static levels |
-| inl_mismatch | 0.9 LSB | 0.39 LSB | 0.51 LSB | typical, sample 11 of 30 | same |
-| dnl | 0.6 LSB | 0.0018 LSB | 0.60 LSB | typical | same |
-| dnl_mismatch | 0.6 LSB | 0.24 LSB | 0.36 LSB | typical, sample 2 of 30 | same |
-| settling | 8 ns | 7.44 ns | 0.56 ns | slow, 85 C | drawn blocks, drivers' inputs driven by the bench |
-| settling_6ns (stretch) | 6 ns | 7.44 ns | missed by 1.44 ns | slow, 85 C | same |
-| sfdr | 45 dBc | 57.6 dBc | 12.6 dB | typical | same |
-| power | 5.5 mW | 2.76 mW | 2.74 mW | typical | same, code path left out |
-| sfdr_model | 50 dBc | 57.1 dBc | 7.1 dB | slow, sample 3 of 10 | model, parameters from the drawn blocks |
-| sfdr_model_24m (stretch) | 56 dBc | 56.0 dBc | 0.0 dB | slow, sample 3 of 10 | model |
-| model_agreement | 0.1 LSB | 0.0048 LSB | 0.095 LSB | slow, sample 5 of 10 | model against the drawn blocks |
+| function_typical | 1 LSB | 0.010 LSB | 0.990 LSB | typical | drawn blocks and gate netlist |
+| function | 1 LSB | 0.086 LSB | 0.914 LSB | fast_high_rc | same |
+| inl | 0.9 LSB | 0.0028 LSB | 0.8972 LSB | fast_high_rc | drawn blocks, switch gates at the drivers' static levels |
+| inl_mismatch | 0.9 LSB | 0.391 LSB | 0.509 LSB | typical, sample 11 of 30 | same |
+| dnl | 0.6 LSB | 0.0016 LSB | 0.5984 LSB | fast_high_rc | same |
+| dnl_mismatch | 0.6 LSB | 0.238 LSB | 0.362 LSB | typical, sample 2 of 30 | same |
+| settling | 8 ns | 7.61 ns | 0.39 ns | slow, 85 C | drawn blocks, drivers' inputs driven by the bench |
+| settling_6ns (stretch) | 6 ns | 7.61 ns | missed by 1.61 ns | slow, 85 C | same |
+| sfdr | 45 dBc | 57.9 dBc | 12.9 dB | typical | same |
+| power | 5.5 mW | 2.79 mW | 2.71 mW | typical | same, code path left out |
+| sfdr_model | 50 dBc | 57.2 dBc | 7.16 dB | slow, sample 3 of 10 | model, parameters from the drawn blocks |
+| sfdr_model_24m (stretch) | 56 dBc | 56.1 dBc | 0.10 dB | slow, sample 3 of 10 | model |
+| model_agreement | 0.1 LSB | 0.0040 LSB | 0.0960 LSB | slow, sample 2 of 10 | model against the drawn blocks |
 | test_prediction | 0.15 LSB | 0.056 LSB | 0.094 LSB | typical, sample 12 of 30 | drawn blocks |
 | logic_bench | 0 | 0 | | Icarus | RTL and gate netlist |
 | logic_reset | 0 | 0 | | Icarus | RTL and gate netlist |
 | flow_setup | 0 ns | 0.478 ns | 0.478 ns | slow | routed layout |
 | flow_hold | 0 ns | 0.138 ns | 0.138 ns | fast | routed layout |
 | flow_violations | 0 | 0 | | | routed layout |
-| sfdr_corners (project row) | 50 dBc | 54.3 dBc | 4.3 dB | fast_high_rc | drawn blocks, drivers' inputs driven by the bench |
-| switch_headroom (stretch) | none | 297 mV | | fast_high_rc | drawn core, bias and loads |
-| own_capacitance (project row) | 150 fF | 189.7 fF | missed by 39.7 fF, open | fast_high_rc | drawn blocks |
-| settling_fast_high_rc (project row) | 8 ns | 7.56 ns | 0.44 ns | fast_high_rc | drawn blocks, drivers' inputs driven by the bench |
-| stack_margin (project row) | 50 mV | 91.1 mV | 41.1 mV | slow, -40 C | drawn core, bias and loads |
-| inl_mismatch_slow (project row) | 0.9 LSB | 0.45 LSB | 0.45 LSB | slow, -40 C, sample 11 of 30 | drawn blocks |
-| dnl_mismatch_slow (project row) | 0.6 LSB | 0.27 LSB | 0.33 LSB | slow, -40 C, sample 2 of 30 | drawn blocks |
-| inl_slow_hot (project row) | 0.9 LSB | 0.0053 LSB | 0.89 LSB | slow, 85 C | drawn blocks |
-| fullscale_supply (project row) | 1 LSB | 10.06 LSB | missed by 9.06 LSB, open | slow | drawn blocks |
-| stack_margin_half (project row) | 50 mV | 65.2 mV | 15.2 mV | slow, -40 C, IBIAS 31.4 uA | drawn core, bias and loads |
-| supply_ripple (project row) | 60 mV/V | 57.5 mV/V | 2.5 mV/V | slow | drawn blocks |
-| sleep_current (project row) | 1 uA | 0.027 uA | 0.973 uA | typical | drawn blocks and gate netlist |
-| wake_up (project row) | 1000 ns | 382 ns | 618 ns | slow, 85 C | drawn core, bias and loads |
-| inl_mismatch_half (project row) | 0.9 LSB | 0.51 LSB | 0.39 LSB | typical, sample 11 of 30, IBIAS 31.4 uA | drawn blocks |
-| dnl_mismatch_half (project row) | 0.6 LSB | 0.31 LSB | 0.29 LSB | typical, sample 2 of 30, IBIAS 31.4 uA | drawn blocks |
+| sfdr_corners (project row) | 50 dBc | 55.0 dBc | 5.04 dB | fast_high_rc | drawn blocks, drivers' inputs driven by the bench |
+| switch_headroom (stretch) | none | 296.9 mV |  | fast_high_rc | drawn core, bias and loads |
+| own_capacitance (project row) | 150 fF | 189.2 fF | missed by 39.2 fF, open | fast_high_rc | drawn blocks |
+| settling_fast_high_rc (project row) | 8 ns | 7.64 ns | 0.36 ns | fast_high_rc | drawn blocks, drivers' inputs driven by the bench |
+| clock_kick (project row) | 0.5 LSB | 0.059 LSB | 0.441 LSB | slow, 85 C | drawn blocks, drivers' inputs driven by the bench |
+| clock_kick_nominal (project row) | 0.5 LSB | 0.066 LSB | 0.434 LSB | fast_high_rc | same |
+| clock_kick_half (project row) | 0.5 LSB | 0.106 LSB | 0.394 LSB | fast, IBIAS 31.4 uA, -40 C | same |
+| stack_margin (project row) | 50 mV | 75.3 mV | 25.3 mV | slow, 85 C | drawn core, bias and loads |
+| inl_mismatch_slow (project row) | 0.9 LSB | 0.439 LSB | 0.461 LSB | slow, -40 C, sample 11 of 30 | drawn blocks |
+| dnl_mismatch_slow (project row) | 0.6 LSB | 0.267 LSB | 0.333 LSB | slow, -40 C, sample 2 of 30 | drawn blocks |
+| inl_slow_hot (project row) | 0.9 LSB | 0.0059 LSB | 0.8941 LSB | slow, 85 C | drawn blocks |
+| fullscale_supply (project row) | 1 LSB | 0.750 LSB | 0.250 LSB | sf_cold_high_rc | drawn blocks |
+| stack_margin_half (project row) | 50 mV | 79.4 mV | 29.4 mV | slow, IBIAS 31.4 uA, -40 C | drawn core, bias and loads |
+| supply_ripple (project row) | 60 mV/V | 59.1 mV/V | 0.91 mV/V | sf_cold_high_rc | drawn blocks |
+| sleep_current (project row) | 1 uA | 0.036 uA | 0.964 uA | typical | drawn blocks and gate netlist |
+| wake_up (project row) | 1000 ns | 684.9 ns | 315.1 ns | slow, 85 C | drawn core, bias and loads |
+| inl_mismatch_half (project row) | 0.9 LSB | 0.513 LSB | 0.387 LSB | typical, IBIAS 31.4 uA, sample 11 of 30 | drawn blocks |
+| dnl_mismatch_half (project row) | 0.6 LSB | 0.306 LSB | 0.294 LSB | typical, IBIAS 31.4 uA, sample 2 of 30 | drawn blocks |
 
-The settle and dynamic benches drive the drivers' inputs from the bench with the code path's timing, so the power of 2.76 mW leaves out the code path's own draw from VDDD, about 0.06 mW at typical (2.712 mW with the code path in the CI run of commit cc0cf9a against 2.653 mW without it in a design run of the same circuit, both with only the core extracted). It includes the 0.113 mW that the IBIAS pin carries and the bias branches' draw from VDDA (section Full scale and supply). Against the CI run of commit be1ac00, where only the core was drawn, drawing the bias, driver and loads raised the power at typical from 2.64 to 2.76 mW and settling at slow, 85 C from 7.29 to 7.44 ns.
+The settle and dynamic benches drive the drivers' inputs from the bench with the code path's timing, so the power of 2.79 mW leaves out the code path's own draw from VDDD, about 0.06 mW at typical (2.712 mW with the code path in the CI run of commit cc0cf9a against 2.653 mW without it in a design run of the same circuit, both with only the core extracted). It includes the 0.113 mW that the IBIAS pin carries and the bias branches' draw from VDDA (section Full scale and supply). Against the CI run of commit be1ac00, where only the core was drawn, drawing the bias, driver and loads raised the power at typical from 2.64 to 2.76 mW and settling at slow, 85 C from 7.29 to 7.44 ns.
 
-The plots in this datasheet and the records of `make yield`, `make model-records` and `make half-scale` were run before the switch pair was narrowed and the transient step limited, and have not been repeated. `make sfdr-agreement` was run at commit ac9bf12, with only the core drawn, and has not been repeated with the other blocks drawn.
+The plots in this datasheet and the records of `make yield`, `make model-records` and `make half-scale` were run before the switch pair was narrowed and the transient step limited, and have not been repeated. `make sfdr-agreement` was run at commit ac9bf12, with only the core drawn, and has not been repeated with the other blocks drawn. None of them reflects the cascoded bias or the buffered driver.
 
 The whole-circuit function bench converts at every corner, and its plot (doc/function.png, in the README) shows the steps and a test-mode read on each side.
 
@@ -196,7 +199,7 @@ The plot is drawn by doc/plot_spectrum.py from the dynamic bench of `make plots`
 | fast | 56.92 | 58.27 | +1.35 | 164, 291 |
 | fast_high_rc | 54.56 | 58.34 | +3.78 | 179, 354 |
 
-The own capacitance is each output's AC capacitance from 25 to 100 MHz less that of a lone 2 pF load capacitor, printed by the model bench, at code 128 and at the worst of codes 0, 64, 128, 192 and 255. It grows towards full scale, where the on switch is closest to triode. The architecture holds 0.15 pF a side at mid-scale, which this run met at typical and slow and missed by 14 fF at fast and by 29 fF at fast_high_rc. With the loads drawn, the model bench of the CI run of commit 71b058c gives 151.9, 146.1, 174.1 and 189.7 fF at mid-scale at typical, slow, fast and fast_high_rc, so typical now misses by 1.9 fF too (project row own_capacitance, open). Before the switch pair was narrowed, the same figure was 280 fF at mid-scale and 635 fF at full scale at fast_high_rc (AC design runs of 2026-12-20 on the extracted core, doc/failures/switch-headroom.md).
+The own capacitance is each output's AC capacitance from 25 to 100 MHz less that of a lone 2 pF load capacitor, printed by the model bench, at code 128 and at the worst of codes 0, 64, 128, 192 and 255. It grows towards full scale, where the on switch is closest to triode. The architecture holds 0.15 pF a side at mid-scale, which this run met at typical and slow and missed by 14 fF at fast and by 29 fF at fast_high_rc. With every block drawn, the model bench of the CI run of commit 1a50ee5 gives 151.7, 146.2, 173.6 and 189.2 fF at mid-scale at typical, slow, fast and fast_high_rc, so typical misses by 1.7 fF too (project row own_capacitance, open). Before the switch pair was narrowed, the same figure was 280 fF at mid-scale and 635 fF at full scale at fast_high_rc (AC design runs of 2026-12-20 on the extracted core, doc/failures/switch-headroom.md).
 
 The model still overstates the transistors' SFDR, by 3.8 dB at fast_high_rc against 7.7 dB before. The level-dependent pole takes the settled area of each step from the transistors' capacitance, and a linear part of that capacitance cancels between OUTP and OUTN. What remains is in the switching transients that the model leaves out (doc/model.md): the drivers' crossing, the dip of X while both switches conduct, which is 180 mV at fast_high_rc, and the charge that the switch gates couple onto the outputs.
 
@@ -206,11 +209,11 @@ The model (doc/model.md) takes each cell's current and conductance, the ladder w
 
 | Corner, 10 samples each | Model INL against transistors | Model SFDR, 10.16 MHz | Model SFDR, 24.22 MHz | Output pole, mid-scale | Own capacitance, mid-scale | Full-scale current |
 |---|---|---|---|---|---|---|
-| typical | 0.0019 to 0.0027 LSB | 57.5 to 58.6 dBc | 56.5 to 60.3 dBc | 0.85 ns | 151 to 153 fF | 0.990 to 1.018 mA |
-| slow | 0.0021 to 0.0048 LSB | 57.1 to 58.6 dBc | 56.0 to 60.1 dBc | 1.04 ns | 145 to 147 fF | 0.948 to 0.979 mA |
-| fast | 0.0021 to 0.0026 LSB | 57.6 to 58.5 dBc | 56.8 to 60.3 dBc | 0.68 ns | 172 to 175 fF | 1.016 to 1.043 mA |
+| typical | 0.0018 to 0.0023 LSB | 57.5 to 58.6 dBc | 56.5 to 60.3 dBc | 0.85 ns | 151 to 152 fF | 1.010 to 1.030 mA |
+| slow | 0.0021 to 0.0040 LSB | 57.2 to 58.6 dBc | 56.1 to 60.2 dBc | 1.04 ns | 146 to 147 fF | 1.003 to 1.025 mA |
+| fast | 0.0018 to 0.0023 LSB | 57.6 to 58.5 dBc | 56.8 to 60.3 dBc | 0.68 ns | 173 to 174 fF | 1.016 to 1.034 mA |
 
-These come from the model bench in the CI run of commit 71b058c, with the core, bias and loads extracted. The bench now holds the outputs through 1 ohm and reads their levels (doc/model.md), and its worst model_agreement rose from 0.0038 LSB to 0.0048 LSB with that change and the drawn blocks together. The model agrees with the transistors 25 times more closely than the 0.1 LSB that the specification asks, because every effect that sets the static levels (cell currents, output conductance, ladder weights and loads) is measured on the same netlist. The pole and the full-scale current are the model's own parameters.
+These come from the model bench in the CI run of commit 1a50ee5, with the core, the cascoded bias and the loads extracted. The bench holds the outputs through 1 ohm and reads their levels (doc/model.md). Full scale at the slow corner is 1.003 to 1.025 mA, against 0.948 to 0.979 mA with the plain mirror and the 8 um replica switch in the CI run of commit 71b058c. The model agrees with the transistors 25 times more closely than the 0.1 LSB that the specification asks, because every effect that sets the static levels (cell currents, output conductance, ladder weights and loads) is measured on the same netlist. The pole and the full-scale current are the model's own parameters.
 
 `make model-records` runs the model bench on 300 mismatch samples at typical, each with the 128-sample spectra and a 4096-sample record of 417 cycles (10.18 MHz). Its run of 2026-12-20 (extracted core, `MODEL_LONG_RECORD=1 signoff sim signoff/bodsegdac.toml model --corner typical --samples 300`, 17.7 minutes on 6 workers) gave:
 
