@@ -488,4 +488,10 @@ Figures name the run that gave them, with every block extracted.
      - The eight units in common-centroid order P N N P P N N P, with the dummies kept
        (doc/block_layouts.md).
      - signoff/loads.toml: LVS, test_prediction and the planted mux-gate fault
+   * - X6
+     - 0 ns hold was stated unconditionally. The macro's SPICE netlist, without input delay cells or
+       clock tree, fails it at sf_cold_high_rc with a clkbuf_16 on CLK.
+     - minor
+     - The datasheet states the timed corners, edges and netlist.
+     - no bench
 

@@ -10,7 +10,7 @@ bodsegdac is an 8-bit, 100 MS/s current-steering DAC for SKY130 with a different
 | VDDD | supply | 1.62 to 1.98 V, logic, drivers and test mux control |
 | VSS | ground | single ground, also the substrate tie |
 | IBIAS | input | 31.4 to 62.75 uA sourced into the pin, which sets full scale at nominally 255/16 times IBIAS |
-| CLK | input | 100 MHz sample clock |
+| CLK | input | 100 MHz sample clock. The timing figures take a 0.1 ns edge at the pin. The pin drives the 19 drivers' CLK inputs, 6.3 to 6.7 fF each drawn (driver bench, doc/driver_design.md), the clock pins of the register's 12 flip-flops, whose load is not given, and the CLK spine, estimated at 45 fF (benches/wire_loads.sp) |
 | RST_N | input | asynchronous reset, active low, clears the register to code 0 and normal mode and turns both test mux enables off |
 | EN | input | power-down, VDDD domain, active high; low puts the IP to sleep, turns both test mux enables off and pulls TPAD down |
 | DIN[7:0] | input | offset-binary code, sampled at the rising edge of CLK |
@@ -36,9 +36,11 @@ bodsegdac is an 8-bit, 100 MS/s current-steering DAC for SKY130 with a different
 | DIN and TEST setup to CLK rising | 2 ns | met with 0.478 ns of slack at the slow corner (flow bench of the CI run, doc/flow.md, routed layout, 5% derate) |
 | DIN and TEST hold after CLK rising | 0 ns | met with 0.138 ns of slack at the fast corner (same run) |
 | Latency | | DIN sampled at edge k reaches the outputs just after edge k+1 |
-| CLK rising to switch crossing, slow corner | 0.4 ns | 0.30 ns at -40 and 85 C with the schematic driver. With the drawn driver extracted 0.47 ns at -40 C, over the budget, as the first drawn driver also was (0.44 ns at 85 C). Driver bench, `signoff sim signoff/bodsegdac.toml driver --corner slow --at temp=-40,85` with and without `--schematic`, 4 um switch as load, 2026-12-21, commit 6a57fc6 |
+| CLK rising to switch crossing, slow corner, with a 100 ps CLK edge at the pin; a slower edge lengthens it | 0.4 ns | 0.30 ns at -40 and 85 C with the schematic driver. With the drawn driver extracted 0.47 ns at -40 C, over the budget, as the first drawn driver also was (0.44 ns at 85 C). Driver bench, `signoff sim signoff/bodsegdac.toml driver --corner slow --at temp=-40,85` with and without `--schematic`, 4 um switch as load, 2026-12-21, commit 6a57fc6 |
 | Full-scale settling to 0.5 LSB from the updating CLK edge, slow corner | 8 ns | 7.61 ns at 85 C, 7.07 ns at -40 C (settle bench, core, bias, driver and loads extracted, 100 ps step, CI run of commit 1a50ee5) |
 | The same at fast_high_rc (ff, VDDA 1.98 V, VDDD 1.62 V, 85 C, high resistors and capacitors) | 8 ns | 7.56 ns (same run) |
+
+Setup and hold are timed by the flow on the routed code path, at the ss and ff corners, with a 0.1 ns transition on CLK and on the data pins. The macro's SPICE netlist holds the code path's synthesis netlist, without the input delay cells and clock tree of the routed layout. On that netlist a 0 ns hold fails at sf_cold_high_rc when a sky130_fd_sc_hd__clkbuf_16 drives CLK. Slower CLK edges and the sf corner are not timed.
 
 The test mux enables are registered once more than the cell code, so they change at the same edge as the cells.
 
