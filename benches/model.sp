@@ -1,7 +1,9 @@
 bodsegdac model parameters and static sweep
 
 * Instances keep the static bench's order, so a sample draws the same mismatch in both decks.
-.param rdrive = 11.2k   ; driver output held high at typical (2.3k held low); no DC flows into a gate
+.param rdrive = 11.2k   ; the first driver's output held high at typical, above the buffered driver's 4.3k high and 0.81k low;
+*                         no DC flows into a gate, and at 4.3k the mid-scale own capacitance at fast_high_rc is 0.21 fF lower
+*                         (189.16 against 188.95 fF, design run on a patched copy of commit 31737c9)
 .param rgate = 50       ; a logic gate's output
 .param rhold = 1e12     ; output fixture, open for the code sweep
 .param vhold = 0

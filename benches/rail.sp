@@ -12,7 +12,7 @@ bodsegdac rail resistance
 * again with a small fraction of them, in one run and so on one sample.
 .param rstrap = 0.41   ; met5, 20 um wide and 287 um long
 .param rrail = 30      ; met3, 0.4 um wide and 260 um long
-.param rdrive = 11.2k
+.param rdrive = 11.2k   ; the first driver's output held high at typical, above the buffered driver's 4.3k high and 0.81k low; no DC flows into a gate
 .param rgate = 50
 .param ibias = 62.75u   ; reference current into the pin
 

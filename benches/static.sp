@@ -9,7 +9,7 @@ bodsegdac static linearity
 * 256-code transient through the latches costs minutes a run. Each switch gate is therefore
 * held at the driver's static output level through its output resistance, one operating point
 * a code, and the drivers are judged by the function, settle and dynamic benches.
-.param rdrive = 11.2k   ; driver output held high at typical (2.3k held low); no DC flows into a gate
+.param rdrive = 11.2k   ; the first driver's output held high at typical, above the buffered driver's 4.3k high and 0.81k low; no DC flows into a gate
 .param rgate = 50       ; a logic gate's output
 
 * ENABLE

@@ -7,7 +7,7 @@ bodsegdac full scale against VDDA
 
 * Switch gates sit at their drivers' static levels, as in the static bench. VDDA is swept over its
 * whole range at codes 0 and 255, with IBIAS held by the reference.
-.param rdrive = 11.2k   ; driver output held high at typical (2.3k held low); no DC flows into a gate
+.param rdrive = 11.2k   ; the first driver's output held high at typical, above the buffered driver's 4.3k high and 0.81k low; no DC flows into a gate
 .param rgate = 50       ; a logic gate's output
 
 * ENABLE

@@ -8,7 +8,7 @@ bodsegdac wake-up from power-down
 * The drivers take no part in waking, and each clock edge would kick the output by about 1 LSB
 * through them. The switch gates are therefore held at code 255 by their drivers' static levels,
 * as in the static bench. The reference is switched on with EN, as the chip does.
-.param rdrive = 11.2k   ; driver output held high at typical (2.3k held low); no DC flows into a gate
+.param rdrive = 11.2k   ; the first driver's output held high at typical, above the buffered driver's 4.3k high and 0.81k low; no DC flows into a gate
 .param rgate = 50       ; a logic gate's output
 .param wake_edge = 100n
 .param record = 2100.71n   ; twice the 1 us limit from the edge, so that 0.5 mA full scale settles too, then the 100 ns read over

@@ -64,7 +64,7 @@ All figures come from the clean-clone run of `bash .ci/run` on 2026-12-21 (commi
 
 The flow rows time the code path's 2 ns setup and 0 ns hold window. Setup and hold are timed by the flow on the routed code path, at the ss and ff corners, with a 0.1 ns transition on CLK and on the data pins. The macro's SPICE netlist holds the code path's synthesis netlist, without the input delay cells and clock tree of the routed layout. On that netlist a 0 ns hold fails at sf_cold_high_rc when a sky130_fd_sc_hd__clkbuf_16 drives CLK. Slower CLK edges and the sf corner are not timed.
 
-signoff/core.toml, bias.toml, driver.toml and loads.toml judge each drawn block alone in the same run: zero DRC errors in the kit's KLayout deck and in Magic's rules, an LVS match, capacitance extraction, and one row of the specification on the extracted block. The core matches 118 devices and 44 ports and gives INL of 0.0014 LSB at typical, slow and fast; the bias matches 22 devices and gives the same INL; the driver matches 29 devices and settles in 7.56 ns at slow, 85 C (7.03 ns at -40 C); the loads match 11 devices and predict the INL within 0.054 LSB over 30 samples (doc/block_layouts.md).
+signoff/core.toml, bias.toml, driver.toml and loads.toml judge each drawn block alone in the same run: zero DRC errors in the kit's KLayout deck and in Magic's rules, an LVS match, capacitance extraction, and one row of the specification on the extracted block. The core matches 118 devices and 44 ports and gives INL of 0.0014 LSB at typical, slow and fast; the bias matches 23 devices and gives the same INL; the driver matches 29 devices and settles in 7.56 ns at slow, 85 C (7.03 ns at -40 C); the loads match 11 devices and predict the INL within 0.054 LSB over 30 samples (doc/block_layouts.md).
 
 The bias and the driver are final since this release, ahead of the top cell. The bias mirror is cascoded, with its cascode gate VCN from its own branch and decoupled to VSS, and 16 pF of gate capacitance beside the two MIM capacitors holds VBP to VDDA. Full scale now moves by 0.75 LSB at most as VDDA goes from 1.62 V to 1.98 V, against 10.06 LSB with the plain mirror, and the 10 MHz ripple gain is 59.1 mV/V at worst, at the project corner sf_cold_high_rc (sf, 1.62 V, -40 C, high resistors and capacitors), where the review found 65.8 mV/V (doc/fullscale_supply.md, doc/failures/bias-cascode-ripple-drawn.md). The extra charge on VBP slows waking from 382 to 685 ns. The driver buffers its switch gates from a slave latch of its own, so a clock edge moves a held code by 0.11 LSB at most, where it moved it by up to 2.4 LSB (doc/failures/clock-kick.md). The load resistors stand in common-centroid order.
 

@@ -4,11 +4,11 @@ The bias, the switch driver and the loads are drawn in Magic from the PDK's devi
 
 | Block | Size | Area | Devices | Extracted wiring |
 |---|---|---|---|---|
-| bias | 76.35 um by 88.75 um | 6,776 um2 | 22 | 1,189 fF |
+| bias | 76.35 um by 88.75 um | 6,776 um2 | 23 | 1,189 fF |
 | driver | 13.68 um by 9.64 um | 132 um2 | 29 | 44 fF |
 | loads | 38.1 um by 36.9 um | 1,407 um2 | 11 | 36 fF |
 
-Sizes are the bounding boxes of the GDS, device counts are those that netgen matched after merging parallel devices, and the wiring is the extraction's total capacitance. Each row comes from its block configuration's own run on 2026-12-21 after the block was last drawn: `signoff run signoff/bias.toml -j 3` at commit b0c0acf, `signoff run signoff/driver.toml` at commit 6a57fc6 and `signoff run signoff/loads.toml -j 2` at commit 2e18458 (section Loads).
+Sizes are the bounding boxes of the GDS, device counts are those that netgen matched after merging parallel devices, and the wiring is the extraction's total capacitance. Each row comes from its block configuration's run in the CI run of commit 31737c9 (signoff/bias.toml, driver.toml and loads.toml), whose GDS, LVS and extraction give the sizes, the counts and the wiring.
 
 ## Bias
 
@@ -44,7 +44,7 @@ Most of what VBC and VBP still couple into the mirror is the fringe of each drai
 | fullscale_supply | 1 LSB | 0.75 LSB | 0.75 LSB | sf, 1.62 V, -40 C, high R and C |
 | wake_up | 1000 ns | about 600 ns | 685 ns | slow, 85 C |
 
-The drawn figures come from `signoff sim signoff/bodsegdac.toml supply headroom wake --corner slow,fast --at temp=-40,85 --samples 0 -j 3` and, for the sf corner, the same supply and headroom benches with a [[corner]] of process sf, 1.62 V, -40 C, high R and C added in a configuration outside the project, both on 2026-12-21 at commit b0c0acf. The schematic figure at the sf corner comes from the same supply bench with the bias as its schematic, on the same day, and the others are the figures the schematic was designed to. The stack margins stay at 75.3 mV at least (slow, 85 C) and 68.7 mV at 31.4 uA (sf corner, -40 C), and full scale moves by 0.66 LSB at most at the slow and fast corners (fast, -40 C). In those runs ngspice stepped gmin at 0 to 3 points of each supply and headroom run. The wake bench's record is too short at 31.4 uA at the slow corner, where the output still moves 0.55 to 0.84 LSB over its last 100 ns, so the stretch row wake_up_half had no value there, as it has none with the schematic bias at -40 C.
+The drawn figures in the table come from the CI run of commit 31737c9 (supply at slow and sf_cold_high_rc, wake at slow). The schematic figures at the sf corner come from the same supply bench with the bias alone as its schematic, in a design run of 2026-12-21, and the others are the figures the schematic was designed to. `signoff sim signoff/bodsegdac.toml supply headroom --corner slow,fast --at temp=-40,85 --samples 0`, and the same two benches at sf_cold_high_rc with `--at ibias=62.75u,31.4u` (2026-12-21, commit 31737c9, every block extracted), give a least stack margin of 75.3 mV (slow, 85 C) and 68.7 mV at 31.4 uA (sf_cold_high_rc, -40 C), and full scale moves by 0.66 LSB at most at the slow and fast corners (fast, -40 C). In those runs ngspice stepped gmin at 0 to 3 points of each supply and headroom run. The wake bench's record is 2.1 us, so it settles at 31.4 uA too: wake_up_half is 1108 ns at slow, -40 C in the same CI run.
 
 | Port | Layer | Place |
 |---|---|---|
@@ -74,13 +74,13 @@ Three columns hold stacked pairs, one device above the other. Column -5 has both
 
 ![Drawn loads](loads_layout.png)
 
-The picture is drawn by doc/plot_layout.py (`make layout-plot`) from the GDS of commit 2e18458.
+The picture is drawn by doc/plot_layout.py (`make layout-plot`) from the GDS of commit 31737c9.
 
 The eight RL units are one row of res_high_po units at the ladder's pitch (w 2.85 um, l 16 um), with a dummy at each end. The P and N units, numbered 1 to 8 from the left, stand in common-centroid order (P N N P P N N P), so both sides have their centroid at the middle of the row and a linear gradient along it reaches them alike. Their top ends join OUTP and OUTN on met3 tracks with the core's rail order and 1.64 um spacing, so that the top cell joins them with straight wires, and their bottom ends and the dummies go to the row's guard ring.
 
 The two mux switches are drawn alike, each above a unit of its own side, with TPAD between them and the pad pull-down beside them. The N switch stands on the left over unit 3 and the P switch over unit 4, because an OUTN drop over a P unit would meet that unit's riser on its way up to the OUTP track. TMUX_N therefore leaves the bottom edge to the left of TMUX_P.
 
-The extracted wiring on the outputs (capacitance only) is the sum of the extraction's capacitors on each net. We ran `signoff run signoff/loads.toml -j 2` on 2026-12-21, once at commit ebc185e with the alternating row (P on units 1, 3, 5 and 7) and once at commit 2e18458 with the common-centroid row:
+The extracted wiring on the outputs (capacitance only) is the sum of the extraction's capacitors on each net. We ran `signoff run signoff/loads.toml -j 2` on 2026-12-21, once at commit ebc185e with the alternating row (P on units 1, 3, 5 and 7). The common-centroid row's figures come from signoff/loads.toml in the CI run of commit 31737c9:
 
 | Net | Alternating row | Common-centroid row |
 |---|---|---|
@@ -89,7 +89,7 @@ The extracted wiring on the outputs (capacitance only) is the sum of the extract
 | between OUTP and OUTN | 4.3 fF | 3.2 fF |
 | whole block | 37.5 fF | 36.4 fF |
 
-Both runs end in SIGNOFF PASS, with no DRC error in either deck, 11 devices and 7 ports matched, and fault_loads_mux_gate caught by LVS. test_prediction is 0.0534 LSB before and 0.0535 LSB after, at worst over 30 samples (typical, sample 3). The benches draw each resistor's mismatch at random and model no gradient across the row, so the new order shows in none of the simulated figures.
+Both end in SIGNOFF PASS, with no DRC error in either deck, 11 devices and 7 ports matched, and fault_loads_mux_gate caught by LVS. test_prediction is 0.0534 LSB before and 0.0535 LSB after, at worst over 30 samples (typical, sample 3). The benches draw each resistor's mismatch at random and model no gradient across the row, so the new order shows in none of the simulated figures.
 
 | Port | Layer | Place |
 |---|---|---|

@@ -10,7 +10,7 @@ bodsegdac is an 8-bit, 100 MS/s current-steering DAC for SKY130 with a different
 | VDDD | supply | 1.62 to 1.98 V, logic, drivers and test mux control |
 | VSS | ground | single ground, also the substrate tie |
 | IBIAS | input | 31.4 to 62.75 uA sourced into the pin, which sets full scale at nominally 255/16 times IBIAS |
-| CLK | input | 100 MHz sample clock. The timing figures take a 0.1 ns edge at the pin. The pin drives the 19 drivers' CLK inputs, 6.3 to 6.7 fF each drawn (driver bench, doc/driver_design.md), the clock pins of the register's 12 flip-flops, whose load is not given, and the CLK spine, estimated at 45 fF (benches/wire_loads.sp) |
+| CLK | input | 100 MHz sample clock. The timing figures take a 0.1 ns edge at the pin. The pin drives the 19 drivers' CLK inputs, 6.3 to 6.7 fF each drawn (driver bench, driver extracted, typical, slow, fast and the two project corners, 2026-12-21, commit 31737c9), the clock pins of the register's 12 flip-flops, whose load is not given, and the CLK spine, estimated at 45 fF (benches/wire_loads.sp) |
 | RST_N | input | asynchronous reset, active low, clears the register to code 0 and normal mode and turns both test mux enables off |
 | EN | input | power-down, VDDD domain, active high; low puts the IP to sleep, turns both test mux enables off and pulls TPAD down |
 | DIN[7:0] | input | offset-binary code, sampled at the rising edge of CLK |
@@ -36,7 +36,7 @@ bodsegdac is an 8-bit, 100 MS/s current-steering DAC for SKY130 with a different
 | DIN and TEST setup to CLK rising | 2 ns | met with 0.478 ns of slack at the slow corner (flow bench of the CI run, doc/flow.md, routed layout, 5% derate) |
 | DIN and TEST hold after CLK rising | 0 ns | met with 0.138 ns of slack at the fast corner (same run) |
 | Latency | | DIN sampled at edge k reaches the outputs just after edge k+1 |
-| CLK rising to switch crossing, slow corner, with a 100 ps CLK edge at the pin; a slower edge lengthens it | 0.4 ns | 0.30 ns at -40 and 85 C with the schematic driver. With the drawn driver extracted 0.47 ns at -40 C, over the budget, as the first drawn driver also was (0.44 ns at 85 C). Driver bench, `signoff sim signoff/bodsegdac.toml driver --corner slow --at temp=-40,85` with and without `--schematic`, 4 um switch as load, 2026-12-21, commit 6a57fc6 |
+| CLK rising to switch crossing, slow corner, with a 100 ps CLK edge at the pin; a slower edge lengthens it | 0.4 ns | 0.30 ns at -40 and 85 C with the schematic driver. With the drawn driver extracted 0.47 ns at -40 C, over the budget, as the first drawn driver also was (0.44 ns at 85 C). Driver bench, `signoff sim signoff/bodsegdac.toml driver --corner slow --at temp=-40,85` with and without `--schematic`, 4 um switch as load, 2026-12-21, commit 31737c9 |
 | Full-scale settling to 0.5 LSB from the updating CLK edge, slow corner | 8 ns | 7.61 ns at 85 C, 7.07 ns at -40 C (settle bench, core, bias, driver and loads extracted, 100 ps step, CI run of commit 1a50ee5) |
 | The same at fast_high_rc (ff, VDDA 1.98 V, VDDD 1.62 V, 85 C, high resistors and capacitors) | 8 ns | 7.56 ns (same run) |
 
@@ -246,7 +246,7 @@ Full-scale current is the mean cell current, from the VDDA current of the 19 cel
 | Block | Area | Source |
 |---|---|---|
 | Core: 19 cells, 2 dummy cells, both ladders and the substrate ring | 290.35 um by 63.35 um, 18,394 um2 | drawn (doc/core_layout.md) |
-| Bias: cascoded mirror, cascode gate branch, replica, enable and power-down devices, 16 pF of gate capacitance and four MIM capacitors over the devices | 76.35 um by 88.75 um, 6,776 um2 | drawn, `signoff run signoff/bias.toml` of 2026-12-21 at commit b0c0acf (doc/block_layouts.md) |
+| Bias: cascoded mirror, cascode gate branch, replica, enable and power-down devices, 16 pF of gate capacitance and four MIM capacitors over the devices | 76.35 um by 88.75 um, 6,776 um2 | drawn, signoff/bias.toml in the CI run of commit 31737c9 (doc/block_layouts.md) |
 | Driver: one switch driver at the cell pitch | 13.68 um by 9.64 um, 132 um2; 2,770 um2 for a row of 21 | drawn (doc/block_layouts.md) |
 | Loads: RL of both sides, the test mux and the pad pull-down | 38.1 um by 36.9 um, 1,407 um2 | drawn (doc/block_layouts.md) |
 | Logic: placed core of the code path | 2,734 um2 (cells 1,494 um2) | flow bench of the CI run (doc/flow.md) |

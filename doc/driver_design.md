@@ -25,7 +25,7 @@ SWP is `latch_p` inverted by a 1 um NMOS and a 0.84 um PMOS, and SWN is `latch_n
 
 ## Results
 
-The driver bench is `benches/driver.sp`, run as `signoff sim signoff/bodsegdac.toml driver --schematic --corner CORNER` on 2026-12-21 (commit 68d901e, schematic; `--schematic` because the configuration lists the drawn driver). It loads each output with the cell's switch, a pfet_01v8_lvt of W 4 um in two fingers and L 0.35 um with its source and body at 0.55 V and its drain at 0.2 V, plus 5 fF of wire, and drives CLK and D through 50 ohm with 100 ps edges. The crossing figures are the worst of five updates in alternating directions. The idle current is the VDDD average from 200 ns to 300 ns with the clock stopped.
+The driver bench is `benches/driver.sp`, run as `signoff sim signoff/bodsegdac.toml driver --schematic --corner CORNER` on 2026-12-21 at commit 31737c9 (schematic; `--schematic` because the configuration lists the drawn driver). It loads each output with the cell's switch, a pfet_01v8_lvt of W 4 um in two fingers and L 0.35 um with its source and body at 0.55 V and its drain at 0.2 V, plus 5 fF of wire, and drives CLK and D through 50 ohm with 100 ps edges. The crossing figures are the worst of five updates in alternating directions. The idle current is the VDDD average from 200 ns to 300 ns with the clock stopped.
 
 | Corner | crossing_v (V) | clk_to_cross_ns | early_capture | setup_fail | Idle current (nA) | CLK load (fF) |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -41,22 +41,22 @@ The same bench with the drawn driver extracted (the same command without `--sche
 
 The output resistance is taken after the idle window, with the clock stopped, from the step that 1 uA drawn from the low output or pushed into the high one makes. It is 0.81 kohm held low and 4.3 kohm held high at typical, 0.83 and 5.8 kohm at slow, 1.2 and 5.5 kohm at slow and 85 C, and 0.78 and 3.5 kohm at fast (same runs).
 
-In the whole circuit the settle bench, `signoff sim signoff/bodsegdac.toml settle --samples 0`, runs the drivers with the core, bias, driver and loads extracted (2026-12-21, commit 6a57fc6). The kick is the largest distance of held code 255 from its settled level after the rising and falling clock edges of its hold (rows clock_kick, clock_kick_nominal and clock_kick_half, 0.5 LSB at most). The crossing is that of cell 0's gates. The slow corner at 31.4 uA, which no row runs, comes from the same command with `--corner slow`.
+In the whole circuit the settle bench, `signoff sim signoff/bodsegdac.toml settle --samples 0`, runs the drivers with the core, bias, driver and loads extracted (CI run of commit 31737c9). The kick is the largest distance of held code 255 from its settled level after the rising and falling clock edges of its hold (rows clock_kick, clock_kick_nominal and clock_kick_half, 0.5 LSB at most). The crossing is that of cell 0's gates. The slow corner at 31.4 uA, which no row runs, comes from the same bench with `--corner slow --at ibias=31.4u --at temp=-40,85` at the same commit.
 
 | Condition | clock_kick_lsb | settle_ns | crossing_v (V) |
 | --- | --- | --- | --- |
-| typical | 0.036 | 5.77 | 0.110 |
-| slow, -40 C | 0.025 | 7.10 | 0.048 |
-| slow, 85 C | 0.054 | 7.62 | 0.113 |
-| fast, -40 C | 0.059 | 4.26 | 0.105 |
-| fast, 85 C | 0.055 | 4.65 | 0.140 |
-| fast_high_rc | 0.063 | 7.67 | 0.067 |
-| fast, -40 C, 31.4 uA | 0.106 | 4.21 | 0.126 |
-| fast, 85 C, 31.4 uA | 0.104 | 4.57 | 0.148 |
-| slow, -40 C, 31.4 uA | 0.039 | 7.03 | 0.013 |
-| slow, 85 C, 31.4 uA | 0.052 | 7.49 | 0.105 |
+| typical | 0.036 | 5.75 | 0.111 |
+| slow, -40 C | 0.031 | 7.07 | 0.049 |
+| slow, 85 C | 0.059 | 7.61 | 0.111 |
+| fast, -40 C | 0.058 | 4.24 | 0.105 |
+| fast, 85 C | 0.056 | 4.63 | 0.140 |
+| fast_high_rc | 0.066 | 7.64 | 0.067 |
+| fast, -40 C, 31.4 uA | 0.106 | 4.17 | 0.126 |
+| fast, 85 C, 31.4 uA | 0.106 | 4.55 | 0.148 |
+| slow, -40 C, 31.4 uA | 0.045 | 6.99 | 0.016 |
+| slow, 85 C, 31.4 uA | 0.058 | 7.46 | 0.106 |
 
-The first driver kicked a held code by up to 2.40 LSB (fast, -40 C, 31.4 uA), and its cause, the attempts and the figures before and after are in doc/failures/clock-kick.md. Settling at the fast corner is now set by the output pole. At the slow corner and at fast_high_rc it is 0.11 to 0.38 ns longer than with the first driver, and 0.6 ns longer at slow and 31.4 uA, where no row judges it. The step starts earlier, but after the gates have finished their swing, about 1 ns after the edge, X dips a second time and returns to its level with a time constant of about 1 ns, where with the first driver, whose rising gate took about 3 ns, it was back within 2 ns. A weaker buffer PMOS (0.42 um), which slows the rising gate, did not shorten the tail (7.65 ns at slow and 85 C, a design run on the extracted decks). X also rises above its level by up to 39 mV after the first dip (53 mV at 31.4 uA), where the first driver gave 17 mV (38 mV).
+The first driver kicked a held code by up to 2.40 LSB (fast, -40 C, 31.4 uA), and its cause, the attempts and the figures before and after are in doc/failures/clock-kick.md. Settling at the fast corner is now set by the output pole. At the slow corner and at fast_high_rc it is 0.08 to 0.35 ns longer than with the first driver, and 0.6 ns longer at slow and 31.4 uA, where no row judges it. The step starts earlier, but after the gates have finished their swing, about 1 ns after the edge, X dips a second time and returns to its level with a time constant of about 1 ns, where with the first driver, whose rising gate took about 3 ns, it was back within 2 ns. A weaker buffer PMOS (0.42 um), which slows the rising gate, did not shorten the tail (7.65 ns at slow and 85 C, a design run on the extracted decks). X also rises above its level by up to 39 mV after the first dip (53 mV at 31.4 uA), where the first driver gave 17 mV (38 mV).
 
 The other benches that run the drivers were run once as design runs on the same day and commit, with the blocks extracted. The dynamic bench gives SFDR of 58.05 dBc at typical and 55.15 dBc at fast_high_rc and a power of 2.73 mW at typical (`signoff sim signoff/bodsegdac.toml dynamic --corner typical,fast_high_rc --samples 0`). The function bench gives a settled code error of 0.044 LSB and the sleep bench 0.036 uA, of which 34 nA on VDDD, at typical (`signoff sim signoff/bodsegdac.toml function sleep --corner typical --samples 0`). The CI run that the README names gave 57.6 dBc, 54.3 dBc, 2.76 mW, 0.012 LSB and 0.027 uA (25 nA on VDDD). All stay within their rows, and the slow and fast corners of these benches were not run.
 

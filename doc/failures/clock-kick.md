@@ -27,19 +27,19 @@ The first drawn version settled in 7.77 ns at slow and 85 C, 0.25 ns later than 
 
 ## Before and after
 
-Settle bench, `signoff sim signoff/bodsegdac.toml settle --samples 0`, core, bias, driver and loads extracted, 2026-12-21. Before is commit ebc185e, after is commit 6a57fc6.
+Settle bench, `signoff sim signoff/bodsegdac.toml settle --samples 0`, core, bias, driver and loads extracted, 2026-12-21. Before is commit ebc185e, after is the CI run of commit 31737c9.
 
 | Condition | Kick before | Kick after | Settling before | Settling after | Crossing before | Crossing after |
 |---|---|---|---|---|---|---|
-| typical | 0.76 LSB | 0.036 LSB | 5.82 ns | 5.77 ns | 52 mV | 110 mV |
-| slow, -40 C | 0.56 LSB | 0.025 LSB | 6.72 ns | 7.10 ns | 19 mV | 48 mV |
-| slow, 85 C | 0.48 LSB | 0.054 LSB | 7.44 ns | 7.62 ns | 30 mV | 113 mV |
-| fast, -40 C | 1.38 LSB | 0.059 LSB | 5.59 ns | 4.26 ns | 34 mV | 105 mV |
-| fast, 85 C | 1.06 LSB | 0.055 LSB | 5.59 ns | 4.65 ns | 74 mV | 140 mV |
-| fast_high_rc | 0.36 LSB | 0.063 LSB | 7.56 ns | 7.67 ns | 49 mV | 67 mV |
-| fast, -40 C, 31.4 uA | 2.40 LSB | 0.106 LSB | 6.73 ns | 4.21 ns | 39 mV | 126 mV |
-| fast, 85 C, 31.4 uA | 1.92 LSB | 0.104 LSB | 6.60 ns | 4.57 ns | 76 mV | 148 mV |
-| slow, -40 C, 31.4 uA | 1.10 LSB | 0.039 LSB | 6.38 ns | 7.03 ns | 27 mV | 13 mV |
-| slow, 85 C, 31.4 uA | 1.04 LSB | 0.052 LSB | 6.87 ns | 7.49 ns | 30 mV | 105 mV |
+| typical | 0.76 LSB | 0.036 LSB | 5.82 ns | 5.75 ns | 52 mV | 111 mV |
+| slow, -40 C | 0.56 LSB | 0.031 LSB | 6.72 ns | 7.07 ns | 19 mV | 49 mV |
+| slow, 85 C | 0.48 LSB | 0.059 LSB | 7.44 ns | 7.61 ns | 30 mV | 111 mV |
+| fast, -40 C | 1.38 LSB | 0.058 LSB | 5.59 ns | 4.24 ns | 34 mV | 105 mV |
+| fast, 85 C | 1.06 LSB | 0.056 LSB | 5.59 ns | 4.63 ns | 74 mV | 140 mV |
+| fast_high_rc | 0.36 LSB | 0.066 LSB | 7.56 ns | 7.64 ns | 49 mV | 67 mV |
+| fast, -40 C, 31.4 uA | 2.40 LSB | 0.106 LSB | 6.73 ns | 4.17 ns | 39 mV | 126 mV |
+| fast, 85 C, 31.4 uA | 1.92 LSB | 0.106 LSB | 6.60 ns | 4.55 ns | 76 mV | 148 mV |
+| slow, -40 C, 31.4 uA | 1.10 LSB | 0.045 LSB | 6.38 ns | 6.99 ns | 27 mV | 16 mV |
+| slow, 85 C, 31.4 uA | 1.04 LSB | 0.058 LSB | 6.87 ns | 7.46 ns | 30 mV | 106 mV |
 
-The slow corner at 31.4 uA is no row's condition and comes from `signoff sim signoff/bodsegdac.toml settle --corner slow --samples 0` on the same day. At the fast corner settling is now set by the output pole. At the slow corner and at fast_high_rc it is 0.11 to 0.38 ns longer than before, and 0.6 ns longer at slow and 31.4 uA. The output starts earlier, but X returns to its level more slowly once the gates have finished their swing, and at half the current it recharges at half the rate (doc/driver_design.md). The rows settling and settling_fast_high_rc keep 0.38 and 0.33 ns of margin.
+The slow corner at 31.4 uA is no row's condition and comes from `signoff sim signoff/bodsegdac.toml settle --corner slow --at ibias=31.4u --at temp=-40,85 --samples 0` at commit 31737c9. At the fast corner settling is now set by the output pole. At the slow corner and at fast_high_rc it is 0.08 to 0.35 ns longer than before, and 0.6 ns longer at slow and 31.4 uA. The output starts earlier, but X returns to its level more slowly once the gates have finished their swing, and at half the current it recharges at half the rate (doc/driver_design.md). The rows settling and settling_fast_high_rc keep 0.39 and 0.36 ns of margin.
